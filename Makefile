@@ -1,0 +1,46 @@
+# ilmdice make targets. signoff does the simulation and judging; see README.
+
+CONFIG := signoff/ilmdice.toml
+JOBS ?= 5
+SIM := signoff sim $(CONFIG)
+MACRO_BENCHES := pattern_cb pattern_inv access rw250
+BLOCK_BENCHES := race seu_hold seu_read leak qcrit_pair sense
+
+include mk/rtl.mk
+
+.PHONY: all typ corners mc seu check test benches pex model logic sheet clean
+
+all: typ
+
+benches: rtl
+	python3 scripts/gen_benches.py
+
+# every bench at the typical corner, mismatch rows left out
+typ: rtl
+	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+# every bench at the five corners of the specification
+corners: rtl
+	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --samples 0 -j $(JOBS)
+
+# fixed-seed mismatch on the sense amplifier and one bitline pair
+mc: rtl
+	$(SIM) sense -j $(JOBS)
+
+# single-node strikes, leakage and the pair's threshold charge at every corner
+seu: rtl
+	$(SIM) seu_hold seu_read leak qcrit_pair -j $(JOBS)
+
+# unit tests of the project's own measurements, then the whole sign-off
+test: rtl
+	python3 -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG) -j $(JOBS)
+
+pex model logic sheet:
+	@echo "make $@: not built yet; it comes with the drawn column, the model, the logic flow and the datasheet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+* race: sequencer row address against the wordline enable, both from one clk pin
+.include ../circuits/ilm_ctrl.sp
+.include ../circuits/ilm_decoder.sp
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* 125 MHz clock, rising edges at 2, 10 and 18 ns
+vclk clk_in 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
+xbuf_clk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+cw_clk clk vss {10f*wire}
+
+* row address bit 0 changes in the low phase: 0, then 1 at 10 ns, then 0 at 18 ns
+vra0 ra0_in 0 pwl(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0)
+vra0_n ra0_n_in 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 14n 0 14.1n {vdd})
+xbuf_ra0 ra0_in vss vss vdd vdd ra0_d sky130_fd_sc_hd__buf_1
+xbuf_ra0_n ra0_n_in vss vss vdd vdd ra0_n_d sky130_fd_sc_hd__buf_1
+
+* ilm_ctrl inputs: a read in every cycle, so that the enable alone times wle
+vrd rd_in 0 {vdd}
+vlow low_in 0 0
+xbuf_rd rd_in vss vss vdd vdd rd sky130_fd_sc_hd__buf_2
+xbuf_wr low_in vss vss vdd vdd wr sky130_fd_sc_hd__buf_2
+xbuf_sae low_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
+xbuf_wcol1 low_in vss vss vdd vdd wcol1 sky130_fd_sc_hd__buf_8
+xbuf_wcol0 low_in vss vss vdd vdd wcol0 sky130_fd_sc_hd__buf_8
+
+* sequencer clock tree, 30 flip-flops on two leaves
+xck_root clk vss vss vdd vdd ck_root sky130_fd_sc_hd__clkbuf_4
+cw_ck_root ck_root vss {10f*wire}
+xck_a ck_root vss vss vdd vdd ck_a sky130_fd_sc_hd__clkbuf_8
+xck_b ck_root vss vss vdd vdd ck_b sky130_fd_sc_hd__clkbuf_8
+cw_ck_a ck_a vss {20f*wire}
+cw_ck_b ck_b vss {20f*wire}
+
+* row address flops (reset type, as synthesised) and their output buffers; rows 0 and 1 are addressed
+xff_ra2 ck_a vss vdd vss vss vdd vdd ra2_q sky130_fd_sc_hd__dfrtp_1
+xff_ra1 ck_a vss vdd vss vss vdd vdd ra1_q sky130_fd_sc_hd__dfrtp_1
+xff_ra0 ck_a ra0_d vdd vss vss vdd vdd ra0_q sky130_fd_sc_hd__dfrtp_1
+xff_ra2_n ck_a vdd vdd vss vss vdd vdd ra2_n_q sky130_fd_sc_hd__dfrtp_1
+xff_ra1_n ck_a vdd vdd vss vss vdd vdd ra1_n_q sky130_fd_sc_hd__dfrtp_1
+xff_ra0_n ck_a ra0_n_d vdd vss vss vdd vdd ra0_n_q sky130_fd_sc_hd__dfrtp_1
+xb_ra2 ra2_q vss vss vdd vdd ra2 sky130_fd_sc_hd__buf_6
+xb_ra1 ra1_q vss vss vdd vdd ra1 sky130_fd_sc_hd__buf_6
+xb_ra0 ra0_q vss vss vdd vdd ra0 sky130_fd_sc_hd__buf_6
+xb_ra2_n ra2_n_q vss vss vdd vdd ra2_n sky130_fd_sc_hd__buf_6
+xb_ra1_n ra1_n_q vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
+xb_ra0_n ra0_n_q vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
+
+* the other 24 flops, as clock load only
+xff_a6 ck_a vss vdd vss vss vdd vdd q_a6 sky130_fd_sc_hd__dfrtp_1
+xff_a7 ck_a vss vdd vss vss vdd vdd q_a7 sky130_fd_sc_hd__dfrtp_1
+xff_a8 ck_a vss vdd vss vss vdd vdd q_a8 sky130_fd_sc_hd__dfrtp_1
+xff_a9 ck_a vss vdd vss vss vdd vdd q_a9 sky130_fd_sc_hd__dfrtp_1
+xff_a10 ck_a vss vdd vss vss vdd vdd q_a10 sky130_fd_sc_hd__dfrtp_1
+xff_a11 ck_a vss vdd vss vss vdd vdd q_a11 sky130_fd_sc_hd__dfrtp_1
+xff_a12 ck_a vss vdd vss vss vdd vdd q_a12 sky130_fd_sc_hd__dfrtp_1
+xff_a13 ck_a vss vdd vss vss vdd vdd q_a13 sky130_fd_sc_hd__dfrtp_1
+xff_a14 ck_a vss vdd vss vss vdd vdd q_a14 sky130_fd_sc_hd__dfrtp_1
+xff_b0 ck_b vss vdd vss vss vdd vdd q_b0 sky130_fd_sc_hd__dfrtp_1
+xff_b1 ck_b vss vdd vss vss vdd vdd q_b1 sky130_fd_sc_hd__dfrtp_1
+xff_b2 ck_b vss vdd vss vss vdd vdd q_b2 sky130_fd_sc_hd__dfrtp_1
+xff_b3 ck_b vss vdd vss vss vdd vdd q_b3 sky130_fd_sc_hd__dfrtp_1
+xff_b4 ck_b vss vdd vss vss vdd vdd q_b4 sky130_fd_sc_hd__dfrtp_1
+xff_b5 ck_b vss vdd vss vss vdd vdd q_b5 sky130_fd_sc_hd__dfrtp_1
+xff_b6 ck_b vss vdd vss vss vdd vdd q_b6 sky130_fd_sc_hd__dfrtp_1
+xff_b7 ck_b vss vdd vss vss vdd vdd q_b7 sky130_fd_sc_hd__dfrtp_1
+xff_b8 ck_b vss vdd vss vss vdd vdd q_b8 sky130_fd_sc_hd__dfrtp_1
+xff_b9 ck_b vss vdd vss vss vdd vdd q_b9 sky130_fd_sc_hd__dfrtp_1
+xff_b10 ck_b vss vdd vss vss vdd vdd q_b10 sky130_fd_sc_hd__dfrtp_1
+xff_b11 ck_b vss vdd vss vss vdd vdd q_b11 sky130_fd_sc_hd__dfrtp_1
+xff_b12 ck_b vss vdd vss vss vdd vdd q_b12 sky130_fd_sc_hd__dfrtp_1
+xff_b13 ck_b vss vdd vss vss vdd vdd q_b13 sky130_fd_sc_hd__dfrtp_1
+xff_b14 ck_b vss vdd vss vss vdd vdd q_b14 sky130_fd_sc_hd__dfrtp_1
+
+* control and decoder; clk enters ilm_ctrl without the sequencer's tree
+xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n wcol1 wcol0 wle
++ rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ vdd vss ilm_decoder
+
+* next stages of ilm_ctrl: 32 precharge legs, 16 write drivers, the replica wordline driver
+cl_pre_n pre_n vss {120f + 30f*wire}
+cl_wen wen vss {100f + 30f*wire}
+cl_ren ren vss {3f + 5f*wire}
+
+* wordlines: access gates and wire
+.param rwl_load={36f*wire + 50f} wwl_load={36f*wire + 24f}
+crwl0 rwl0 vss {rwl_load}
+crwl1 rwl1 vss {rwl_load}
+crwl2 rwl2 vss {rwl_load}
+crwl3 rwl3 vss {rwl_load}
+crwl4 rwl4 vss {rwl_load}
+crwl5 rwl5 vss {rwl_load}
+crwl6 rwl6 vss {rwl_load}
+crwl7 rwl7 vss {rwl_load}
+cwwl0 wwl0 vss {wwl_load}
+cwwl1 wwl1 vss {wwl_load}
+cwwl2 wwl2 vss {wwl_load}
+cwwl3 wwl3 vss {wwl_load}
+cwwl4 wwl4 vss {wwl_load}
+cwwl5 wwl5 vss {wwl_load}
+cwwl6 wwl6 vss {wwl_load}
+cwwl7 wwl7 vss {wwl_load}
+cwwl8 wwl8 vss {wwl_load}
+cwwl9 wwl9 vss {wwl_load}
+cwwl10 wwl10 vss {wwl_load}
+cwwl11 wwl11 vss {wwl_load}
+cwwl12 wwl12 vss {wwl_load}
+cwwl13 wwl13 vss {wwl_load}
+cwwl14 wwl14 vss {wwl_load}
+cwwl15 wwl15 vss {wwl_load}
+
+.options klu
+.save v(clk) v(wle) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n)
+.tran 10p 22n
+
+* rising address bit at the second edge, falling at the third
+* Row 1 is selected and row 0 released at the second edge, and the other way round at the
+* third. The settle time is the last crossing of either NAND3 output, so a glitch counts.
+.meas tran edge2_clk when v(clk)={vdd/2} rise=2
+.meas tran edge2_wle when v(wle)={vdd/2} rise=2
+.meas tran edge2_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=10n to=14n
+.meas tran edge2_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=10n to=14n
+.meas tran edge3_clk when v(clk)={vdd/2} rise=3
+.meas tran edge3_wle when v(wle)={vdd/2} rise=3
+.meas tran edge3_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=18n to=22n
+.meas tran edge3_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=18n to=22n
+
+* figures in ns from the clk pin
+.meas tran enable_ns param='(edge2_wle - edge2_clk)*1e9'
+.meas tran settle_rise_ns param='(max(edge2_row0, edge2_row1) - edge2_clk)*1e9'
+.meas tran settle_fall_ns param='(max(edge3_row0, edge3_row1) - edge3_clk)*1e9'
+.meas tran margin_ns param='min(edge2_wle - max(edge2_row0, edge2_row1), edge3_wle - max(edge3_row0, edge3_row1))*1e9'
+.end

@@ -1,0 +1,263 @@
+* sense: fast-mode split of the macro's read path and the offset of the same sense amplifier
+* Reads a 0 (row 7, column 1) and a 1 (row 7, column 0) on slice 15's full read path, then
+* finds that sense amplifier's offset by a binary search on its own bitline pair.
+
+.include ../circuits/ilm_ctrl.sp
+.include ../circuits/ilm_decoder.sp
+.include ../circuits/ilm_replica.sp
+.include ../circuits/ilm_dice.sp
+.include ../circuits/ilm_precharge.sp
+.include ../circuits/ilm_colmux.sp
+.include ../circuits/ilm_wdriver.sp
+.include ../circuits/ilm_sense.sp
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock: 4 ns high for the access, 2 ns low for precharge, first edge at 2 ns
+vclk clk_src 0 pulse(0 {vdd} 2e-09 100p 100p 3.9e-09 6e-09)
+xb_clk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_1
+
+* sequencer outputs through their own kit buffers: row 7 for the two reads, then no row
+vrow row_src 0 pwl(0 {vdd} 1.3e-08 {vdd} 1.31e-08 0)
+xb_ra2 row_src vss vss vdd vdd ra2 sky130_fd_sc_hd__buf_6
+xb_ra1 row_src vss vss vdd vdd ra1 sky130_fd_sc_hd__buf_6
+xb_ra0 row_src vss vss vdd vdd ra0 sky130_fd_sc_hd__buf_6
+xb_ra2_n vss vss vss vdd vdd ra2_n sky130_fd_sc_hd__buf_6
+xb_ra1_n vss vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
+xb_ra0_n vss vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
+* column 1 for the read of 0 and the offset search, column 0 for the read of 1
+vcol1 col1_src 0 pwl(0 0 7e-09 0 7.1e-09 {vdd} 1.3e-08 {vdd} 1.31e-08 0)
+vcol0 col0_src 0 {vdd}
+vcol0n col0n_src 0 pwl(0 {vdd} 7e-09 {vdd} 7.1e-09 0 1.3e-08 0 1.31e-08 {vdd})
+xb_rcol1_n col1_src vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_8
+xb_rcol0_n col0n_src vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_8
+xb_wcol1 vss vss vss vdd vdd wcol1 sky130_fd_sc_hd__buf_8
+xb_wcol0 vss vss vss vdd vdd wcol0 sky130_fd_sc_hd__buf_8
+xb_rd vdd vss vss vdd vdd rd sky130_fd_sc_hd__buf_2
+xb_wr vss vss vss vdd vdd wr sky130_fd_sc_hd__buf_2
+xb_rob vss vss vss vdd vdd rob sky130_fd_sc_hd__buf_2
+xb_w vss vss vss vdd vdd din sky130_fd_sc_hd__buf_2
+
+* read path as in the macro
+xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n wcol1 wcol0 wle
++ rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ vdd vss ilm_decoder
+xrep ren rob pre_n sae vdd vss ilm_replica
+
+* slice 15, as in ilm_slice, with its bitlines at this level for the offset search
+xc0r0 bl0 blb0 rwl0 wwl0 vdd vss ilm_dice
+xc0r1 bl0 blb0 rwl1 wwl2 vdd vss ilm_dice
+xc0r2 bl0 blb0 rwl2 wwl4 vdd vss ilm_dice
+xc0r3 bl0 blb0 rwl3 wwl6 vdd vss ilm_dice
+xc0r4 bl0 blb0 rwl4 wwl8 vdd vss ilm_dice
+xc0r5 bl0 blb0 rwl5 wwl10 vdd vss ilm_dice
+xc0r6 bl0 blb0 rwl6 wwl12 vdd vss ilm_dice
+xc0r7 bl0 blb0 rwl7 wwl14 vdd vss ilm_dice
+xpre0 bl0 blb0 pre_n vdd ilm_precharge
+xmux0 bl0 blb0 sa_bl sa_blb wd_bl wd_blb rcol0_n wcol0 vdd vss ilm_colmux
+xc1r0 bl1 blb1 rwl0 wwl1 vdd vss ilm_dice
+xc1r1 bl1 blb1 rwl1 wwl3 vdd vss ilm_dice
+xc1r2 bl1 blb1 rwl2 wwl5 vdd vss ilm_dice
+xc1r3 bl1 blb1 rwl3 wwl7 vdd vss ilm_dice
+xc1r4 bl1 blb1 rwl4 wwl9 vdd vss ilm_dice
+xc1r5 bl1 blb1 rwl5 wwl11 vdd vss ilm_dice
+xc1r6 bl1 blb1 rwl6 wwl13 vdd vss ilm_dice
+xc1r7 bl1 blb1 rwl7 wwl15 vdd vss ilm_dice
+xpre1 bl1 blb1 pre_n vdd ilm_precharge
+xmux1 bl1 blb1 sa_bl sa_blb wd_bl wd_blb rcol1_n wcol1 vdd vss ilm_colmux
+xwd wd_bl wd_blb din wen vdd vss ilm_wdriver
+xsa sa_bl sa_blb sae dout vdd vss ilm_sense
+cl dout vss 10f
+cw_bl0 bl0 vss {6.5f*wire}
+cw_blb0 blb0 vss {6.5f*wire}
+cw_bl1 bl1 vss {6.5f*wire}
+cw_blb1 blb1 vss {6.5f*wire}
+cw_sa_bl sa_bl vss {2f*wire}
+cw_sa_blb sa_blb vss {2f*wire}
+cw_wd_bl wd_bl vss {2f*wire}
+cw_wd_blb wd_blb vss {2f*wire}
+
+* the other 15 sense amplifiers on sae, inputs at the precharged level
+xsa_o0 vdd vdd sae dout_o0 vdd vss ilm_sense
+cl_o0 dout_o0 vss 10f
+xsa_o1 vdd vdd sae dout_o1 vdd vss ilm_sense
+cl_o1 dout_o1 vss 10f
+xsa_o2 vdd vdd sae dout_o2 vdd vss ilm_sense
+cl_o2 dout_o2 vss 10f
+xsa_o3 vdd vdd sae dout_o3 vdd vss ilm_sense
+cl_o3 dout_o3 vss 10f
+xsa_o4 vdd vdd sae dout_o4 vdd vss ilm_sense
+cl_o4 dout_o4 vss 10f
+xsa_o5 vdd vdd sae dout_o5 vdd vss ilm_sense
+cl_o5 dout_o5 vss 10f
+xsa_o6 vdd vdd sae dout_o6 vdd vss ilm_sense
+cl_o6 dout_o6 vss 10f
+xsa_o7 vdd vdd sae dout_o7 vdd vss ilm_sense
+cl_o7 dout_o7 vss 10f
+xsa_o8 vdd vdd sae dout_o8 vdd vss ilm_sense
+cl_o8 dout_o8 vss 10f
+xsa_o9 vdd vdd sae dout_o9 vdd vss ilm_sense
+cl_o9 dout_o9 vss 10f
+xsa_o10 vdd vdd sae dout_o10 vdd vss ilm_sense
+cl_o10 dout_o10 vss 10f
+xsa_o11 vdd vdd sae dout_o11 vdd vss ilm_sense
+cl_o11 dout_o11 vss 10f
+xsa_o12 vdd vdd sae dout_o12 vdd vss ilm_sense
+cl_o12 dout_o12 vss 10f
+xsa_o13 vdd vdd sae dout_o13 vdd vss ilm_sense
+cl_o13 dout_o13 vss 10f
+xsa_o14 vdd vdd sae dout_o14 vdd vss ilm_sense
+cl_o14 dout_o14 vss 10f
+
+* the other 30 cells of read wordline 7, each on a precharged bitline pair
+xrow0 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow1 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow2 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow3 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow4 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow5 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow6 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow7 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow8 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow9 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow10 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow11 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow12 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow13 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow14 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow15 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow16 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow17 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow18 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow19 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow20 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow21 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow22 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow23 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow24 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow25 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow26 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow27 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow28 vdd vdd rwl7 vss vdd vss ilm_dice
+xrow29 vdd vdd rwl7 vss vdd vss ilm_dice
+
+* estimated global wire, as in ilm_array
+cw_rwl0 rwl0 vss {36f*wire}
+cw_rwl1 rwl1 vss {36f*wire}
+cw_rwl2 rwl2 vss {36f*wire}
+cw_rwl3 rwl3 vss {36f*wire}
+cw_rwl4 rwl4 vss {36f*wire}
+cw_rwl5 rwl5 vss {36f*wire}
+cw_rwl6 rwl6 vss {36f*wire}
+cw_rwl7 rwl7 vss {36f*wire}
+cw_wwl0 wwl0 vss {36f*wire}
+cw_wwl1 wwl1 vss {36f*wire}
+cw_wwl2 wwl2 vss {36f*wire}
+cw_wwl3 wwl3 vss {36f*wire}
+cw_wwl4 wwl4 vss {36f*wire}
+cw_wwl5 wwl5 vss {36f*wire}
+cw_wwl6 wwl6 vss {36f*wire}
+cw_wwl7 wwl7 vss {36f*wire}
+cw_wwl8 wwl8 vss {36f*wire}
+cw_wwl9 wwl9 vss {36f*wire}
+cw_wwl10 wwl10 vss {36f*wire}
+cw_wwl11 wwl11 vss {36f*wire}
+cw_wwl12 wwl12 vss {36f*wire}
+cw_wwl13 wwl13 vss {36f*wire}
+cw_wwl14 wwl14 vss {36f*wire}
+cw_wwl15 wwl15 vss {36f*wire}
+cw_pre_n pre_n vss {40f*wire}
+cw_rcol1_n rcol1_n vss {40f*wire}
+cw_rcol0_n rcol0_n vss {40f*wire}
+cw_wcol1 wcol1 vss {40f*wire}
+cw_wcol0 wcol0 vss {40f*wire}
+cw_wen wen vss {40f*wire}
+cw_sae sae vss {150f*wire}
+
+* stored: row 7 column 1 holds 0, row 7 column 0 holds 1, the rest a checkerboard
+.ic v(xc0r0.n0)=0 v(xc0r0.n2)=0 v(xc0r0.n1)={vdd} v(xc0r0.n3)={vdd}
+.ic v(xc0r1.n0)={vdd} v(xc0r1.n2)={vdd} v(xc0r1.n1)=0 v(xc0r1.n3)=0
+.ic v(xc0r2.n0)=0 v(xc0r2.n2)=0 v(xc0r2.n1)={vdd} v(xc0r2.n3)={vdd}
+.ic v(xc0r3.n0)={vdd} v(xc0r3.n2)={vdd} v(xc0r3.n1)=0 v(xc0r3.n3)=0
+.ic v(xc0r4.n0)=0 v(xc0r4.n2)=0 v(xc0r4.n1)={vdd} v(xc0r4.n3)={vdd}
+.ic v(xc0r5.n0)={vdd} v(xc0r5.n2)={vdd} v(xc0r5.n1)=0 v(xc0r5.n3)=0
+.ic v(xc0r6.n0)=0 v(xc0r6.n2)=0 v(xc0r6.n1)={vdd} v(xc0r6.n3)={vdd}
+.ic v(xc0r7.n0)={vdd} v(xc0r7.n2)={vdd} v(xc0r7.n1)=0 v(xc0r7.n3)=0
+.ic v(xc1r0.n0)={vdd} v(xc1r0.n2)={vdd} v(xc1r0.n1)=0 v(xc1r0.n3)=0
+.ic v(xc1r1.n0)=0 v(xc1r1.n2)=0 v(xc1r1.n1)={vdd} v(xc1r1.n3)={vdd}
+.ic v(xc1r2.n0)={vdd} v(xc1r2.n2)={vdd} v(xc1r2.n1)=0 v(xc1r2.n3)=0
+.ic v(xc1r3.n0)=0 v(xc1r3.n2)=0 v(xc1r3.n1)={vdd} v(xc1r3.n3)={vdd}
+.ic v(xc1r4.n0)={vdd} v(xc1r4.n2)={vdd} v(xc1r4.n1)=0 v(xc1r4.n3)=0
+.ic v(xc1r5.n0)=0 v(xc1r5.n2)=0 v(xc1r5.n1)={vdd} v(xc1r5.n3)={vdd}
+.ic v(xc1r6.n0)={vdd} v(xc1r6.n2)={vdd} v(xc1r6.n1)=0 v(xc1r6.n3)=0
+.ic v(xc1r7.n0)=0 v(xc1r7.n2)=0 v(xc1r7.n1)={vdd} v(xc1r7.n3)={vdd}
+.ic v(xrow0.n0)=0 v(xrow0.n2)=0 v(xrow0.n1)={vdd} v(xrow0.n3)={vdd}
+.ic v(xrow1.n0)={vdd} v(xrow1.n2)={vdd} v(xrow1.n1)=0 v(xrow1.n3)=0
+.ic v(xrow2.n0)=0 v(xrow2.n2)=0 v(xrow2.n1)={vdd} v(xrow2.n3)={vdd}
+.ic v(xrow3.n0)={vdd} v(xrow3.n2)={vdd} v(xrow3.n1)=0 v(xrow3.n3)=0
+.ic v(xrow4.n0)=0 v(xrow4.n2)=0 v(xrow4.n1)={vdd} v(xrow4.n3)={vdd}
+.ic v(xrow5.n0)={vdd} v(xrow5.n2)={vdd} v(xrow5.n1)=0 v(xrow5.n3)=0
+.ic v(xrow6.n0)=0 v(xrow6.n2)=0 v(xrow6.n1)={vdd} v(xrow6.n3)={vdd}
+.ic v(xrow7.n0)={vdd} v(xrow7.n2)={vdd} v(xrow7.n1)=0 v(xrow7.n3)=0
+.ic v(xrow8.n0)=0 v(xrow8.n2)=0 v(xrow8.n1)={vdd} v(xrow8.n3)={vdd}
+.ic v(xrow9.n0)={vdd} v(xrow9.n2)={vdd} v(xrow9.n1)=0 v(xrow9.n3)=0
+.ic v(xrow10.n0)=0 v(xrow10.n2)=0 v(xrow10.n1)={vdd} v(xrow10.n3)={vdd}
+.ic v(xrow11.n0)={vdd} v(xrow11.n2)={vdd} v(xrow11.n1)=0 v(xrow11.n3)=0
+.ic v(xrow12.n0)=0 v(xrow12.n2)=0 v(xrow12.n1)={vdd} v(xrow12.n3)={vdd}
+.ic v(xrow13.n0)={vdd} v(xrow13.n2)={vdd} v(xrow13.n1)=0 v(xrow13.n3)=0
+.ic v(xrow14.n0)=0 v(xrow14.n2)=0 v(xrow14.n1)={vdd} v(xrow14.n3)={vdd}
+.ic v(xrow15.n0)={vdd} v(xrow15.n2)={vdd} v(xrow15.n1)=0 v(xrow15.n3)=0
+.ic v(xrow16.n0)=0 v(xrow16.n2)=0 v(xrow16.n1)={vdd} v(xrow16.n3)={vdd}
+.ic v(xrow17.n0)={vdd} v(xrow17.n2)={vdd} v(xrow17.n1)=0 v(xrow17.n3)=0
+.ic v(xrow18.n0)=0 v(xrow18.n2)=0 v(xrow18.n1)={vdd} v(xrow18.n3)={vdd}
+.ic v(xrow19.n0)={vdd} v(xrow19.n2)={vdd} v(xrow19.n1)=0 v(xrow19.n3)=0
+.ic v(xrow20.n0)=0 v(xrow20.n2)=0 v(xrow20.n1)={vdd} v(xrow20.n3)={vdd}
+.ic v(xrow21.n0)={vdd} v(xrow21.n2)={vdd} v(xrow21.n1)=0 v(xrow21.n3)=0
+.ic v(xrow22.n0)=0 v(xrow22.n2)=0 v(xrow22.n1)={vdd} v(xrow22.n3)={vdd}
+.ic v(xrow23.n0)={vdd} v(xrow23.n2)={vdd} v(xrow23.n1)=0 v(xrow23.n3)=0
+.ic v(xrow24.n0)=0 v(xrow24.n2)=0 v(xrow24.n1)={vdd} v(xrow24.n3)={vdd}
+.ic v(xrow25.n0)={vdd} v(xrow25.n2)={vdd} v(xrow25.n1)=0 v(xrow25.n3)=0
+.ic v(xrow26.n0)=0 v(xrow26.n2)=0 v(xrow26.n1)={vdd} v(xrow26.n3)={vdd}
+.ic v(xrow27.n0)={vdd} v(xrow27.n2)={vdd} v(xrow27.n1)=0 v(xrow27.n3)=0
+.ic v(xrow28.n0)=0 v(xrow28.n2)=0 v(xrow28.n1)={vdd} v(xrow28.n3)={vdd}
+.ic v(xrow29.n0)={vdd} v(xrow29.n2)={vdd} v(xrow29.n1)=0 v(xrow29.n3)=0
+
+* offset search: in each of the last cycles the bitline pair of column 1 is forced to a
+* differential while precharge is off and sae is low; a decision of 1 lowers the next
+* differential, a 0 raises it, by 32, 16, ... 0.5 mV
+voc oc_src 0 pwl(0 0 1.3e-08 0 1.31e-08 {vdd})
+xb_oc oc_src vss vss vdd vdd oc sky130_fd_sc_hd__buf_1
+xg_sae sae vss vss vdd vdd sae_n sky130_fd_sc_hd__inv_1
+xg_force pre_n sae_n oc vss vss vdd vdd force_n sky130_fd_sc_hd__nand3_1
+vwindow window 0 pwl(0 0 1.83e-08 0 1.84e-08 0.032 1.87e-08 0.032 1.88e-08 0 2.43e-08 0 2.44e-08 0.016 2.47e-08 0.016 2.48e-08 0 3.03e-08 0 3.04e-08 0.008 3.07e-08 0.008 3.08e-08 0 3.63e-08 0 3.64e-08 0.004 3.67e-08 0.004 3.68e-08 0 4.23e-08 0 4.24e-08 0.002 4.27e-08 0.002 4.28e-08 0 4.83e-08 0 4.84e-08 0.001 4.87e-08 0.001 4.88e-08 0 5.43e-08 0 5.44e-08 0.0005 5.47e-08 0.0005 5.48e-08 0)
+gsearch 0 acc cur='v(window)*1p/0.4n*(1-2*v(dout)/vdd)'
+cacc acc 0 1p
+racc acc 0 1e12
+eref_bl ref_bl 0 vol='vdd-max(0,-v(acc))'
+eref_blb ref_blb 0 vol='vdd-max(0,v(acc))'
+xpf_bl bl1 force_n ref_bl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpf_blb blb1 force_n ref_blb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.options klu bypass=1
+.save v(clk) v(sae) v(sa_bl) v(sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl7)
+.tran 0.1n 5.65e-08
+
+* split at the sense enable of each read, signed so that a wrong read is negative
+.meas tran bl_r0 find v(sa_bl) when v(sae)='vdd/2' td=2e-09 rise=1
+.meas tran blb_r0 find v(sa_blb) when v(sae)='vdd/2' td=2e-09 rise=1
+.meas tran bl_r1 find v(sa_bl) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran blb_r1 find v(sa_blb) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran split0_mv param='(blb_r0 - bl_r0) * 1e3'
+.meas tran split1_mv param='(bl_r1 - blb_r1) * 1e3'
+.meas tran split_fast_mv param='min(split0_mv, split1_mv)'
+
+* offset: the differential sa_bl - sa_blb where the decision changes; positive when the
+* amplifier needs sa_bl above sa_blb to read 1
+.meas tran acc_end find v(acc) at=5.63e-08
+.meas tran offset_mv param='acc_end * 1e3'
+.meas tran margin0_mv param='split0_mv + 4 / 3 * offset_mv'
+.meas tran margin1_mv param='split1_mv - 4 / 3 * offset_mv'
+.end

@@ -1,0 +1,67 @@
+* ilm_replica: replica bitline, detector and sense-enable driver
+
+.subckt ilm_replica ren rob pre_n sae vdd vss
+
+* replica wordline driver
+xp_w1 rrwl_n ren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_w1 rrwl_n ren vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp_w2 rrwl rrwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_w2 rrwl rrwl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_rwl rrwl vss {10f*wire}
+
+* replica column: 2 cells pull rbl down, the rest only load it as a real bitline is loaded
+xr0 rbl rblb rrwl vss vdd vss ilm_replica_cell
+xr1 rbl rblb rrwl vss vdd vss ilm_replica_cell
+xr2 rbl rblb vss vss vdd vss ilm_dice
+xr3 rbl rblb vss vss vdd vss ilm_dice
+xr4 rbl rblb vss vss vdd vss ilm_dice
+xr5 rbl rblb vss vss vdd vss ilm_dice
+xr6 rbl rblb vss vss vdd vss ilm_dice
+xr7 rbl rblb vss vss vdd vss ilm_dice
+xpre rbl rblb pre_n vdd ilm_precharge
+cw_rbl rbl vss {6f*wire}
+
+* robust segment: eight more cell loads switched onto rbl
+xs0 rseg rsegb vss vss vdd vss ilm_dice
+xs1 rseg rsegb vss vss vdd vss ilm_dice
+xs2 rseg rsegb vss vss vdd vss ilm_dice
+xs3 rseg rsegb vss vss vdd vss ilm_dice
+xs4 rseg rsegb vss vss vdd vss ilm_dice
+xs5 rseg rsegb vss vss vdd vss ilm_dice
+xs6 rseg rsegb vss vss vdd vss ilm_dice
+xs7 rseg rsegb vss vss vdd vss ilm_dice
+xpres rseg rsegb pre_n vdd ilm_precharge
+cw_seg rseg vss {6f*wire}
+xn_sw rbl rob rseg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_sw rbl rob_n rseg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_rb rob_n rob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_rb rob_n rob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* detector, skewed high so it trips early on the falling rbl
+xp_det det rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_det det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense-enable driver: 16 sense amplifiers and about 150 fF of wire
+xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_s1 sae_n det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends ilm_replica
+
+* a DICE cell wired to hold 0 on n0, so it always discharges bl through
+* the same access and pull-down devices as an array cell
+.subckt ilm_replica_cell bl blb rwl wwl vdd vss
+xp0 n0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn0 n0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 n1 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 n2 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3 n3 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa0 bl rwl n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa1 blb rwl n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2 bl wwl n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3 blb wwl n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ilm_replica_cell

@@ -1,0 +1,20 @@
+Supply current at 250 MHz
+=========================
+
+rw250 writes and reads back the 16 words in alternating cycles at 250 MHz
+and averages the macro's supply current over the last 12 pairs. The first run
+of the read path with the first-cut sense amplifier gave 1.08 mA at tt. With
+the final sense amplifier (8/0.3 um input pair, 4/0.3 um latch and two
+inverters ahead of the output latch, chosen for offset) it gives 1.203 mA,
+just over the specification's 1.2 mA (schematic, clean-clone run of CI).
+
+Where it goes, estimated from the loads: a write raises the read wordline of
+the whole row, so all 32 columns discharge a bitline through the read port
+until the end of the high phase, and the 16 addressed columns then swing
+fully. Precharge, sae (16 amplifiers and 150 fF of wire) and the write
+enable each move 150 to 330 fF every cycle. The sequencer's output buffers
+are in the figure too.
+
+Next: end the read wordline of a write once the cell has flipped, the way
+sae ends it on a read, so the half-selected columns stop discharging. This
+is a change of the cycle and is left to the next issue.
