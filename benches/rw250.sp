@@ -80,7 +80,8 @@ vio vio 0 {vdd}
 vss vss 0 0
 
 .options klu bypass=1
-.save v(clk) v(xdut.sae) v(xdut.xarr.xs15.sa_bl) v(xdut.xarr.xs15.sa_blb) i(vddm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(clk) v(xdut.sae) v(xdut.xarr.xs15.sa_bl) v(xdut.xarr.xs15.sa_blb) i(vddm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
+.save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .tran 0.1n 1.42e-07
 
 * results

@@ -243,7 +243,7 @@ xpf_blb blb1 force_n ref_blb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 
 .options klu bypass=1
 .save v(clk) v(sae) v(sa_bl) v(sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl7)
-.tran 0.1n 5.65e-08
+.tran 0.5n 5.65e-08
 
 * split at the sense enable of each read, signed so that a wrong read is negative
 .meas tran bl_r0 find v(sa_bl) when v(sae)='vdd/2' td=2e-09 rise=1

@@ -30,9 +30,9 @@ came from a second reading of the plan and were checked here by simulation.
        so fast and robust reads are alike and a broken robust switch passes.
      - high
      - The replica wordline is driven from ilm_ctrl's enable, two gate delays
-       ahead of the decoded wordline. Two of the eight replica cells pull the
-       replica bitline, chosen for the least spread of the fast split over
-       the corners.
+       ahead of the decoded wordline. Three of fourteen replica cells pull
+       the replica bitline, which puts the fast split at 170 mV at sf_hot,
+       the weakest corner, and 222 to 307 mV at the others.
      - access bench prints both splits at every corner; planted fault
        replica_robust_switch must fail split_robust
    * - R3
@@ -45,7 +45,9 @@ came from a second reading of the plan and were checked here by simulation.
      - A sense bench that drives one sense amplifier from its own enable
        fires 0.1 to 0.15 ns early and judges another circuit.
      - high
-     - The sense bench is the access bench's read path with one full slice.
+     - The sense bench is the access bench's read path with one full slice,
+       simulated at the same truncation-error tolerance (trtol 1) that
+       ngspice forces on the whole-macro decks.
      - sense rows, and its nominal split beside the access bench's
    * - R5
      - A strike on n0 of a read cell discharges the bitline, and n2 on the
@@ -91,4 +93,5 @@ came from a second reading of the plan and were checked here by simulation.
      - Every cell of a pattern run and of the access bench starts by .ic at
        the complement of the data then written to it. rw250 keeps the
        supply-ramp start.
-     - pattern_cb, pattern_inv, access
+     - pattern_cb, pattern_inv, access; the project rows start_state_* count
+       the cells still at the complement when the first write begins

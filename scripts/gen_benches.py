@@ -26,7 +26,13 @@ def cell_nodes(address, bit):
 
 
 def initial_state(words):
-    """.ic lines that set every cell to the complement of the data it will be written with."""
+    """.ic lines that set every cell to the complement of the data it will be written with.
+
+    The decks that use them start with uic: ngspice's operating point with .ic scans every
+    node for each held node on every iteration, which cost 75 of the access bench's 230 s
+    at tt. Under uic every other node starts at 0 V and the supplies step on at t = 0, so
+    start_checks() counts the cells that still hold their start state at the first write.
+    """
     lines = []
     for address in range(16):
         data = ~words.get(address, checkerboard(address)) & 0xFFFF
@@ -36,6 +42,34 @@ def initial_state(words):
             high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
             lines.append(f".ic v({cell}.n0)={high} v({cell}.n2)={high} v({cell}.n1)={low} v({cell}.n3)={low}")
     return lines
+
+
+def start_checks(words, time):
+    """Cells holding the complement of their word at time, by word, and start_ok in all.
+
+    A cell counts when both write nodes are on the right side of vdd/2, so a cell left
+    between the rails counts as lost.
+    """
+    lines, totals = [], []
+    for address in range(16):
+        data = ~words.get(address, checkerboard(address)) & 0xFFFF
+        terms = []
+        for bit in range(BITS):
+            cell = cell_nodes(address, bit)
+            name = f"s{address}_{bit}"
+            lines.append(f".meas tran {name} find v({cell}.n2) at={time:.4g}")
+            lines.append(f".meas tran {name}b find v({cell}.n3) at={time:.4g}")
+            high, low = (name, f"{name}b") if (data >> bit) & 1 else (f"{name}b", name)
+            terms.append(f"({high} > vdd/2)*({low} < vdd/2)")
+        lines.append(f".meas tran start{address} param='{' + '.join(terms)}'")
+        totals.append(f"start{address}")
+    lines.append(f".meas tran start_ok param='{' + '.join(totals)}'")
+    return lines
+
+
+def start_saves(words):
+    return [f"v({cell_nodes(address, bit)}.{node})" for address in range(16) for bit in range(BITS)
+            for node in ("n2", "n3")]
 
 
 def pwl(name, points):
@@ -111,8 +145,18 @@ def header(title, about):
             ".include ../circuits/ilmdice.sp", ""]
 
 
-def tail(stop, saves):
-    return ["", ".options klu bypass=1", f".save {' '.join(saves)}", f".tran 0.1n {stop:.4g}", ""]
+def tail(stop, saves, uic=False):
+    """Options, saved vectors and the transient.
+
+    A deck that starts from .ic runs with uic and a 0.5 ns largest step; at tt the access
+    bench's figures moved by less than 1 ps and 3 mV against the operating-point start
+    with a 0.1 ns step, and it ran in 130 s instead of 230 s.
+    """
+    lines = ["", ".options klu bypass=1"]
+    for start in range(0, len(saves), 16):
+        lines.append(f".save {' '.join(saves[start:start + 16])}")
+    lines.append(f".tran 0.5n {stop:.4g} uic" if uic else f".tran 0.1n {stop:.4g}")
+    return lines + [""]
 
 
 def pattern(name, inverse):
@@ -129,7 +173,9 @@ def pattern(name, inverse):
     lines = header(name, about) + stimulus(cycles, period) + [""] + macro("vddm vddm 0 {vdd}")
     lines += ["", "* every cell starts as the complement of what is written to it"] + initial_state(words)
     lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
-                  + [f"v(dout{i})" for i in range(BITS)])
+                  + [f"v(dout{i})" for i in range(BITS)] + start_saves(words), uic=True)
+    lines += ["* cells still at their start state just before the first write's edge"]
+    lines += start_checks(words, START + period - 0.5e-9)
     lines += ["* results"] + checks
     lines.append(f".meas tran bits_ok param='{' + '.join(totals)}'")
     lines.append(".end")
@@ -156,8 +202,10 @@ def access():
     lines = header("access", "far row and column, reads of 0 and 1 in each speed at 125 MHz") + stimulus(cycles, period)
     lines += [""] + macro("vddm vddm 0 {vdd}")
     lines += ["", "* every cell starts as the complement of what is written to it"] + initial_state(words)
-    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)", "v(dout15)"]
-                  + [f"v(dout{i})" for i in range(BITS)])
+    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
+                  + [f"v(dout{i})" for i in range(BITS)] + start_saves(words), uic=True)
+    lines += ["* cells still at their start state just before the first write's edge"]
+    lines += start_checks(words, START + period - 0.5e-9)
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               ".meas tran fast_ns param='max(acc4, acc5) * 1e9'",

@@ -209,3 +209,84 @@ def test_stuck_dout_fails_visibly(tmp_path):
     assert {"fast_ns", "robust_ns"} <= failed
     assert "failed" in output
     assert figures["bits_ok"] == 77
+
+
+# start-state count of the decks that start from .ic
+
+def start_deck(lines, value, time):
+    """A stand-in array whose cell (address, bit) holds value(address, bit) on n2 and n3.
+
+    value gives 1 or 0 for a cell at that level (n3 the opposite), or None for a cell left
+    between the rails. Bit i of word A sits in slice i, column A mod 2, row A div 2.
+    """
+    text = ["* stand-in array for the start-state measures", f".param vdd={VDD}",
+            ".subckt cell v2=0 v3=0", "vn2 n2 0 {v2}", "vn3 n3 0 {v3}", ".ends"]
+    for bit in range(gen.BITS):
+        text.append(f".subckt slice{bit}")
+        for address in range(16):
+            level = value(address, bit)
+            v2, v3 = (0.44 * VDD, 0.44 * VDD) if level is None else (VDD * level, VDD * (1 - level))
+            text.append(f"xc{address % 2}r{address // 2} cell v2={v2:.4g} v3={v3:.4g}")
+        text.append(".ends")
+    text += [".subckt array"] + [f"xs{bit} slice{bit}" for bit in range(gen.BITS)] + [".ends"]
+    text += [".subckt ilmdice", "xarr array", ".ends", "xdut ilmdice"]
+    return text + [f".tran 0.1n {time + 1e-9:.6g}"] + measures(lines) + [".end"]
+
+
+def checkerboard_start(address, bit):
+    """The complement of the checkerboard: 0x5555 at even addresses, so bit 0 of word 0 is 1."""
+    return int((address + bit) % 2 == 0)
+
+
+def test_start_state_counts_every_cell(tmp_path):
+    words = {address: gen.checkerboard(address) for address in range(16)}
+    lines = gen.start_checks(words, 5e-9)
+    figures, _, _ = simulate(tmp_path, start_deck(lines, checkerboard_start, 5e-9))
+    assert figures["start_ok"] == 256
+    assert [figures[f"start{address}"] for address in range(16)] == [16] * 16
+
+
+def test_start_state_counts_flipped_and_balanced_cells_as_lost(tmp_path):
+    words = {address: gen.checkerboard(address) for address in range(16)}
+    lines = gen.start_checks(words, 5e-9)
+    flipped = {(5, 0), (5, 1), (5, 9)}
+
+    def value(address, bit):
+        if (address, bit) == (12, 3):
+            return None
+        start = checkerboard_start(address, bit)
+        return 1 - start if (address, bit) in flipped else start
+
+    figures, _, _ = simulate(tmp_path, start_deck(lines, value, 5e-9))
+    assert figures["start5"] == 13
+    assert figures["start12"] == 15
+    assert figures["start_ok"] == 252
+
+
+def test_start_state_of_the_inverse_pattern(tmp_path):
+    # the inverse checkerboard starts from the checkerboard itself: every cell of the
+    # checkerboard's start is then wrong
+    words = {address: gen.checkerboard(address) ^ 0xFFFF for address in range(16)}
+    lines = gen.start_checks(words, 5e-9)
+    figures, _, _ = simulate(tmp_path, start_deck(lines, checkerboard_start, 5e-9))
+    assert figures["start_ok"] == 0
+    figures, _, _ = simulate(tmp_path, start_deck(lines, lambda a, b: 1 - checkerboard_start(a, b), 5e-9))
+    assert figures["start_ok"] == 256
+
+
+def test_start_state_without_cells_fails_visibly(tmp_path):
+    words = {address: gen.checkerboard(address) for address in range(16)}
+    lines = gen.start_checks(words, 5e-9)
+    text = ["* no array", f".param vdd={VDD}", "v1 a 0 1", "r1 a 0 1k", ".save v(a)", ".tran 0.1n 6n"] + measures(lines) + [".end"]
+    figures, failed, output = simulate(tmp_path, text)
+    assert "start_ok" not in figures
+    assert "start_ok" in failed
+    assert "failed" in output
+
+
+def test_decks_that_start_from_ic_check_their_start(tmp_path):
+    for lines in (gen.access(), gen.pattern("pattern_cb", False), gen.pattern("pattern_inv", True)):
+        text = "\n".join(lines)
+        assert re.search(r"^\.tran \S+ \S+ uic$", text, re.M)
+        assert len(re.findall(r"^\.ic ", text, re.M)) == 256
+        assert ".meas tran start_ok " in text

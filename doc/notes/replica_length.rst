@@ -1,45 +1,60 @@
 Replica pull-down count
 =======================
 
-The fast split is set by how many of the eight replica cells pull the replica
-bitline. These are the splits at slice 15 from the read-path bring-up deck
-(schematic, no mismatch), in mV:
+The fast split is set by how many replica cells pull the replica bitline and
+by how many cell loads that bitline carries. The design review's aim (R2) is a
+fast split of 130 mV or more at every corner and under 200 mV at the weakest,
+so that robust mode timed as fast mode fails split_robust (200 mV or more) and
+a broken robust-segment switch cannot pass.
+
+First attempt, in the read-path bring-up deck (schematic, no mismatch, mV):
 
 ==========  =====  =======  ======  ======  =======
 Cells       tt     ss_cold  sf_hot  ff_hot  fs_cold
 ==========  =====  =======  ======  ======  =======
-4           95     -        -       -       -
-3           196    177      101     83      273
-2           325    305      198     125     330
+4 of 8      95     -        -       -       -
+3 of 8      196    177      101     83      273
+2 of 8      325    305      198     125     330
 ==========  =====  =======  ======  ======  =======
 
-With four cells the sense enable came 50 ps after the wordline at tt, and the
-split was too small to cover the offset. Three cells left ff_hot at 83 mV.
-Two cells give the least spread and the largest worst case, so the replica
-uses two. ff_hot stays under the 130 mV floor that the plan aimed at, while
-sf_hot, the weakest corner for cell current, is just under 200 mV as planned.
-The robust segment doubles the replica bitline and gives 446 mV or more.
+That deck had no XSPICE device, so ngspice ran it at trtol 7, which is too
+coarse for these figures (see simulator_tolerance.rst); its spread over the
+corners is not to be relied on. Two of eight cells were kept. In the access
+bench (trtol 1) they gave 220 mV at sf_hot, 281 at ff_hot, 293 at tt, 312 at
+ss_cold and 367 at fs_cold: over the aim's 200 mV, so the planted fault that
+ties off the robust-segment switch was not caught.
 
-The spread comes from the replica wordline leading the decoded wordline by a
-gate-delay difference that does not track the cell current across corners.
-Tracking it better (a replica wordline driven through a copy of the decoder
-stages, less the lead) is the next step if the margin rows need it.
+The sense bench, run at trtol 7 at the time, showed the split spreading by 40
+to 75 mV per sigma with mismatch, and left the margin rows at -22 and 12 mV at
+ff_hot. Run at trtol 1 the spread is 29 to 43 mV per sigma and every corner
+met both margin rows with two of eight cells (103 mV the least, at sf_hot). So
+the fast split could come down towards the aim.
 
-With the final sense amplifier on the bitlines and all 16 amplifiers on sae,
-the nominal fast split in the access bench is 220 mV at sf_hot, 277 mV at
-ff_hot, 295 mV at tt, 314 mV at ss_cold and 368 mV at fs_cold, so it no
-longer drops under 200 mV at the weakest corner. Two things follow.
+Second attempt, in the access bench at sf_hot (trtol 1, uic start, nominal,
+`signoff sim` on copies of ilm_replica), fast and robust split in mV:
 
-The split spreads with mismatch by 40 to 75 mV per sigma (sense bench, 30
-samples a corner), far more than the 8 mV of the plan. At ff_hot the mean is
-about 208 mV and the margin rows come out at -22 and 12 mV against 40 mV.
-The offset itself is 5.2 to 6.9 mV per sigma, within its budget, so the
-spread of the timing between the replica and the real bitline is what to
-mend: the replica has only two pulling cells of minimum size, and its
-wordline driver and the decoder's do not match.
+====================  ==========  ============
+Replica               fast split  robust split
+====================  ==========  ============
+2 pull, 8 loads       220         429
+2 pull, 6 loads       201         417
+2 pull, 4 loads       187         402
+3 pull, 8 loads       138         284
+3 pull, 10 loads      149         299
+3 pull, 14 loads      170         318
+====================  ==========  ============
 
-The planted fault that ties off the robust-segment switch is no longer
-caught by split_robust, because robust mode timed as fast mode still gives
-220 mV or more. Lowering the fast split to catch it would cut the margin
-rows further, so the fault stays listed as open until the split spread is
-mended or the model's robust access catches it.
+Three pulling cells on fourteen loads were chosen over two on four, which give
+a similar split: the replica bitline's own discharge is then a larger part of
+the sense-enable delay, so it follows the cell current over the corners rather
+than the detector's and driver's gate delays, and three cells average their
+mismatch. At the other corners the access bench gives 237 mV at tt, 268 at
+ss_cold, 222 at ff_hot and 307 at fs_cold (robust 391 to 512 mV), so the aim
+is met at every corner. The six cells added to the replica column lengthen it
+by about 16 um (2.7 um a cell, as estimated for the array) and draw only their
+leakage.
+
+The remaining spread over the corners (170 to 307 mV) comes from the replica
+wordline leading the decoded wordline by a gate-delay difference that does not
+track the cell current. A replica wordline driven through a copy of the
+decoder stages is the next step if later margins need it.

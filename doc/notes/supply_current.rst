@@ -6,7 +6,11 @@ and averages the macro's supply current over the last 12 pairs. The first run
 of the read path with the first-cut sense amplifier gave 1.08 mA at tt. With
 the final sense amplifier (8/0.3 um input pair, 4/0.3 um latch and two
 inverters ahead of the output latch, chosen for offset) it gives 1.203 mA,
-just over the specification's 1.2 mA (schematic, clean-clone run of CI).
+just over the specification's 1.2 mA (schematic, clean-clone run of CI on
+22 December 2026). With the replica of three pulling cells on fourteen loads
+(replica_length.rst) it is 1.206 mA (rw250 at tt through `signoff sim`, 23
+December 2026): the six added replica cells are precharged every read, which
+costs a little more than the smaller bitline swing saves.
 
 Where it goes, estimated from the loads: a write raises the read wordline of
 the whole row, so all 32 columns discharge a bitline through the read port

@@ -49,7 +49,7 @@ raises the decoded read wordline. On a write it also raises the write
 wordline of the addressed column and enables the 16 write drivers for the
 rest of the high phase.
 
-On a read, two of the eight replica cells discharge the replica bitline. A
+On a read, three of the fourteen replica cells discharge the replica bitline. A
 skewed inverter detects it and a two-stage driver fires sae into the 16
 StrongARM sense amplifiers. sae also ends the wordline, which caps the
 bitline swing. In robust mode the replica bitline gets a second segment of
