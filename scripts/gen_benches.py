@@ -148,9 +148,10 @@ def header(title, about):
 def tail(stop, saves, uic=False):
     """Options, saved vectors and the transient.
 
-    A deck that starts from .ic runs with uic and a 0.5 ns largest step; at tt the access
-    bench's figures moved by less than 1 ps and 3 mV against the operating-point start
-    with a 0.1 ns step, and it ran in 130 s instead of 230 s.
+    A deck that starts from .ic runs with uic and a 0.5 ns largest step. At tt, against
+    the operating-point start with a 0.1 ns step, uic moved the access bench's figures by
+    at most 2.3 ps and 1 mV (230 s of CPU down to 130 s), and the 0.5 ns step by at most
+    2.6 ps and 2.2 mV.
     """
     lines = ["", ".options klu bypass=1"]
     for start in range(0, len(saves), 16):

@@ -84,8 +84,8 @@ ramp with reset asserted is covered by rw250.
 ## Results
 
 Every figure is from the schematic (no layout yet), with estimated wire
-loads, from the clean-clone CI run of this first cut (`signoff run` through
-.ci/run, 22 December 2026) unless the row says otherwise. Corners are those of
+loads, from the clean-clone CI run of commit ba42a6e (`signoff run` through
+.ci/run, 23 December 2026, SIGNOFF OPEN). Corners are those of
 signoff/ilmdice.limits.toml.
 
 | Row | Limit | Worst | Where | Status |
@@ -93,51 +93,64 @@ signoff/ilmdice.limits.toml.
 | pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
 | pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
 | rw250_readback (bits) | at least 256 | 256 | tt | met |
-| supply_current | at most 1.2 mA | 1.203 mA | tt | missed, open |
-| access_fast (clock to dout, fast) | at most 4.0 ns | 2.89 ns | ss_cold | met |
-| access_fast_typical (stretch) | at most 2.2 ns | 1.99 ns | tt | met |
-| split_robust | at least 200 mV | 429 mV | sf_hot | met |
-| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | -22 mV | ff_hot | missed, open |
-| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 12 mV | ff_hot | missed, open |
+| supply_current | at most 1.2 mA | 1.206 mA | tt | missed, open |
+| access_fast (clock to dout, fast) | at most 4.0 ns | 2.86 ns | ss_cold | met |
+| access_fast_typical (stretch) | at most 2.2 ns | 1.97 ns | tt | met |
+| split_robust | at least 200 mV | 318 mV | sf_hot | met |
+| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 87 mV | sf_hot | met |
+| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 66 mV | sf_hot | met |
 | strike_hold (cells flipped) | 0 | 0 | every corner | met |
 | strike_read (stretch, cells flipped) | 0 | 8 | tt, ff_hot, sf_hot | missed, open |
 | hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
 | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
 | race_margin (the project's own row) | at least 0.3 ns | 0.39 ns | fs_cold | met |
+| start_state_checkerboard, _inverse, _access (the project's own rows) | 256 cells | 256 | every corner | met |
 
-The strike, leakage and pair-charge figures come from runs of those benches
-at each corner during development, and agree with CI's.
+Both planted faults are caught: the robust-segment switch tied off gives a
+robust split of 172 mV at sf_hot (split_robust), and n3's pull-down gated by
+n2 flips 3 cells in hold at every corner (strike_hold).
 
-Fast and robust split at slice 15 in the access bench (nominal, mV):
+Per corner, from the same run (access bench nominal, sense bench 30 samples):
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| fast split | 293 | 312 | 281 | 220 | 367 |
-| robust split | 539 | 472 | 535 | 429 | 653 |
-| fast access, ns | 1.99 | 2.89 | 1.62 | 2.54 | 1.53 |
-| robust access, ns | 2.05 | 3.03 | 1.67 | 2.62 | 1.59 |
+| fast split, mV | 237 | 268 | 222 | 170 | 307 |
+| robust split, mV | 422 | 407 | 391 | 318 | 512 |
+| fast access, ns | 1.97 | 2.86 | 1.61 | 2.53 | 1.52 |
+| robust access, ns | 2.02 | 2.95 | 1.65 | 2.58 | 1.56 |
+| margin read 0 / read 1 (3 sigma), mV | 143 / 116 | 141 / 137 | 128 / 110 | 87 / 66 | 211 / 178 |
+| sense split read 0 / read 1, mean, mV | 257 / 231 | 258 / 261 | 214 / 202 | 177 / 165 | 335 / 302 |
+| sense split, sigma, mV | 37 / 36 | 39 / 40 | 28 / 28 | 30 / 30 | 42 / 39 |
+| sense-amplifier offset, sigma, mV | 6.6 | 5.3 | 7.9 | 7.3 | 6.1 |
+| race margin, ns | 0.60 | 0.70 | 0.55 | 0.89 | 0.39 |
 
-The sense bench, which is the same read path with one full slice and
-mismatch on every device, gives a mean fast split of 323 and 312 mV at tt for
-reads of 0 and 1, beside the access bench's 293 mV.
-The sense amplifier's offset is 5.2 to 6.9 mV per sigma over the corners.
+The fast split meets the design review's aim (130 mV or more everywhere,
+under 200 mV at the weakest corner). The sense bench's mean split at tt (257
+and 231 mV) stands beside the access bench's 237 mV on the same read path.
 
-What each bench costs on this machine, one ngspice thread a run:
+What each bench costs on this machine, one ngspice thread a run. Times are
+each run's wall time in that CI run; five runs shared the eight cores, so each
+had a core to itself and its wall time stands for its CPU time. Peak memory is
+the resident size of one run measured with /usr/bin/time during development
+(access at ss_cold, pattern_cb at sf_hot, sense at ff_hot, rw250 at tt).
 
-| Bench | Runs in CI | CPU time a run | Peak memory |
-|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 21 to 29 min | 3.8 GB |
-| access | 5, and 5 more for a planted fault | 5 to 10 min | 3.8 GB |
-| rw250 | 1 | 11 min | 3.8 GB |
-| sense | 150 | 23 to 190 s (loaded machine) | 1.4 GB |
-| race | 5 | 31 to 44 s | 0.9 GB |
-| seu_hold, seu_read, leak, qcrit_pair | 5 each | 2 to 20 s | 0.4 GB |
+| Bench | Runs in CI | Time a run at ss_cold | Time a run, all corners | Sum | Peak memory |
+|---|---|---|---|---|---|
+| pattern_cb, pattern_inv | 10 | 16.5, 14.5 min | 12.7 to 16.7 min | 150 min | 3.8 GB |
+| access | 5, and 5 more for a planted fault | 2.7 min | 2.3 to 3.0 min | 26 min | 3.8 GB |
+| rw250 | 1 (tt only) | - | 8.9 min | 9 min | 3.8 GB |
+| sense | 150 | 0.9 to 6.6 min | 0.9 to 6.6 min | 265 min | 1.4 GB |
+| race | 5 | 0.7 min | 0.7 to 0.8 min | 4 min | 0.9 GB |
+| seu_hold (and 5 for a fault), seu_read, leak, qcrit_pair | 25 | under 0.4 min | under 0.4 min | 3 min | 0.4 GB |
 
 Five whole-macro runs fit in memory at once, so CI runs signoff with -j 5 on
-this 8-core machine. The specification table took 85 minutes and the planted
-faults 20 more, so CI took 106 minutes, over the 30 minutes aimed at and
-close under CI's limit of 120. A 2-core machine would not fit in the limit. The pattern runs are most of it (two waves of about 27
-minutes). At ss_cold a pattern run took 21 min and an access run 5 min.
+this 8-core machine. The specification table took 5,325 s and the planted
+faults 463 s, so .ci/run took 5,790 s (97 minutes), under CI's limit of 120
+but far over the 30 minutes aimed at; a 2-core machine would not fit. The
+sense bench is now the largest part; its runs at ss_cold and fs_cold are the
+longest, and the offset search's sub-millivolt steps, which leave the
+amplifier slow to decide, are the likely cause (not yet profiled). The
+pattern runs took 21 to 29 minutes each before their uic start (22 December).
 
 ## Running it
 
@@ -161,6 +174,26 @@ benches. `make pex`, `make model`, `make logic` and `make sheet` stop with a
 message: the drawn column, the model, the logic flow and the datasheet are not
 built yet. `make benches` writes the whole-macro decks again from
 scripts/gen_benches.py.
+
+## Simulator settings
+
+Every bench runs with `.options klu` and trtol=1 (signoff/ilmdice.toml). ngspice
+forces trtol to 1 whenever an XSPICE device is present, as in the whole-macro
+decks with the sequencer's bridges; the other benches get the same setting,
+because at ngspice's default of 7 the sense bench's split came out 50 mV
+larger than the access bench's (doc/notes/simulator_tolerance.rst).
+
+The access and pattern decks set every cell by .ic and start with uic, which
+skips an operating point that cost about 75 s a run (ngspice's .ic scans all
+nodes for each held node on every iteration). Under uic the other nodes start
+at 0 V and the supplies step on at t = 0, so each of these decks counts the
+cells still at their start state when the first write begins (the project's
+rows start_state_checkerboard, start_state_inverse and start_state_access).
+At tt, against an operating-point start with a 0.1 ns largest step, uic moved
+the access bench's figures by at most 2.3 ps and 1 mV and cut its run from
+230 to 130 s, and a 0.5 ns largest step moved them by at most 2.6 ps and
+2.2 mV (signoff sim on copies of the deck, before the replica change).
+rw250 starts from a supply ramp.
 
 ## Layout of the repository
 
