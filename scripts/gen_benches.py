@@ -25,6 +25,11 @@ def cell_nodes(address, bit):
     return f"xdut.xarr.xs{bit}.xc{column}r{row}"
 
 
+def start_word(words, address):
+    """What a cell of address holds at the start: the complement of what is written to it."""
+    return ~words.get(address, checkerboard(address)) & 0xFFFF
+
+
 def initial_state(words):
     """.ic lines that set every cell to the complement of the data it will be written with.
 
@@ -35,7 +40,7 @@ def initial_state(words):
     """
     lines = []
     for address in range(16):
-        data = ~words.get(address, checkerboard(address)) & 0xFFFF
+        data = start_word(words, address)
         for bit in range(BITS):
             one = (data >> bit) & 1
             cell = cell_nodes(address, bit)
@@ -52,7 +57,7 @@ def start_checks(words, time):
     """
     lines, totals = [], []
     for address in range(16):
-        data = ~words.get(address, checkerboard(address)) & 0xFFFF
+        data = start_word(words, address)
         terms = []
         for bit in range(BITS):
             cell = cell_nodes(address, bit)
@@ -67,7 +72,7 @@ def start_checks(words, time):
     return lines
 
 
-def start_saves(words):
+def start_saves():
     return [f"v({cell_nodes(address, bit)}.{node})" for address in range(16) for bit in range(BITS)
             for node in ("n2", "n3")]
 
@@ -160,6 +165,18 @@ def tail(stop, saves, uic=False):
     return lines + [""]
 
 
+def complement_start(words, stop, saves, first_edge):
+    """.ic at the complement of words, the uic transient and the start-state count."""
+    lines = ["", "* every cell starts as the complement of what is written to it"] + initial_state(words)
+    lines += tail(stop, saves + start_saves(), uic=True)
+    lines += ["* cells still at their start state just before the first write's edge"]
+    return lines + start_checks(words, first_edge - 0.5e-9)
+
+
+READ_SAVES = (["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
+              + [f"v(dout{i})" for i in range(BITS)])
+
+
 def pattern(name, inverse):
     period = 8e-9
     words = {address: checkerboard(address) ^ (0xFFFF if inverse else 0) for address in range(16)}
@@ -172,11 +189,7 @@ def pattern(name, inverse):
     stop = START + len(cycles) * period
     about = ("inverse " if inverse else "") + "checkerboard through all 16 words, read back fast and robust at 125 MHz"
     lines = header(name, about) + stimulus(cycles, period) + [""] + macro("vddm vddm 0 {vdd}")
-    lines += ["", "* every cell starts as the complement of what is written to it"] + initial_state(words)
-    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
-                  + [f"v(dout{i})" for i in range(BITS)] + start_saves(words), uic=True)
-    lines += ["* cells still at their start state just before the first write's edge"]
-    lines += start_checks(words, START + period - 0.5e-9)
+    lines += complement_start(words, stop, READ_SAVES, START + period)
     lines += ["* results"] + checks
     lines.append(f".meas tran bits_ok param='{' + '.join(totals)}'")
     lines.append(".end")
@@ -202,11 +215,7 @@ def access():
     stop = START + len(cycles) * period
     lines = header("access", "far row and column, reads of 0 and 1 in each speed at 125 MHz") + stimulus(cycles, period)
     lines += [""] + macro("vddm vddm 0 {vdd}")
-    lines += ["", "* every cell starts as the complement of what is written to it"] + initial_state(words)
-    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
-                  + [f"v(dout{i})" for i in range(BITS)] + start_saves(words), uic=True)
-    lines += ["* cells still at their start state just before the first write's edge"]
-    lines += start_checks(words, START + period - 0.5e-9)
+    lines += complement_start(words, stop, READ_SAVES, START + period)
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               ".meas tran fast_ns param='max(acc4, acc5) * 1e9'",

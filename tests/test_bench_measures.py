@@ -284,7 +284,7 @@ def test_start_state_without_cells_fails_visibly(tmp_path):
     assert "failed" in output
 
 
-def test_decks_that_start_from_ic_check_their_start(tmp_path):
+def test_decks_that_start_from_ic_check_their_start():
     for lines in (gen.access(), gen.pattern("pattern_cb", False), gen.pattern("pattern_inv", True)):
         text = "\n".join(lines)
         assert re.search(r"^\.tran \S+ \S+ uic$", text, re.M)
