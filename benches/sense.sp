@@ -1,6 +1,7 @@
 * sense: fast-mode split of the macro's read path and the offset of the same sense amplifier
-* Reads a 0 (row 7, column 1) and a 1 (row 7, column 0) on slice 15's full read path, then
-* finds that sense amplifier's offset by a binary search on its own bitline pair.
+* After one full read cycle, reads a 0 (row 7, column 1) and a 1 (row 7, column 0) on slice
+* 15's full read path, then finds that sense amplifier's offset by a binary search on its own
+* bitline pair.
 
 .include ../circuits/ilm_ctrl.sp
 .include ../circuits/ilm_decoder.sp
@@ -18,18 +19,19 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 2e-09 100p 100p 3.9e-09 6e-09)
 xb_clk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_1
 
-* sequencer outputs through their own kit buffers: row 7 for the two reads, then no row
-vrow row_src 0 pwl(0 {vdd} 1.3e-08 {vdd} 1.31e-08 0)
+* sequencer outputs through their own kit buffers: row 7 for the three reads, then no row
+vrow row_src 0 pwl(0 {vdd} 1.9e-08 {vdd} 1.91e-08 0)
 xb_ra2 row_src vss vss vdd vdd ra2 sky130_fd_sc_hd__buf_6
 xb_ra1 row_src vss vss vdd vdd ra1 sky130_fd_sc_hd__buf_6
 xb_ra0 row_src vss vss vdd vdd ra0 sky130_fd_sc_hd__buf_6
 xb_ra2_n vss vss vss vdd vdd ra2_n sky130_fd_sc_hd__buf_6
 xb_ra1_n vss vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
 xb_ra0_n vss vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
-* column 1 for the read of 0 and the offset search, column 0 for the read of 1
-vcol1 col1_src 0 pwl(0 0 7e-09 0 7.1e-09 {vdd} 1.3e-08 {vdd} 1.31e-08 0)
+* column 0 for the first read (a 1, unmeasured) and the read of 1, column 1 for the read of
+* 0 and the offset search, so that every measured read toggles dout
+vcol1 col1_src 0 pwl(0 {vdd} 7e-09 {vdd} 7.1e-09 0 1.3e-08 0 1.31e-08 {vdd} 1.9e-08 {vdd} 1.91e-08 0)
 vcol0 col0_src 0 {vdd}
-vcol0n col0n_src 0 pwl(0 {vdd} 7e-09 {vdd} 7.1e-09 0 1.3e-08 0 1.31e-08 {vdd})
+vcol0n col0n_src 0 pwl(0 0 7e-09 0 7.1e-09 {vdd} 1.3e-08 {vdd} 1.31e-08 0 1.9e-08 0 1.91e-08 {vdd})
 xb_rcol1_n col1_src vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_8
 xb_rcol0_n col0n_src vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_8
 xb_wcol1 vss vss vss vdd vdd wcol1 sky130_fd_sc_hd__buf_8
@@ -225,14 +227,58 @@ cw_sae sae vss {150f*wire}
 .ic v(xrow28.n0)=0 v(xrow28.n2)=0 v(xrow28.n1)={vdd} v(xrow28.n3)={vdd}
 .ic v(xrow29.n0)={vdd} v(xrow29.n2)={vdd} v(xrow29.n1)=0 v(xrow29.n3)=0
 
+* Start. The deck starts with uic, because at ss_cold with mismatch the operating point
+* failed and gmin stepping left clk at 0.75 V behind a buffer whose input was 0, which fired a
+* false sae. Every storage circuit is set here, and the bitlines and the replica are set
+* precharged; start_ok counts what must hold just before the first clock edge.
+.ic v(xsa.q)=0 v(xsa.q_n)={vdd} v(xsa.set_n)={vdd} v(xsa.reset_n)={vdd} v(xsa.set)=0 v(xsa.reset)=0 v(xsa.drain_bl)={vdd} v(xsa.drain_blb)={vdd} v(xsa.sae_n)={vdd} v(xsa.sae_d1)={vdd} v(xsa.sae_d2)=0 v(xsa.clamp_n)={vdd}
+.ic v(xsa_o0.q)=0 v(xsa_o0.q_n)={vdd} v(xsa_o0.set_n)={vdd} v(xsa_o0.reset_n)={vdd} v(xsa_o0.set)=0 v(xsa_o0.reset)=0 v(xsa_o0.drain_bl)={vdd} v(xsa_o0.drain_blb)={vdd} v(xsa_o0.sae_n)={vdd} v(xsa_o0.sae_d1)={vdd} v(xsa_o0.sae_d2)=0 v(xsa_o0.clamp_n)={vdd}
+.ic v(xsa_o1.q)=0 v(xsa_o1.q_n)={vdd} v(xsa_o1.set_n)={vdd} v(xsa_o1.reset_n)={vdd} v(xsa_o1.set)=0 v(xsa_o1.reset)=0 v(xsa_o1.drain_bl)={vdd} v(xsa_o1.drain_blb)={vdd} v(xsa_o1.sae_n)={vdd} v(xsa_o1.sae_d1)={vdd} v(xsa_o1.sae_d2)=0 v(xsa_o1.clamp_n)={vdd}
+.ic v(xsa_o2.q)=0 v(xsa_o2.q_n)={vdd} v(xsa_o2.set_n)={vdd} v(xsa_o2.reset_n)={vdd} v(xsa_o2.set)=0 v(xsa_o2.reset)=0 v(xsa_o2.drain_bl)={vdd} v(xsa_o2.drain_blb)={vdd} v(xsa_o2.sae_n)={vdd} v(xsa_o2.sae_d1)={vdd} v(xsa_o2.sae_d2)=0 v(xsa_o2.clamp_n)={vdd}
+.ic v(xsa_o3.q)=0 v(xsa_o3.q_n)={vdd} v(xsa_o3.set_n)={vdd} v(xsa_o3.reset_n)={vdd} v(xsa_o3.set)=0 v(xsa_o3.reset)=0 v(xsa_o3.drain_bl)={vdd} v(xsa_o3.drain_blb)={vdd} v(xsa_o3.sae_n)={vdd} v(xsa_o3.sae_d1)={vdd} v(xsa_o3.sae_d2)=0 v(xsa_o3.clamp_n)={vdd}
+.ic v(xsa_o4.q)=0 v(xsa_o4.q_n)={vdd} v(xsa_o4.set_n)={vdd} v(xsa_o4.reset_n)={vdd} v(xsa_o4.set)=0 v(xsa_o4.reset)=0 v(xsa_o4.drain_bl)={vdd} v(xsa_o4.drain_blb)={vdd} v(xsa_o4.sae_n)={vdd} v(xsa_o4.sae_d1)={vdd} v(xsa_o4.sae_d2)=0 v(xsa_o4.clamp_n)={vdd}
+.ic v(xsa_o5.q)=0 v(xsa_o5.q_n)={vdd} v(xsa_o5.set_n)={vdd} v(xsa_o5.reset_n)={vdd} v(xsa_o5.set)=0 v(xsa_o5.reset)=0 v(xsa_o5.drain_bl)={vdd} v(xsa_o5.drain_blb)={vdd} v(xsa_o5.sae_n)={vdd} v(xsa_o5.sae_d1)={vdd} v(xsa_o5.sae_d2)=0 v(xsa_o5.clamp_n)={vdd}
+.ic v(xsa_o6.q)=0 v(xsa_o6.q_n)={vdd} v(xsa_o6.set_n)={vdd} v(xsa_o6.reset_n)={vdd} v(xsa_o6.set)=0 v(xsa_o6.reset)=0 v(xsa_o6.drain_bl)={vdd} v(xsa_o6.drain_blb)={vdd} v(xsa_o6.sae_n)={vdd} v(xsa_o6.sae_d1)={vdd} v(xsa_o6.sae_d2)=0 v(xsa_o6.clamp_n)={vdd}
+.ic v(xsa_o7.q)=0 v(xsa_o7.q_n)={vdd} v(xsa_o7.set_n)={vdd} v(xsa_o7.reset_n)={vdd} v(xsa_o7.set)=0 v(xsa_o7.reset)=0 v(xsa_o7.drain_bl)={vdd} v(xsa_o7.drain_blb)={vdd} v(xsa_o7.sae_n)={vdd} v(xsa_o7.sae_d1)={vdd} v(xsa_o7.sae_d2)=0 v(xsa_o7.clamp_n)={vdd}
+.ic v(xsa_o8.q)=0 v(xsa_o8.q_n)={vdd} v(xsa_o8.set_n)={vdd} v(xsa_o8.reset_n)={vdd} v(xsa_o8.set)=0 v(xsa_o8.reset)=0 v(xsa_o8.drain_bl)={vdd} v(xsa_o8.drain_blb)={vdd} v(xsa_o8.sae_n)={vdd} v(xsa_o8.sae_d1)={vdd} v(xsa_o8.sae_d2)=0 v(xsa_o8.clamp_n)={vdd}
+.ic v(xsa_o9.q)=0 v(xsa_o9.q_n)={vdd} v(xsa_o9.set_n)={vdd} v(xsa_o9.reset_n)={vdd} v(xsa_o9.set)=0 v(xsa_o9.reset)=0 v(xsa_o9.drain_bl)={vdd} v(xsa_o9.drain_blb)={vdd} v(xsa_o9.sae_n)={vdd} v(xsa_o9.sae_d1)={vdd} v(xsa_o9.sae_d2)=0 v(xsa_o9.clamp_n)={vdd}
+.ic v(xsa_o10.q)=0 v(xsa_o10.q_n)={vdd} v(xsa_o10.set_n)={vdd} v(xsa_o10.reset_n)={vdd} v(xsa_o10.set)=0 v(xsa_o10.reset)=0 v(xsa_o10.drain_bl)={vdd} v(xsa_o10.drain_blb)={vdd} v(xsa_o10.sae_n)={vdd} v(xsa_o10.sae_d1)={vdd} v(xsa_o10.sae_d2)=0 v(xsa_o10.clamp_n)={vdd}
+.ic v(xsa_o11.q)=0 v(xsa_o11.q_n)={vdd} v(xsa_o11.set_n)={vdd} v(xsa_o11.reset_n)={vdd} v(xsa_o11.set)=0 v(xsa_o11.reset)=0 v(xsa_o11.drain_bl)={vdd} v(xsa_o11.drain_blb)={vdd} v(xsa_o11.sae_n)={vdd} v(xsa_o11.sae_d1)={vdd} v(xsa_o11.sae_d2)=0 v(xsa_o11.clamp_n)={vdd}
+.ic v(xsa_o12.q)=0 v(xsa_o12.q_n)={vdd} v(xsa_o12.set_n)={vdd} v(xsa_o12.reset_n)={vdd} v(xsa_o12.set)=0 v(xsa_o12.reset)=0 v(xsa_o12.drain_bl)={vdd} v(xsa_o12.drain_blb)={vdd} v(xsa_o12.sae_n)={vdd} v(xsa_o12.sae_d1)={vdd} v(xsa_o12.sae_d2)=0 v(xsa_o12.clamp_n)={vdd}
+.ic v(xsa_o13.q)=0 v(xsa_o13.q_n)={vdd} v(xsa_o13.set_n)={vdd} v(xsa_o13.reset_n)={vdd} v(xsa_o13.set)=0 v(xsa_o13.reset)=0 v(xsa_o13.drain_bl)={vdd} v(xsa_o13.drain_blb)={vdd} v(xsa_o13.sae_n)={vdd} v(xsa_o13.sae_d1)={vdd} v(xsa_o13.sae_d2)=0 v(xsa_o13.clamp_n)={vdd}
+.ic v(xsa_o14.q)=0 v(xsa_o14.q_n)={vdd} v(xsa_o14.set_n)={vdd} v(xsa_o14.reset_n)={vdd} v(xsa_o14.set)=0 v(xsa_o14.reset)=0 v(xsa_o14.drain_bl)={vdd} v(xsa_o14.drain_blb)={vdd} v(xsa_o14.sae_n)={vdd} v(xsa_o14.sae_d1)={vdd} v(xsa_o14.sae_d2)=0 v(xsa_o14.clamp_n)={vdd}
+.ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(sa_bl)={vdd} v(sa_blb)={vdd}
+.ic v(xrep.rbl)={vdd} v(xrep.rblb)={vdd} v(xrep.rseg)={vdd} v(xrep.rsegb)={vdd} v(xrep.det)=0 v(xrep.sae_n)={vdd} v(sae)=0
+* the replica's load cells, until they are wired to hold no state
+.ic v(xrep.xr3.n0)=0 v(xrep.xr3.n2)=0 v(xrep.xr3.n1)={vdd} v(xrep.xr3.n3)={vdd}
+.ic v(xrep.xr4.n0)=0 v(xrep.xr4.n2)=0 v(xrep.xr4.n1)={vdd} v(xrep.xr4.n3)={vdd}
+.ic v(xrep.xr5.n0)=0 v(xrep.xr5.n2)=0 v(xrep.xr5.n1)={vdd} v(xrep.xr5.n3)={vdd}
+.ic v(xrep.xr6.n0)=0 v(xrep.xr6.n2)=0 v(xrep.xr6.n1)={vdd} v(xrep.xr6.n3)={vdd}
+.ic v(xrep.xr7.n0)=0 v(xrep.xr7.n2)=0 v(xrep.xr7.n1)={vdd} v(xrep.xr7.n3)={vdd}
+.ic v(xrep.xr8.n0)=0 v(xrep.xr8.n2)=0 v(xrep.xr8.n1)={vdd} v(xrep.xr8.n3)={vdd}
+.ic v(xrep.xr9.n0)=0 v(xrep.xr9.n2)=0 v(xrep.xr9.n1)={vdd} v(xrep.xr9.n3)={vdd}
+.ic v(xrep.xr10.n0)=0 v(xrep.xr10.n2)=0 v(xrep.xr10.n1)={vdd} v(xrep.xr10.n3)={vdd}
+.ic v(xrep.xr11.n0)=0 v(xrep.xr11.n2)=0 v(xrep.xr11.n1)={vdd} v(xrep.xr11.n3)={vdd}
+.ic v(xrep.xr12.n0)=0 v(xrep.xr12.n2)=0 v(xrep.xr12.n1)={vdd} v(xrep.xr12.n3)={vdd}
+.ic v(xrep.xr13.n0)=0 v(xrep.xr13.n2)=0 v(xrep.xr13.n1)={vdd} v(xrep.xr13.n3)={vdd}
+.ic v(xrep.xs0.n0)=0 v(xrep.xs0.n2)=0 v(xrep.xs0.n1)={vdd} v(xrep.xs0.n3)={vdd}
+.ic v(xrep.xs1.n0)=0 v(xrep.xs1.n2)=0 v(xrep.xs1.n1)={vdd} v(xrep.xs1.n3)={vdd}
+.ic v(xrep.xs2.n0)=0 v(xrep.xs2.n2)=0 v(xrep.xs2.n1)={vdd} v(xrep.xs2.n3)={vdd}
+.ic v(xrep.xs3.n0)=0 v(xrep.xs3.n2)=0 v(xrep.xs3.n1)={vdd} v(xrep.xs3.n3)={vdd}
+.ic v(xrep.xs4.n0)=0 v(xrep.xs4.n2)=0 v(xrep.xs4.n1)={vdd} v(xrep.xs4.n3)={vdd}
+.ic v(xrep.xs5.n0)=0 v(xrep.xs5.n2)=0 v(xrep.xs5.n1)={vdd} v(xrep.xs5.n3)={vdd}
+.ic v(xrep.xs6.n0)=0 v(xrep.xs6.n2)=0 v(xrep.xs6.n1)={vdd} v(xrep.xs6.n3)={vdd}
+.ic v(xrep.xs7.n0)=0 v(xrep.xs7.n2)=0 v(xrep.xs7.n1)={vdd} v(xrep.xs7.n3)={vdd}
+
 * offset search: in each of the last cycles the bitline pair of column 1 is forced to a
 * differential while precharge is off and sae is low; a decision of 1 lowers the next
-* differential, a 0 raises it, by 32, 16, ... 0.5 mV
-voc oc_src 0 pwl(0 0 1.3e-08 0 1.31e-08 {vdd})
+* differential, a 0 raises it, by 32, 16, ... 0.5 mV. An offset beyond 63 mV leaves the
+* search at its end, where in_range never crosses and the offset figures are void.
+voc oc_src 0 pwl(0 0 1.9e-08 0 1.91e-08 {vdd})
 xb_oc oc_src vss vss vdd vdd oc sky130_fd_sc_hd__buf_1
 xg_sae sae vss vss vdd vdd sae_n sky130_fd_sc_hd__inv_1
 xg_force pre_n sae_n oc vss vss vdd vdd force_n sky130_fd_sc_hd__nand3_1
-vwindow window 0 pwl(0 0 1.83e-08 0 1.84e-08 0.032 1.87e-08 0.032 1.88e-08 0 2.43e-08 0 2.44e-08 0.016 2.47e-08 0.016 2.48e-08 0 3.03e-08 0 3.04e-08 0.008 3.07e-08 0.008 3.08e-08 0 3.63e-08 0 3.64e-08 0.004 3.67e-08 0.004 3.68e-08 0 4.23e-08 0 4.24e-08 0.002 4.27e-08 0.002 4.28e-08 0 4.83e-08 0 4.84e-08 0.001 4.87e-08 0.001 4.88e-08 0 5.43e-08 0 5.44e-08 0.0005 5.47e-08 0.0005 5.48e-08 0)
+vwindow window 0 pwl(0 0 2.43e-08 0 2.44e-08 0.032 2.47e-08 0.032 2.48e-08 0 3.03e-08 0 3.04e-08 0.016 3.07e-08 0.016 3.08e-08 0 3.63e-08 0 3.64e-08 0.008 3.67e-08 0.008 3.68e-08 0 4.23e-08 0 4.24e-08 0.004 4.27e-08 0.004 4.28e-08 0 4.83e-08 0 4.84e-08 0.002 4.87e-08 0.002 4.88e-08 0 5.43e-08 0 5.44e-08 0.001 5.47e-08 0.001 5.48e-08 0 6.03e-08 0 6.04e-08 0.0005 6.07e-08 0.0005 6.08e-08 0)
 gsearch 0 acc cur='v(window)*1p/0.4n*(1-2*v(dout)/vdd)'
 cacc acc 0 1p
 racc acc 0 1e12
@@ -240,24 +286,46 @@ eref_bl ref_bl 0 vol='vdd-max(0,-v(acc))'
 eref_blb ref_blb 0 vol='vdd-max(0,v(acc))'
 xpf_bl bl1 force_n ref_bl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf_blb blb1 force_n ref_blb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
 
-.options klu bypass=1
-.save v(clk) v(sae) v(sa_bl) v(sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl7)
-.tran 0.5n 5.65e-08
+.options klu bypass=1 acct
+.save v(xsa.q_n) v(bl1) v(blb1) v(clk) v(sae) v(sa_bl) v(sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl7)
+* uic: see the start above
+.tran 0.5n 6.25e-08 uic
+
+* start: clock, sense enable and precharge at their rails, dout at its start level, column 1
+* precharged, and the two read cells holding their values, just before the first clock edge
+.meas tran clk_start find v(clk) at=1.9e-09
+.meas tran sae_start find v(sae) at=1.9e-09
+.meas tran pre_start find v(pre_n) at=1.9e-09
+.meas tran dout_start find v(dout) at=1.9e-09
+.meas tran bl1_start find v(bl1) at=1.9e-09
+.meas tran blb1_start find v(blb1) at=1.9e-09
+.meas tran one_start find v(xc0r7.n0) at=1.9e-09
+.meas tran zero_start find v(xc1r7.n0) at=1.9e-09
+.meas tran start_ok param='(clk_start < 0.1 * vdd) + (sae_start < 0.1 * vdd) + (pre_start < 0.1 * vdd) + (dout_start < 0.1 * vdd) + (bl1_start > 0.9 * vdd) + (blb1_start > 0.9 * vdd) + (one_start > 0.9 * vdd) + (zero_start < 0.1 * vdd)'
+
+* sense-amplifier inputs above vdd after each measured read, when sae falls and precharge returns
+.meas tran peak0_bl max v(sa_bl) from=8.5e-09 to=1.39e-08
+.meas tran peak0_blb max v(sa_blb) from=8.5e-09 to=1.39e-08
+.meas tran peak1_bl max v(sa_bl) from=1.45e-08 to=1.99e-08
+.meas tran peak1_blb max v(sa_blb) from=1.45e-08 to=1.99e-08
+.meas tran input_peak_mv param='(max(max(peak0_bl, peak0_blb), max(peak1_bl, peak1_blb)) - vdd) * 1e3'
 
 * split at the sense enable of each read, signed so that a wrong read is negative
-.meas tran bl_r0 find v(sa_bl) when v(sae)='vdd/2' td=2e-09 rise=1
-.meas tran blb_r0 find v(sa_blb) when v(sae)='vdd/2' td=2e-09 rise=1
-.meas tran bl_r1 find v(sa_bl) when v(sae)='vdd/2' td=8e-09 rise=1
-.meas tran blb_r1 find v(sa_blb) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran bl_r0 find v(sa_bl) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran blb_r0 find v(sa_blb) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran bl_r1 find v(sa_bl) when v(sae)='vdd/2' td=1.4e-08 rise=1
+.meas tran blb_r1 find v(sa_blb) when v(sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran split0_mv param='(blb_r0 - bl_r0) * 1e3'
 .meas tran split1_mv param='(bl_r1 - blb_r1) * 1e3'
 .meas tran split_fast_mv param='min(split0_mv, split1_mv)'
 
 * offset: the differential sa_bl - sa_blb where the decision changes; positive when the
 * amplifier needs sa_bl above sa_blb to read 1
-.meas tran acc_end find v(acc) at=5.63e-08
-.meas tran offset_mv param='acc_end * 1e3'
+.meas tran acc_end find v(acc) at=6.23e-08
+.meas tran in_range when v(range_ok)=0.5 rise=1
+.meas tran offset_mv param='acc_end * 1e3 + 0 * in_range'
 .meas tran margin0_mv param='split0_mv + 4 / 3 * offset_mv'
 .meas tran margin1_mv param='split1_mv - 4 / 3 * offset_mv'
 .end

@@ -1,4 +1,4 @@
-* seu_read: single-node strikes during a read and on half-selected cells
+* seu_read: single-node strikes on a cell during a read
 .include ../circuits/ilm_dice.sp
 .include ../circuits/ilm_precharge.sp
 
@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 * strike: 0.31 pC triangle, 100 ps rise and fall
 .param charge=0.31p edge=100p peak={charge/edge}
 
-* one access every 6 ns: reads of column read, then write pulses that half-select column half
-.param first=1n gap=6n read_width=1n write_width=3n
+* one read every 6 ns. A write opens the wordlines of its own column only, so no cell is
+* half-selected and the other column's cells see no wordline.
+.param first=1n gap=6n read_width=1n
 
 * The control block sets lead so that each strike starts as its read wordline
 * crosses half the supply, which is when a strike does the most harm. Until
@@ -32,14 +33,6 @@ vrwl_read_v1n0 rwl_in_read_v1n0 0 pwl(0 0 {first+4*gap+edge} 0 {first+4*gap+2*ed
 vrwl_read_v1n1 rwl_in_read_v1n1 0 pwl(0 0 {first+5*gap+edge} 0 {first+5*gap+2*edge} {vdd} {first+5*gap+2*edge+read_width} {vdd} {first+5*gap+3*edge+read_width} 0)
 vrwl_read_v1n2 rwl_in_read_v1n2 0 pwl(0 0 {first+6*gap+edge} 0 {first+6*gap+2*edge} {vdd} {first+6*gap+2*edge+read_width} {vdd} {first+6*gap+3*edge+read_width} 0)
 vrwl_read_v1n3 rwl_in_read_v1n3 0 pwl(0 0 {first+7*gap+edge} 0 {first+7*gap+2*edge} {vdd} {first+7*gap+2*edge+read_width} {vdd} {first+7*gap+3*edge+read_width} 0)
-vrwl_half_v0n0 rwl_in_half_v0n0 0 pwl(0 0 {first+8*gap+edge} 0 {first+8*gap+2*edge} {vdd} {first+8*gap+2*edge+write_width} {vdd} {first+8*gap+3*edge+write_width} 0)
-vrwl_half_v0n1 rwl_in_half_v0n1 0 pwl(0 0 {first+9*gap+edge} 0 {first+9*gap+2*edge} {vdd} {first+9*gap+2*edge+write_width} {vdd} {first+9*gap+3*edge+write_width} 0)
-vrwl_half_v0n2 rwl_in_half_v0n2 0 pwl(0 0 {first+10*gap+edge} 0 {first+10*gap+2*edge} {vdd} {first+10*gap+2*edge+write_width} {vdd} {first+10*gap+3*edge+write_width} 0)
-vrwl_half_v0n3 rwl_in_half_v0n3 0 pwl(0 0 {first+11*gap+edge} 0 {first+11*gap+2*edge} {vdd} {first+11*gap+2*edge+write_width} {vdd} {first+11*gap+3*edge+write_width} 0)
-vrwl_half_v1n0 rwl_in_half_v1n0 0 pwl(0 0 {first+12*gap+edge} 0 {first+12*gap+2*edge} {vdd} {first+12*gap+2*edge+write_width} {vdd} {first+12*gap+3*edge+write_width} 0)
-vrwl_half_v1n1 rwl_in_half_v1n1 0 pwl(0 0 {first+13*gap+edge} 0 {first+13*gap+2*edge} {vdd} {first+13*gap+2*edge+write_width} {vdd} {first+13*gap+3*edge+write_width} 0)
-vrwl_half_v1n2 rwl_in_half_v1n2 0 pwl(0 0 {first+14*gap+edge} 0 {first+14*gap+2*edge} {vdd} {first+14*gap+2*edge+write_width} {vdd} {first+14*gap+3*edge+write_width} 0)
-vrwl_half_v1n3 rwl_in_half_v1n3 0 pwl(0 0 {first+15*gap+edge} 0 {first+15*gap+2*edge} {vdd} {first+15*gap+2*edge+write_width} {vdd} {first+15*gap+3*edge+write_width} 0)
 xbuf_rwl_read_v0n0 rwl_in_read_v0n0 0 0 vdd vdd rwl_read_v0n0 sky130_fd_sc_hd__buf_8
 xbuf_rwl_read_v0n1 rwl_in_read_v0n1 0 0 vdd vdd rwl_read_v0n1 sky130_fd_sc_hd__buf_8
 xbuf_rwl_read_v0n2 rwl_in_read_v0n2 0 0 vdd vdd rwl_read_v0n2 sky130_fd_sc_hd__buf_8
@@ -48,18 +41,10 @@ xbuf_rwl_read_v1n0 rwl_in_read_v1n0 0 0 vdd vdd rwl_read_v1n0 sky130_fd_sc_hd__b
 xbuf_rwl_read_v1n1 rwl_in_read_v1n1 0 0 vdd vdd rwl_read_v1n1 sky130_fd_sc_hd__buf_8
 xbuf_rwl_read_v1n2 rwl_in_read_v1n2 0 0 vdd vdd rwl_read_v1n2 sky130_fd_sc_hd__buf_8
 xbuf_rwl_read_v1n3 rwl_in_read_v1n3 0 0 vdd vdd rwl_read_v1n3 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v0n0 rwl_in_half_v0n0 0 0 vdd vdd rwl_half_v0n0 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v0n1 rwl_in_half_v0n1 0 0 vdd vdd rwl_half_v0n1 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v0n2 rwl_in_half_v0n2 0 0 vdd vdd rwl_half_v0n2 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v0n3 rwl_in_half_v0n3 0 0 vdd vdd rwl_half_v0n3 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v1n0 rwl_in_half_v1n0 0 0 vdd vdd rwl_half_v1n0 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v1n1 rwl_in_half_v1n1 0 0 vdd vdd rwl_half_v1n1 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v1n2 rwl_in_half_v1n2 0 0 vdd vdd rwl_half_v1n2 sky130_fd_sc_hd__buf_8
-xbuf_rwl_half_v1n3 rwl_in_half_v1n3 0 0 vdd vdd rwl_half_v1n3 sky130_fd_sc_hd__buf_8
 
 * rest of each row: wire and the access gates of the other cells
 .param rwl_load={36f*wire + 50f} wwl_load={36f*wire + 24f}
-cwwl wwl 0 {16*wwl_load}
+cwwl wwl 0 {8*wwl_load}
 crwl_read_v0n0 rwl_read_v0n0 0 {rwl_load}
 crwl_read_v0n1 rwl_read_v0n1 0 {rwl_load}
 crwl_read_v0n2 rwl_read_v0n2 0 {rwl_load}
@@ -68,19 +53,11 @@ crwl_read_v1n0 rwl_read_v1n0 0 {rwl_load}
 crwl_read_v1n1 rwl_read_v1n1 0 {rwl_load}
 crwl_read_v1n2 rwl_read_v1n2 0 {rwl_load}
 crwl_read_v1n3 rwl_read_v1n3 0 {rwl_load}
-crwl_half_v0n0 rwl_half_v0n0 0 {rwl_load}
-crwl_half_v0n1 rwl_half_v0n1 0 {rwl_load}
-crwl_half_v0n2 rwl_half_v0n2 0 {rwl_load}
-crwl_half_v0n3 rwl_half_v0n3 0 {rwl_load}
-crwl_half_v1n0 rwl_half_v1n0 0 {rwl_load}
-crwl_half_v1n1 rwl_half_v1n1 0 {rwl_load}
-crwl_half_v1n2 rwl_half_v1n2 0 {rwl_load}
-crwl_half_v1n3 rwl_half_v1n3 0 {rwl_load}
 
 * column read: cell xread_v<value>n<node> stores value and takes the strike at that node
 xpre_read bl_read blb_read pre_n vdd ilm_precharge
-cbl_read bl_read 0 {5f*wire}
-cblb_read blb_read 0 {5f*wire}
+cbl_read bl_read 0 {6.5f*wire}
+cblb_read blb_read 0 {6.5f*wire}
 xread_v0n0 bl_read blb_read rwl_read_v0n0 wwl vdd 0 ilm_dice
 xread_v0n1 bl_read blb_read rwl_read_v0n1 wwl vdd 0 ilm_dice
 xread_v0n2 bl_read blb_read rwl_read_v0n2 wwl vdd 0 ilm_dice
@@ -90,18 +67,6 @@ xread_v1n1 bl_read blb_read rwl_read_v1n1 wwl vdd 0 ilm_dice
 xread_v1n2 bl_read blb_read rwl_read_v1n2 wwl vdd 0 ilm_dice
 xread_v1n3 bl_read blb_read rwl_read_v1n3 wwl vdd 0 ilm_dice
 
-* column half: cell xhalf_v<value>n<node> stores value and takes the strike at that node
-xpre_half bl_half blb_half pre_n vdd ilm_precharge
-cbl_half bl_half 0 {5f*wire}
-cblb_half blb_half 0 {5f*wire}
-xhalf_v0n0 bl_half blb_half rwl_half_v0n0 wwl vdd 0 ilm_dice
-xhalf_v0n1 bl_half blb_half rwl_half_v0n1 wwl vdd 0 ilm_dice
-xhalf_v0n2 bl_half blb_half rwl_half_v0n2 wwl vdd 0 ilm_dice
-xhalf_v0n3 bl_half blb_half rwl_half_v0n3 wwl vdd 0 ilm_dice
-xhalf_v1n0 bl_half blb_half rwl_half_v1n0 wwl vdd 0 ilm_dice
-xhalf_v1n1 bl_half blb_half rwl_half_v1n1 wwl vdd 0 ilm_dice
-xhalf_v1n2 bl_half blb_half rwl_half_v1n2 wwl vdd 0 ilm_dice
-xhalf_v1n3 bl_half blb_half rwl_half_v1n3 wwl vdd 0 ilm_dice
 
 .ic v(xread_v0n0.n0)=0 v(xread_v0n0.n1)={vdd} v(xread_v0n0.n2)=0 v(xread_v0n0.n3)={vdd}
 .ic v(xread_v0n1.n0)=0 v(xread_v0n1.n1)={vdd} v(xread_v0n1.n2)=0 v(xread_v0n1.n3)={vdd}
@@ -111,14 +76,6 @@ xhalf_v1n3 bl_half blb_half rwl_half_v1n3 wwl vdd 0 ilm_dice
 .ic v(xread_v1n1.n0)={vdd} v(xread_v1n1.n1)=0 v(xread_v1n1.n2)={vdd} v(xread_v1n1.n3)=0
 .ic v(xread_v1n2.n0)={vdd} v(xread_v1n2.n1)=0 v(xread_v1n2.n2)={vdd} v(xread_v1n2.n3)=0
 .ic v(xread_v1n3.n0)={vdd} v(xread_v1n3.n1)=0 v(xread_v1n3.n2)={vdd} v(xread_v1n3.n3)=0
-.ic v(xhalf_v0n0.n0)=0 v(xhalf_v0n0.n1)={vdd} v(xhalf_v0n0.n2)=0 v(xhalf_v0n0.n3)={vdd}
-.ic v(xhalf_v0n1.n0)=0 v(xhalf_v0n1.n1)={vdd} v(xhalf_v0n1.n2)=0 v(xhalf_v0n1.n3)={vdd}
-.ic v(xhalf_v0n2.n0)=0 v(xhalf_v0n2.n1)={vdd} v(xhalf_v0n2.n2)=0 v(xhalf_v0n2.n3)={vdd}
-.ic v(xhalf_v0n3.n0)=0 v(xhalf_v0n3.n1)={vdd} v(xhalf_v0n3.n2)=0 v(xhalf_v0n3.n3)={vdd}
-.ic v(xhalf_v1n0.n0)={vdd} v(xhalf_v1n0.n1)=0 v(xhalf_v1n0.n2)={vdd} v(xhalf_v1n0.n3)=0
-.ic v(xhalf_v1n1.n0)={vdd} v(xhalf_v1n1.n1)=0 v(xhalf_v1n1.n2)={vdd} v(xhalf_v1n1.n3)=0
-.ic v(xhalf_v1n2.n0)={vdd} v(xhalf_v1n2.n1)=0 v(xhalf_v1n2.n2)={vdd} v(xhalf_v1n2.n3)=0
-.ic v(xhalf_v1n3.n0)={vdd} v(xhalf_v1n3.n1)=0 v(xhalf_v1n3.n2)={vdd} v(xhalf_v1n3.n3)=0
 
 * strikes: a node at 1 is pulled toward vss, a node at 0 pushed toward vdd
 istrike_read_v0n0 vdd xread_v0n0.n0 pwl(0 0 {first+0*gap+lead} 0 {first+0*gap+lead+edge} {peak} {first+0*gap+lead+2*edge} 0)
@@ -129,18 +86,8 @@ istrike_read_v1n0 xread_v1n0.n0 0 pwl(0 0 {first+4*gap+lead} 0 {first+4*gap+lead
 istrike_read_v1n1 vdd xread_v1n1.n1 pwl(0 0 {first+5*gap+lead} 0 {first+5*gap+lead+edge} {peak} {first+5*gap+lead+2*edge} 0)
 istrike_read_v1n2 xread_v1n2.n2 0 pwl(0 0 {first+6*gap+lead} 0 {first+6*gap+lead+edge} {peak} {first+6*gap+lead+2*edge} 0)
 istrike_read_v1n3 vdd xread_v1n3.n3 pwl(0 0 {first+7*gap+lead} 0 {first+7*gap+lead+edge} {peak} {first+7*gap+lead+2*edge} 0)
-istrike_half_v0n0 vdd xhalf_v0n0.n0 pwl(0 0 {first+8*gap+lead} 0 {first+8*gap+lead+edge} {peak} {first+8*gap+lead+2*edge} 0)
-istrike_half_v0n1 xhalf_v0n1.n1 0 pwl(0 0 {first+9*gap+lead} 0 {first+9*gap+lead+edge} {peak} {first+9*gap+lead+2*edge} 0)
-istrike_half_v0n2 vdd xhalf_v0n2.n2 pwl(0 0 {first+10*gap+lead} 0 {first+10*gap+lead+edge} {peak} {first+10*gap+lead+2*edge} 0)
-istrike_half_v0n3 xhalf_v0n3.n3 0 pwl(0 0 {first+11*gap+lead} 0 {first+11*gap+lead+edge} {peak} {first+11*gap+lead+2*edge} 0)
-istrike_half_v1n0 xhalf_v1n0.n0 0 pwl(0 0 {first+12*gap+lead} 0 {first+12*gap+lead+edge} {peak} {first+12*gap+lead+2*edge} 0)
-istrike_half_v1n1 vdd xhalf_v1n1.n1 pwl(0 0 {first+13*gap+lead} 0 {first+13*gap+lead+edge} {peak} {first+13*gap+lead+2*edge} 0)
-istrike_half_v1n2 xhalf_v1n2.n2 0 pwl(0 0 {first+14*gap+lead} 0 {first+14*gap+lead+edge} {peak} {first+14*gap+lead+2*edge} 0)
-istrike_half_v1n3 vdd xhalf_v1n3.n3 pwl(0 0 {first+15*gap+lead} 0 {first+15*gap+lead+edge} {peak} {first+15*gap+lead+2*edge} 0)
 
-.save v(vdd) v(pre_n) v(bl_read) v(blb_read) v(bl_half) v(blb_half)
 .save v(rwl_read_v0n0) v(rwl_read_v0n1) v(rwl_read_v0n2) v(rwl_read_v0n3) v(rwl_read_v1n0) v(rwl_read_v1n1) v(rwl_read_v1n2) v(rwl_read_v1n3)
-.save v(rwl_half_v0n0) v(rwl_half_v0n1) v(rwl_half_v0n2) v(rwl_half_v0n3) v(rwl_half_v1n0) v(rwl_half_v1n1) v(rwl_half_v1n2) v(rwl_half_v1n3)
 .save v(xread_v0n0.n0) v(xread_v0n0.n1) v(xread_v0n0.n2) v(xread_v0n0.n3)
 .save v(xread_v0n1.n0) v(xread_v0n1.n1) v(xread_v0n1.n2) v(xread_v0n1.n3)
 .save v(xread_v0n2.n0) v(xread_v0n2.n1) v(xread_v0n2.n2) v(xread_v0n2.n3)
@@ -149,14 +96,6 @@ istrike_half_v1n3 vdd xhalf_v1n3.n3 pwl(0 0 {first+15*gap+lead} 0 {first+15*gap+
 .save v(xread_v1n1.n0) v(xread_v1n1.n1) v(xread_v1n1.n2) v(xread_v1n1.n3)
 .save v(xread_v1n2.n0) v(xread_v1n2.n1) v(xread_v1n2.n2) v(xread_v1n2.n3)
 .save v(xread_v1n3.n0) v(xread_v1n3.n1) v(xread_v1n3.n2) v(xread_v1n3.n3)
-.save v(xhalf_v0n0.n0) v(xhalf_v0n0.n1) v(xhalf_v0n0.n2) v(xhalf_v0n0.n3)
-.save v(xhalf_v0n1.n0) v(xhalf_v0n1.n1) v(xhalf_v0n1.n2) v(xhalf_v0n1.n3)
-.save v(xhalf_v0n2.n0) v(xhalf_v0n2.n1) v(xhalf_v0n2.n2) v(xhalf_v0n2.n3)
-.save v(xhalf_v0n3.n0) v(xhalf_v0n3.n1) v(xhalf_v0n3.n2) v(xhalf_v0n3.n3)
-.save v(xhalf_v1n0.n0) v(xhalf_v1n0.n1) v(xhalf_v1n0.n2) v(xhalf_v1n0.n3)
-.save v(xhalf_v1n1.n0) v(xhalf_v1n1.n1) v(xhalf_v1n1.n2) v(xhalf_v1n1.n3)
-.save v(xhalf_v1n2.n0) v(xhalf_v1n2.n1) v(xhalf_v1n2.n2) v(xhalf_v1n2.n3)
-.save v(xhalf_v1n3.n0) v(xhalf_v1n3.n1) v(xhalf_v1n3.n2) v(xhalf_v1n3.n3)
 
 .options klu
 
@@ -167,18 +106,38 @@ istrike_half_v1n3 vdd xhalf_v1n3.n3 pwl(0 0 {first+15*gap+lead} 0 {first+15*gap+
 .control
 tran 10p 1.8n
 meas tran supply find v(vdd) at=0.5n > /dev/null
-let half = supply/2
+let middle = supply/2
 let crossing = 0
-meas tran crossing when v(rwl_read_v0n0)=$&half rise=1 > /dev/null
+meas tran crossing when v(rwl_read_v0n0)=$&middle rise=1 > /dev/null
 let lead = crossing - 1e-9
 set lead = $&lead
 alterparam lead = $lead
 reset
 
 * vectors of the probe run stay in its own plot
-tran 50p 97n
+tran 50p 49n
 meas tran supply find v(vdd) at=0.5n > /dev/null
 let lead = $lead
+
+* start: every node of the eight cells at its stored value, precharge on and both bitlines
+* high, just before the first read
+let start_ok = 0
+foreach value 0 1
+  foreach node 0 1 2 3
+    foreach other 0 1 2 3
+      let want = (($other + $value) % 2)
+      let level = supply/2
+      meas tran level find v(xread_v{$value}n{$node}.n{$other}) at=0.9n > /dev/null
+      let start_ok = start_ok + want*(level gt 0.9*supply) + (1 - want)*(level lt 0.1*supply)
+    end
+  end
+end
+meas tran level find v(pre_n) at=0.9n > /dev/null
+let start_ok = start_ok + (level lt 0.1*supply)
+meas tran level find v(bl_read) at=0.9n > /dev/null
+let start_ok = start_ok + (level gt 0.9*supply)
+meas tran level find v(blb_read) at=0.9n > /dev/null
+let start_ok = start_ok + (level gt 0.9*supply)
 
 let flips = 0
 let moved_min = 100
@@ -187,7 +146,6 @@ if supply lt 1
 end
 
 let cycle = 0
-foreach column read half
   foreach value 0 1
     foreach node 0 1 2 3
       set cell = x{$column}_v{$value}n{$node}
@@ -222,7 +180,7 @@ foreach column read half
         meas tran level find v({$cell}.n{$other}) at=$&check > /dev/null
         let wrong = wrong + want*(level lt 0.75*supply) + (1 - want)*(level gt 0.25*supply)
         let level = supply/2
-        meas tran level find v({$cell}.n{$other}) at=96.9n > /dev/null
+        meas tran level find v({$cell}.n{$other}) at=48.9n > /dev/null
         let wrong = wrong + want*(level lt 0.75*supply) + (1 - want)*(level gt 0.25*supply)
       end
       if wrong gt 0
@@ -233,6 +191,7 @@ foreach column read half
   end
 end
 
+echo "start_ok = $&start_ok"
 echo "moved_min_v = $&moved_min"
 echo "flips = $&flips"
 quit

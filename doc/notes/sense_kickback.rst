@@ -1,0 +1,38 @@
+Sense amplifier kickback
+========================
+
+When sae fell, the inputs of ilm_sense rose to 2.19 V at tt (vdd + 0.39 V)
+in the access bench, and firing pulled the high bitline from 1.83 to 1.25 V.
+The input pair (8/0.3 um) holds about 20 fC of channel charge while its tail
+conducts. At firing that charge is drawn from the inputs, and when sae falls
+and the tail and drains reset it is pushed back out through the gates. The
+PMOS mux and the precharge take it away too slowly to stop the overshoot.
+
+We tried the following in a one-column deck (one amplifier, the column's
+eight cells, precharge, both mux legs and the write driver, sae from a
+sky130_fd_sc_hd__buf_8 into 150 fF and 15 more amplifiers), schematic,
+nominal. The figure is the highest input above vdd after sae falls.
+
+======================================  =======  =======
+Attempt                                 tt, mV   ff_hot, mV
+======================================  =======  =======
+first cut                               245      286
+drain reset devices removed             131      153
+input clamp after sae falls, 1 um       137      159
+input clamp after sae falls, 2 um       92       104
+input clamp after sae falls, 3 um       67       73
+input clamp after sae falls, 4 um       53       58
+======================================  =======  =======
+
+The one-column deck reads lower than the access bench (245 against 390 mV
+at tt), so we keep a margin of about 2 against the 200 mV row. Removing the
+drain reset leaves the drains at vdd - Vt and the decision dependent on the
+last one, so it was not kept. Neutralising devices driven from sae in
+antiphase would cancel the charge, but they add about 20 fF of channel to
+each input during the bitline swing, which costs more split than the clamp.
+
+Fix: a PMOS of 3 um from each input to vdd, on for 0.3 to 0.6 ns after sae
+falls (a one-shot of a NAND of sae_n and sae delayed by two long inverters).
+It is off while sae is high, so it plays no part in the decision. The
+one-column deck gives 56 to 73 mV at the five corners, and the sense bench
+at tt prints input_peak_mv = 83 mV. Each input gains about 1.5 fF.
