@@ -70,9 +70,46 @@ xrow7 bl blb rwl7 wwl7 varray 0 ilm_dice
 .ic v(xrow6.n0)=0 v(xrow6.n1)={vdd} v(xrow6.n2)=0 v(xrow6.n3)={vdd}
 .ic v(xrow7.n0)={vdd} v(xrow7.n1)=0 v(xrow7.n2)={vdd} v(xrow7.n3)=0
 
-.save i(varray)
+.save i(varray) v(pre_n)
+.save v(xrow0.n0) v(xrow0.n1) v(xrow0.n2) v(xrow0.n3) v(xrow1.n0) v(xrow1.n1) v(xrow1.n2) v(xrow1.n3) v(xrow2.n0) v(xrow2.n1) v(xrow2.n2) v(xrow2.n3) v(xrow3.n0) v(xrow3.n1) v(xrow3.n2) v(xrow3.n3) v(xrow4.n0) v(xrow4.n1) v(xrow4.n2) v(xrow4.n3) v(xrow5.n0) v(xrow5.n1) v(xrow5.n2) v(xrow5.n3) v(xrow6.n0) v(xrow6.n1) v(xrow6.n2) v(xrow6.n3) v(xrow7.n0) v(xrow7.n1) v(xrow7.n2) v(xrow7.n3)
 .options klu
 .tran 10p 20n
+
+* start: every node still at its stored value and precharge on when the average begins
+.meas tran s00 find v(xrow0.n0) at=10n
+.meas tran s01 find v(xrow0.n1) at=10n
+.meas tran s02 find v(xrow0.n2) at=10n
+.meas tran s03 find v(xrow0.n3) at=10n
+.meas tran s10 find v(xrow1.n0) at=10n
+.meas tran s11 find v(xrow1.n1) at=10n
+.meas tran s12 find v(xrow1.n2) at=10n
+.meas tran s13 find v(xrow1.n3) at=10n
+.meas tran s20 find v(xrow2.n0) at=10n
+.meas tran s21 find v(xrow2.n1) at=10n
+.meas tran s22 find v(xrow2.n2) at=10n
+.meas tran s23 find v(xrow2.n3) at=10n
+.meas tran s30 find v(xrow3.n0) at=10n
+.meas tran s31 find v(xrow3.n1) at=10n
+.meas tran s32 find v(xrow3.n2) at=10n
+.meas tran s33 find v(xrow3.n3) at=10n
+.meas tran s40 find v(xrow4.n0) at=10n
+.meas tran s41 find v(xrow4.n1) at=10n
+.meas tran s42 find v(xrow4.n2) at=10n
+.meas tran s43 find v(xrow4.n3) at=10n
+.meas tran s50 find v(xrow5.n0) at=10n
+.meas tran s51 find v(xrow5.n1) at=10n
+.meas tran s52 find v(xrow5.n2) at=10n
+.meas tran s53 find v(xrow5.n3) at=10n
+.meas tran s60 find v(xrow6.n0) at=10n
+.meas tran s61 find v(xrow6.n1) at=10n
+.meas tran s62 find v(xrow6.n2) at=10n
+.meas tran s63 find v(xrow6.n3) at=10n
+.meas tran s70 find v(xrow7.n0) at=10n
+.meas tran s71 find v(xrow7.n1) at=10n
+.meas tran s72 find v(xrow7.n2) at=10n
+.meas tran s73 find v(xrow7.n3) at=10n
+.meas tran pre_start find v(pre_n) at=10n
+.meas tran start_ok param='(s00 < 0.1 * vdd) + (s01 > 0.9 * vdd) + (s02 < 0.1 * vdd) + (s03 > 0.9 * vdd) + (s10 > 0.9 * vdd) + (s11 < 0.1 * vdd) + (s12 > 0.9 * vdd) + (s13 < 0.1 * vdd) + (s20 < 0.1 * vdd) + (s21 > 0.9 * vdd) + (s22 < 0.1 * vdd) + (s23 > 0.9 * vdd) + (s30 > 0.9 * vdd) + (s31 < 0.1 * vdd) + (s32 > 0.9 * vdd) + (s33 < 0.1 * vdd) + (s40 < 0.1 * vdd) + (s41 > 0.9 * vdd) + (s42 < 0.1 * vdd) + (s43 > 0.9 * vdd) + (s50 > 0.9 * vdd) + (s51 < 0.1 * vdd) + (s52 > 0.9 * vdd) + (s53 < 0.1 * vdd) + (s60 < 0.1 * vdd) + (s61 > 0.9 * vdd) + (s62 < 0.1 * vdd) + (s63 > 0.9 * vdd) + (s70 > 0.9 * vdd) + (s71 < 0.1 * vdd) + (s72 > 0.9 * vdd) + (s73 < 0.1 * vdd) + (pre_start < 0.1 * vdd)'
 
 * settle for 10 ns, then average
 .meas tran array_current avg i(varray) from=10n to=20n

@@ -39,6 +39,7 @@ let high = 0.31e-12
 let upset = 0
 let raises = 0
 let halvings = 0
+let start_ok = 100
 
 repeat 15
   let go = (upset eq 0)*(raises lt 5) + (upset gt 0)*(halvings lt 10)
@@ -63,6 +64,16 @@ repeat 15
     meas tran n1 find v(xcell.n1) at=6.2n > /dev/null
     meas tran n2 find v(xcell.n2) at=6.2n > /dev/null
     meas tran n3 find v(xcell.n3) at=6.2n > /dev/null
+    let s0 = 0
+    let s1 = 0
+    let s2 = 0
+    let s3 = 0
+    meas tran s0 find v(xcell.n0) at=0.9n > /dev/null
+    meas tran s1 find v(xcell.n1) at=0.9n > /dev/null
+    meas tran s2 find v(xcell.n2) at=0.9n > /dev/null
+    meas tran s3 find v(xcell.n3) at=0.9n > /dev/null
+    let held = (s0 gt 0.9*supply) + (s2 gt 0.9*supply) + (s1 lt 0.1*supply) + (s3 lt 0.1*supply)
+    set held = $&held
     let flipped = (supply lt 1) + (n0 lt 0.75*supply) + (n2 lt 0.75*supply) + (n1 gt 0.25*supply) + (n3 gt 0.25*supply)
     set flipped = $&flipped
 
@@ -70,6 +81,10 @@ repeat 15
     destroy all
     let charge = $charge
     let flipped = $flipped
+    let held = $held
+    if held lt start_ok
+      let start_ok = held
+    end
     if upset eq 0
       if flipped gt 0
         let upset = 1
@@ -95,6 +110,7 @@ else
   echo "no upset up to $&low C"
   let charge_fc = low*1e15
 end
+echo "start_ok = $&start_ok"
 echo "charge_fc = $&charge_fc"
 quit
 .endc

@@ -80,7 +80,7 @@ istrike_v1n1 vdd xv1n1.n1 pwl(0 0 {first+5*gap} 0 {first+5*gap+edge} {peak} {fir
 istrike_v1n2 xv1n2.n2 0 pwl(0 0 {first+6*gap} 0 {first+6*gap+edge} {peak} {first+6*gap+2*edge} 0)
 istrike_v1n3 vdd xv1n3.n3 pwl(0 0 {first+7*gap} 0 {first+7*gap+edge} {peak} {first+7*gap+2*edge} 0)
 
-.save v(vdd) v(bl) v(blb)
+.save v(vdd) v(pre_n) v(bl) v(blb)
 .save v(xv0n0.n0) v(xv0n0.n1) v(xv0n0.n2) v(xv0n0.n3)
 .save v(xv0n1.n0) v(xv0n1.n1) v(xv0n1.n2) v(xv0n1.n3)
 .save v(xv0n2.n0) v(xv0n2.n1) v(xv0n2.n2) v(xv0n2.n3)
@@ -101,6 +101,26 @@ istrike_v1n3 vdd xv1n3.n3 pwl(0 0 {first+7*gap} 0 {first+7*gap+edge} {peak} {fir
 tran 10p 21n
 
 meas tran supply find v(vdd) at=0.5n > /dev/null
+* start: every node at its stored value, precharge on and both bitlines high, just
+* before the first strike
+let start_ok = 0
+foreach value 0 1
+  foreach node 0 1 2 3
+    foreach other 0 1 2 3
+      let want = (($other + $value) % 2)
+      let level = supply/2
+      meas tran level find v(xv{$value}n{$node}.n{$other}) at=0.9n > /dev/null
+      let start_ok = start_ok + want*(level gt 0.9*supply) + (1 - want)*(level lt 0.1*supply)
+    end
+  end
+end
+meas tran level find v(pre_n) at=0.9n > /dev/null
+let start_ok = start_ok + (level lt 0.1*supply)
+meas tran level find v(bl) at=0.9n > /dev/null
+let start_ok = start_ok + (level gt 0.9*supply)
+meas tran level find v(blb) at=0.9n > /dev/null
+let start_ok = start_ok + (level gt 0.9*supply)
+
 let flips = 0
 let moved_min = 100
 if supply lt 1
@@ -142,6 +162,7 @@ foreach value 0 1
   end
 end
 
+echo "start_ok = $&start_ok"
 echo "moved_min_v = $&moved_min"
 echo "flips = $&flips"
 quit

@@ -87,6 +87,7 @@ istrike_read_v1n1 vdd xread_v1n1.n1 pwl(0 0 {first+5*gap+lead} 0 {first+5*gap+le
 istrike_read_v1n2 xread_v1n2.n2 0 pwl(0 0 {first+6*gap+lead} 0 {first+6*gap+lead+edge} {peak} {first+6*gap+lead+2*edge} 0)
 istrike_read_v1n3 vdd xread_v1n3.n3 pwl(0 0 {first+7*gap+lead} 0 {first+7*gap+lead+edge} {peak} {first+7*gap+lead+2*edge} 0)
 
+.save v(vdd) v(pre_n) v(bl_read) v(blb_read)
 .save v(rwl_read_v0n0) v(rwl_read_v0n1) v(rwl_read_v0n2) v(rwl_read_v0n3) v(rwl_read_v1n0) v(rwl_read_v1n1) v(rwl_read_v1n2) v(rwl_read_v1n3)
 .save v(xread_v0n0.n0) v(xread_v0n0.n1) v(xread_v0n0.n2) v(xread_v0n0.n3)
 .save v(xread_v0n1.n0) v(xread_v0n1.n1) v(xread_v0n1.n2) v(xread_v0n1.n3)
@@ -148,8 +149,8 @@ end
 let cycle = 0
   foreach value 0 1
     foreach node 0 1 2 3
-      set cell = x{$column}_v{$value}n{$node}
-      set row = rwl_{$column}_v{$value}n{$node}
+      set cell = xread_v{$value}n{$node}
+      set row = rwl_read_v{$value}n{$node}
       let start = 1e-9 + 6e-9*cycle + lead
       let strike_end = start + 0.2e-9
       let stop = start + 1e-9
@@ -189,7 +190,6 @@ let cycle = 0
       let cycle = cycle + 1
     end
   end
-end
 
 echo "start_ok = $&start_ok"
 echo "moved_min_v = $&moved_min"

@@ -2,10 +2,12 @@ Strikes during a read
 =====================
 
 seu_read strikes each storage node, for both stored values, in a cell being
-read (precharge off, read wordline on) and in a half-selected cell of a write
-(read wordline on, write wordline off). Between 1 and 8 of the 16 cells flip
-at every corner (schematic), so the stretch row strike_read is unmet. Every
-cell holds for the same strikes in hold (seu_hold, 0 flips at all corners).
+read (precharge off, read wordline on). A write now opens the wordlines of
+its own column only, so no cell is half-selected and those cases are gone
+from the bench. 4 of the 8 cells flip at tt and sf_hot (schematic, signoff
+sim at those corners on the column-decoded bench), so the stretch row
+strike_read is unmet. Every cell holds for the same strikes in hold
+(seu_hold, 0 flips at all corners).
 
 Cause: the struck node drags its floating bitline to about -0.6 V (0.31 pC
 is about eleven times the bitline's charge). The other read-side node of the
