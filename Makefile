@@ -8,7 +8,7 @@ BLOCK_BENCHES := race seu_hold seu_read leak qcrit_pair sense
 
 include mk/rtl.mk
 
-.PHONY: all typ corners mc seu check test benches pex model logic sheet clean
+.PHONY: all typ corners mc seu check test benches layout pex model logic sheet clean
 
 all: typ
 
@@ -35,8 +35,20 @@ seu: rtl
 test: rtl
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run $(CONFIG) -j $(JOBS)
+
+# drawn cells, from the Magic script; Magic writes its scratch .mag files in build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/gds/ilm_dice.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/ilm_column.tcl
+	rm -rf build/layout $(LAYOUT_GDS)
+	mkdir -p build/layout
+	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
+	test -s $(LAYOUT_GDS)
 
 pex model logic sheet:
 	@echo "make $@: not built yet; it comes with the drawn column, the model, the logic flow and the datasheet (see signoff/pending)" >&2

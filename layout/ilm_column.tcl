@@ -1,0 +1,224 @@
+# Drawn core of ilmdice from the kit's Magic device generators (make layout)
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
+file mkdir $out
+snap internal
+
+# device sizes (w l) of circuits/ilm_dice.sp
+set size(pu)  {0.42 0.15}
+set size(pd)  {0.84 0.15}
+set size(acc) {0.42 0.15}
+
+# One generator cell per kind and size. The generator centres the cell on its
+# bounding box, so the gate sits below the origin by half the contact's overhang.
+proc device {kind w l topc} {
+    global gate_offset
+    set gpc [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+    set name [string map {. p} "${kind}_w${w}_l${l}_t${topc}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        set par [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] \
+            [dict create w $w l $l nf 1 m 1 guard 0 topc $topc botc 0 \
+                 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+        sky130::sky130_fd_pr__${kind}_01v8_draw $par
+        save $name
+        set gate_offset($name) [expr {$topc ? ($gpc + 0.035) / 2. : 0}]
+    }
+    return $name
+}
+
+proc um {v} { return [format %.3fum $v] }
+
+proc place {cell x y {name ""}} {
+    global gate_offset
+    box position [um $x] [um [expr {$y + $gate_offset($cell)}]]
+    getcell $cell child 0 0
+    if {$name ne ""} { identify $name }
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# square pad of a layer centred on (x, y)
+proc pad {layer x y wx {wy ""}} {
+    if {$wy eq ""} { set wy $wx }
+    rect $layer [expr {$x - $wx/2.}] [expr {$y - $wy/2.}] [expr {$x + $wx/2.}] [expr {$y + $wy/2.}]
+}
+
+proc mcon {x y} { pad li $x $y 0.17; pad m1 $x $y 0.23 0.29; pad mcon $x $y 0.17 }
+proc via1 {x y} { pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.26 0.32; pad via1 $x $y 0.26 }
+proc via2 {x y} { pad m2 $x $y 0.37; pad m3 $x $y 0.38; pad via2 $x $y 0.28 }
+proc via3 {x y} { pad m3 $x $y 0.5; pad m4 $x $y 0.38; pad via3 $x $y 0.32 }
+
+proc tap {diff contact x y} {
+    pad $diff $x $y 0.41 0.29
+    pad $contact $x $y 0.17
+    pad li $x $y 0.35 0.17
+    mcon $x $y
+}
+
+# horizontal and vertical wires
+proc hwire {layer y x1 x2 width} {
+    rect $layer [expr {min($x1,$x2) - $width/2.}] [expr {$y - $width/2.}] \
+        [expr {max($x1,$x2) + $width/2.}] [expr {$y + $width/2.}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width/2.}] [expr {min($y1,$y2) - $width/2.}] \
+        [expr {$x + $width/2.}] [expr {max($y1,$y2) + $width/2.}]
+}
+
+proc label_at {text layer x y} {
+    box position [um $x] [um $y]
+    label $text c $layer
+}
+
+# ---------------------------------------------------------------- ilm_dice
+# Four node columns n0 n1 n2 n3 along the wordline, so each pair (n0 n2,
+# n1 n3) is one column apart. A column holds the node's pull-down, access
+# and pull-up devices, joined by a metal1 strap. Pull-downs and pull-ups
+# take their gate from the next and previous column over metal2, which
+# closes the ring with two long tracks (n0 to xn3, n3 to xp0).
+
+set dice(pitch) 1.95
+set dice(x0) 0.9
+set dice(height) 4.4
+set dice(width) [expr {$dice(x0) + 3*$dice(pitch) + 0.9}]
+
+# rows of the cell (device centres, metal2 and metal4 tracks)
+set y(pd) 1.0
+set y(acc) 2.28
+set y(pu) 3.38
+set y(pd_gate) 1.695
+set y(acc_gate) 2.765
+set y(pu_gate) 3.91
+set y(bl) 0.5
+set y(pd_wrap) 1.05
+set y(blb) 2.28
+set y(pu_wrap) 3.3
+set y(wwl) 1.65
+set y(rwl) 2.765
+set y(rwlx) 3.75
+set y(wwlx) 0.55
+
+proc draw_dice {} {
+    global size dice y
+    set H $dice(height)
+    set W $dice(width)
+    set pu [device pfet {*}$size(pu) 1]
+    set pd [device nfet {*}$size(pd) 1]
+    set acc [device nfet {*}$size(acc) 1]
+    load ilm_dice -silent
+    box values 0 0 0 0
+
+    for {set k 0} {$k < 4} {incr k} {
+        set X [expr {$dice(x0) + $k*$dice(pitch)}]
+        set col($k) $X
+        place $pd $X $y(pd) xn$k
+        place $acc [expr {$X - 0.44}] $y(acc) xa$k
+        place $pu $X $y(pu) xp$k
+
+        # node strap
+        foreach yy [list $y(pd) $y(acc) $y(pu)] { mcon [expr {$X - 0.22}] $yy }
+        vwire m1 [expr {$X - 0.22}] $y(pd) $y(pu_gate) 0.23
+        label_at n$k m1 [expr {$X - 0.22}] $y(pu)
+
+        # source to vss through a substrate tap on the rail
+        vwire li [expr {$X + 0.22}] 0 $y(pd) 0.17
+        tap psd psc [expr {$X + 0.22}] 0
+
+        # source to vdd, well tap on the rail
+        mcon [expr {$X + 0.22}] $y(pu)
+        vwire m1 [expr {$X + 0.22}] $y(pu) $H 0.23
+        tap nsd nsc [expr {$X + 0.5}] $H
+
+        # gate pins: pull-down to the right, access and pull-up to the left
+        hwire li $y(pd_gate) $X [expr {$X + 0.3}] 0.17
+        mcon [expr {$X + 0.3}] $y(pd_gate)
+        via1 [expr {$X + 0.3}] $y(pd_gate)
+        hwire li $y(acc_gate) [expr {$X - 0.44}] [expr {$X - 0.62}] 0.17
+        mcon [expr {$X - 0.62}] $y(acc_gate)
+        via1 [expr {$X - 0.62}] $y(acc_gate)
+        hwire li $y(pu_gate) $X [expr {$X - 0.68}] 0.17
+        mcon [expr {$X - 0.68}] $y(pu_gate)
+
+        # bitline contact of the access device
+        mcon [expr {$X - 0.66}] $y(acc)
+    }
+
+    # ring: pull-down k from node k+1, pull-up k from node k-1
+    for {set k 0} {$k < 3} {incr k} {
+        set j [expr {$k + 1}]
+        via1 [expr {$col($j) - 0.22}] $y(pd_gate)
+        hwire m2 $y(pd_gate) [expr {$col($k) + 0.3}] [expr {$col($j) - 0.22}] 0.2
+        via1 [expr {$col($k) - 0.22}] $y(pu_gate)
+        via1 [expr {$col($j) - 0.68}] $y(pu_gate)
+        hwire m2 $y(pu_gate) [expr {$col($k) - 0.22}] [expr {$col($j) - 0.68}] 0.2
+    }
+    # n0 to the pull-down of n3
+    via1 [expr {$col(0) - 0.22}] $y(pd_wrap)
+    vwire m1 [expr {$col(3) + 0.3}] $y(pd_wrap) $y(pd_gate) 0.26
+    via1 [expr {$col(3) + 0.3}] $y(pd_wrap)
+    hwire m2 $y(pd_wrap) [expr {$col(0) - 0.22}] [expr {$col(3) + 0.3}] 0.2
+    # n3 to the pull-up of n0
+    via1 [expr {$col(3) - 0.22}] $y(pu_wrap)
+    vwire m1 [expr {$col(0) - 0.68}] $y(pu_wrap) $y(pu_gate) 0.26
+    via1 [expr {$col(0) - 0.68}] $y(pu_wrap)
+    via1 [expr {$col(0) - 0.68}] $y(pu_gate)
+    hwire m2 $y(pu_wrap) [expr {$col(0) - 0.68}] [expr {$col(3) - 0.22}] 0.2
+
+    # bitlines on metal3: a0 and a1 stack up, a2 and a3 come over metal2
+    foreach {k net} {0 bl 1 blb} {
+        set xb [expr {$col($k) - 0.66}]
+        vwire m3 $xb 0 $H 0.3
+        label_at $net m3 $xb [expr {$H / 2.}]
+    }
+    via1 [expr {$col(0) - 0.66}] $y(acc)
+    via2 [expr {$col(0) - 0.66}] $y(acc)
+    via1 [expr {$col(1) - 0.66}] $y(acc)
+    via2 [expr {$col(1) - 0.66}] $y(acc)
+    vwire m1 [expr {$col(2) - 0.66}] $y(bl) $y(acc) 0.23
+    via1 [expr {$col(2) - 0.66}] $y(bl)
+    hwire m2 $y(bl) [expr {$col(0) - 0.66}] [expr {$col(2) - 0.66}] 0.2
+    via2 [expr {$col(0) - 0.66}] $y(bl)
+    via1 [expr {$col(3) - 0.66}] $y(acc)
+    hwire m2 $y(blb) [expr {$col(1) - 0.66}] [expr {$col(3) - 0.66}] 0.2
+
+    # wordlines on metal4: rwl gates a0 a1, wwl gates a2 a3
+    hwire m2 $y(acc_gate) [expr {$col(0) - 0.62}] [expr {$col(1) - 0.62}] 0.2
+    hwire m2 $y(acc_gate) [expr {$col(2) - 0.62}] [expr {$col(3) - 0.62}] 0.2
+    set xr 1.3
+    via2 $xr $y(acc_gate)
+    via3 $xr $y(rwl)
+    set xw [expr {$col(2) + 0.2}]
+    via2 $xw $y(acc_gate)
+    vwire m3 $xw $y(wwl) $y(acc_gate) 0.3
+    via3 $xw $y(wwl)
+    foreach net {rwl wwl} {
+        hwire m4 $y($net) 0 $W 0.3
+        label_at $net m4 [expr {$W - 0.3}] $y($net)
+    }
+
+    # rails and wells
+    rect m1 0 -0.17 $W 0.17
+    rect m1 0 [expr {$H - 0.17}] $W [expr {$H + 0.17}]
+    rect nwell 0 2.85 $W [expr {$H + 0.33}]
+    label_at vss m1 0.2 0
+    label_at vdd m1 0.2 $H
+
+    set i 1
+    foreach p {bl blb rwl wwl vdd vss} {
+        select clear
+        findlabel $p
+        port make $i
+        incr i
+    }
+    save ilm_dice
+    puts "ilm_dice drawn"
+}
+
+draw_dice
+load ilm_dice
+gds write $out/ilm_dice.gds
+quit -noprompt
