@@ -69,8 +69,10 @@ proc vwire {layer x y1 y2 width} {
         [expr {$x + $width/2.}] [expr {max($y1,$y2) + $width/2.}]
 }
 
+# a port label needs a shape of its own in the top cell
 proc label_at {text layer x y} {
-    box position [um $x] [um $y]
+    pad $layer $x $y [expr {$layer in {m3 m4} ? 0.3 : 0.23}]
+    box values [um $x] [um $y] [um $x] [um $y]
     label $text c $layer
 }
 
@@ -218,7 +220,52 @@ proc draw_dice {} {
     puts "ilm_dice drawn"
 }
 
+# ---------------------------------------------------------------- ilm_cells
+# Eight rows of the column, odd rows flipped so neighbours share their rails.
+# The other column's wordlines pass over on metal4; vss and vdd rails meet
+# metal1 straps beyond the left and right edge.
+
+proc draw_cells {} {
+    global dice y
+    set H $dice(height)
+    set W $dice(width)
+    load ilm_cells -silent
+    box values 0 0 0 0
+    for {set r 0} {$r < 8} {incr r} {
+        if {$r % 2} {
+            box position 0 [um [expr {($r + 1) * $H}]]
+            getcell ilm_dice v child 0 0
+        } else {
+            box position 0 [um [expr {$r * $H}]]
+            getcell ilm_dice child 0 0
+        }
+        identify xc0r$r
+        foreach {net local} [list rwl$r rwl wwl$r wwl rwlx$r rwlx wwlx$r wwlx] {
+            set yy [expr {$r % 2 ? ($r + 1) * $H - $y($local) : $r * $H + $y($local)}]
+            if {$local in {rwlx wwlx}} { hwire m4 $yy 0 $W 0.3 }
+            label_at $net m4 0.3 $yy
+        }
+    }
+    for {set r 0} {$r <= 8} {incr r} {
+        if {$r % 2} {
+            rect m1 $W [expr {$r * $H - 0.17}] [expr {$W + 0.8}] [expr {$r * $H + 0.17}]
+        } else {
+            rect m1 -0.8 [expr {$r * $H - 0.17}] 0 [expr {$r * $H + 0.17}]
+        }
+    }
+    rect m1 -0.8 -0.17 -0.4 [expr {8 * $H + 0.17}]
+    rect m1 [expr {$W + 0.4}] [expr {$H - 0.17}] [expr {$W + 0.8}] [expr {7 * $H + 0.17}]
+    label_at vss m1 -0.6 [expr {4 * $H}]
+    label_at vdd m1 [expr {$W + 0.6}] [expr {4 * $H}]
+    label_at bl0 m3 [expr {$dice(x0) - 0.66}] [expr {4 * $H}]
+    label_at blb0 m3 [expr {$dice(x0) + $dice(pitch) - 0.66}] [expr {4 * $H}]
+    save ilm_cells
+}
+
 draw_dice
-load ilm_dice
-gds write $out/ilm_dice.gds
+draw_cells
+foreach cell {ilm_dice ilm_cells} {
+    load $cell
+    gds write $out/$cell.gds
+}
 quit -noprompt
