@@ -36,7 +36,12 @@ test: rtl
 	python3 -m pytest -q tests
 
 check: test layout
+	signoff run signoff/column.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
+
+# DRC, LVS and extraction of the drawn cells
+pex: layout
+	signoff run signoff/column.toml -j $(JOBS)
 
 # drawn cells, from the Magic script; Magic writes its scratch .mag files in build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,8 +55,8 @@ $(LAYOUT_GDS): layout/ilm_column.tcl
 	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
 	test -s $(LAYOUT_GDS)
 
-pex model logic sheet:
-	@echo "make $@: not built yet; it comes with the drawn column, the model, the logic flow and the datasheet (see signoff/pending)" >&2
+model logic sheet:
+	@echo "make $@: not built yet; it comes with the model, the logic flow and the datasheet (see signoff/pending)" >&2
 	@exit 1
 
 clean:
