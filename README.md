@@ -81,6 +81,36 @@ ramp with reset asserted is covered by rw250.
 | dout[15:0] | out | read data, held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## Drawn core
+
+layout/ilm_column.tcl draws the core in Magic from the kit's device
+generators (`make layout`, which writes build/gds/). So far it draws the DICE
+cell and the column's eight cells; the precharge, mux legs, write driver and
+sense amplifier are still schematic, so the read path below still simulates
+the schematic column with its estimated wire loads.
+
+The cell is 7.65 um along the wordline by 4.4 um along the bitline. Its four
+node columns sit in the order n0, n1, n2, n3, each with the node's pull-down,
+access device and pull-up on one metal1 strap, so the two nodes of each pair
+are one column apart. The pull-downs and pull-ups take their gates from the
+next and previous column over metal2. Bitlines run on metal3 and the four
+wordline tracks of a row (rwl and wwl of this column, rwlx and wwlx of the
+other one, which pass over) on metal4. Odd rows are flipped, so neighbours
+share their rails.
+
+| Figure | Value | Source |
+|---|---|---|
+| cell size | 7.65 x 4.4 um | layout |
+| least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, layout of the eight cells |
+| bitline wire a cell (bl, blb) | 2.18, 2.06 fF | extracted (capacitance only), ilm_dice alone |
+| wordline wire a cell (rwl, wwl) | 2.28, 2.47 fF | extracted, ilm_dice alone |
+
+The wire figures are each net's total extracted capacitance inside the cell,
+coupling included. signoff/column.toml holds the DICE cell to zero DRC errors
+in KLayout and Magic and to an LVS match, and its planted fault (the via of
+one write access gate left out) fails LVS. doc/ilm_column_layout.png is made
+from build/gds/ilm_cells.gds by scripts/layout_png.py.
+
 ## Results
 
 Every figure is from the schematic (no layout yet), with estimated wire
