@@ -220,6 +220,112 @@ proc draw_dice {} {
     puts "ilm_dice drawn"
 }
 
+# ---------------------------------------------------------------- ilm_precharge
+# Three pull-ups in a row in one well: bl to vdd, the equaliser, blb to vdd.
+# Their gates share one li bar above the row.
+
+set size(pre) {1 0.15}
+set size(eq)  {0.5 0.15}
+
+proc draw_precharge {} {
+    global size
+    set pre [device pfet {*}$size(pre) 1]
+    set eq [device pfet {*}$size(eq) 1]
+    load ilm_precharge -silent
+    box values 0 0 0 0
+    place $pre 0.5 0 xp_bl
+    place $eq 1.5 0 xp_eq
+    place $pre 2.5 0 xp_blb
+
+    # bitline bars and their stacks to metal3
+    set ygate [expr {[lindex $size(pre) 0] / 2. + 0.32}]
+    set yeq [expr {[lindex $size(eq) 0] / 2. + 0.32}]
+    hwire li 0 0.72 1.28 0.17
+    hwire li 0 1.72 2.28 0.17
+    foreach {net x} {bl 1.0 blb 2.0} {
+        mcon $x 0
+        via1 $x 0
+        via2 $x 0
+        pad m3 $x 0 0.5
+        label_at $net m3 $x 0
+    }
+
+    # gates
+    hwire li $ygate 0.5 2.5 0.17
+    rect li 1.335 $yeq 1.665 $ygate
+    mcon 1.0 $ygate
+    pad m1 1.0 $ygate 0.4 0.29
+    label_at pre_n m1 1.0 $ygate
+
+    # vdd rail below, well tap at its end
+    foreach x {0.28 2.72} {
+        mcon $x 0
+        vwire m1 $x 0 -0.9 0.23
+    }
+    rect m1 -0.2 -1.07 3.7 -0.73
+    tap nsd nsc 3.4 -0.9
+    rect nwell -0.3 -1.3 3.8 1.3
+    label_at vdd m1 0.5 -0.9
+    save ilm_precharge
+}
+
+# ---------------------------------------------------------------- ilm_colmux
+# One mux leg: the read pass pair in a well above, the write pass pair below,
+# each pair's gates on one li bar. The bitlines cross on metal1.
+
+set size(rpass) {1 0.15}
+set size(wpass) {1 0.15}
+
+proc draw_colmux {} {
+    global size
+    set rpass [device pfet {*}$size(rpass) 1]
+    set wpass [device nfet {*}$size(wpass) 1]
+    load ilm_colmux -silent
+    box values 0 0 0 0
+    set yn -2.0
+    place $rpass 0.5 0 xp_bl
+    place $rpass 2.5 0 xp_blb
+    place $wpass 0.5 $yn xn_bl
+    place $wpass 2.5 $yn xn_blb
+
+    # bitlines
+    foreach {net x} {bl 0.72 blb 2.28} {
+        mcon $x 0
+        mcon $x $yn
+        vwire m1 $x $yn 0 0.23
+        via1 $x [expr {$yn / 2.}]
+        via2 $x [expr {$yn / 2.}]
+        pad m3 $x [expr {$yn / 2.}] 0.5
+        label_at $net m3 $x [expr {$yn / 2.}]
+    }
+
+    # read and write sides
+    foreach {net x y} [list sa_bl 0.28 0 sa_blb 2.72 0 wd_bl 0.28 $yn wd_blb 2.72 $yn] {
+        mcon $x $y
+        pad m1 $x $y 0.23 0.4
+        label_at $net m1 $x $y
+    }
+
+    # gates
+    foreach {net y} [list rsel_n [expr {[lindex $size(rpass) 0] / 2. + 0.32}] \
+                         wsel [expr {$yn + [lindex $size(wpass) 0] / 2. + 0.275}]] {
+        hwire li $y 0.5 2.5 0.17
+        mcon 1.5 $y
+        pad m1 1.5 $y 0.4 0.29
+        label_at $net m1 1.5 $y
+    }
+
+    # bodies
+    tap nsd nsc 3.4 0
+    rect nwell -0.3 -0.85 3.8 1.3
+    pad m1 3.4 0 0.23 0.4
+    label_at vdd m1 3.4 0
+    tap psd psc 3.4 $yn
+    pad m1 3.4 $yn 0.23 0.4
+    label_at vss m1 3.4 $yn
+    save ilm_colmux
+}
+
 # ---------------------------------------------------------------- ilm_cells
 # Eight rows of the column, odd rows flipped so neighbours share their rails.
 # The other column's wordlines pass over on metal4; vss and vdd rails meet
@@ -264,7 +370,9 @@ proc draw_cells {} {
 
 draw_dice
 draw_cells
-foreach cell {ilm_dice ilm_cells} {
+draw_precharge
+draw_colmux
+foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux} {
     load $cell
     gds write $out/$cell.gds
 }

@@ -85,9 +85,10 @@ ramp with reset asserted is covered by rw250.
 
 layout/ilm_column.tcl draws the core in Magic from the kit's device
 generators (`make layout`, which writes build/gds/). So far it draws the DICE
-cell and the column's eight cells; the precharge, mux legs, write driver and
-sense amplifier are still schematic, so the read path below still simulates
-the schematic column with its estimated wire loads.
+cell, the column's eight cells, the precharge and a mux leg. The write driver
+and sense amplifier are not drawn and the column is not assembled yet, so the
+read path below still simulates the schematic column with its estimated wire
+loads.
 
 The cell is 7.65 um along the wordline by 4.4 um along the bitline. Its four
 node columns sit in the order n0, n1, n2, n3, each with the node's pull-down,
@@ -106,7 +107,8 @@ share their rails.
 | wordline wire a cell (rwl, wwl) | 2.28, 2.47 fF | extracted, ilm_dice alone |
 
 The wire figures are each net's total extracted capacitance inside the cell,
-coupling included. signoff/column.toml holds the DICE cell to zero DRC errors
+coupling included. signoff/column.toml holds the drawn leaf cells (ilm_dice,
+ilm_precharge, ilm_colmux) to zero DRC errors
 in KLayout and Magic and to an LVS match, and its planted fault (the via of
 one write access gate left out) fails LVS. doc/ilm_column_layout.png is made
 from build/gds/ilm_cells.gds by scripts/layout_png.py.
