@@ -105,6 +105,7 @@ share their rails.
 | least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, layout of the eight cells |
 | bitline wire a cell (bl, blb) | 2.18, 2.06 fF | extracted (capacitance only), ilm_dice alone |
 | wordline wire a cell (rwl, wwl) | 2.28, 2.47 fF | extracted, ilm_dice alone |
+| bitline wire of the eight cells (bl0, blb0) | 17.6, 16.9 fF | extracted, eight-row stack |
 
 The wire figures are each net's total extracted capacitance inside the cell,
 coupling included. signoff/column.toml holds the drawn leaf cells (ilm_dice,
