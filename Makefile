@@ -4,7 +4,7 @@ CONFIG := signoff/ilmdice.toml
 JOBS ?= 5
 SIM := signoff sim $(CONFIG)
 MACRO_BENCHES := pattern_cb pattern_inv access rw250
-BLOCK_BENCHES := race seu_hold seu_read leak qcrit_pair sense
+BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair spacing sense
 
 include mk/rtl.mk
 
@@ -16,11 +16,11 @@ benches: rtl
 	python3 scripts/gen_benches.py
 
 # every bench at the typical corner, mismatch rows left out
-typ: rtl
+typ: rtl layout
 	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # every bench at the five corners of the specification
-corners: rtl
+corners: rtl layout
 	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --samples 0 -j $(JOBS)
 
 # fixed-seed mismatch on the sense amplifier and one bitline pair
@@ -29,7 +29,7 @@ mc: rtl
 
 # single-node strikes, leakage and the pair's threshold charge at every corner
 seu: rtl
-	$(SIM) seu_hold seu_read leak qcrit_pair -j $(JOBS)
+	$(SIM) seu_hold seu_read seu_bitline leak qcrit_pair -j $(JOBS)
 
 # unit tests of the project's own measurements, then the whole sign-off
 test: rtl

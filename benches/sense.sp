@@ -255,12 +255,6 @@ cw_sae sae vss {150f*wire}
 .ic v(xrep.xr5.n0)=0 v(xrep.xr5.n2)=0 v(xrep.xr5.n1)={vdd} v(xrep.xr5.n3)={vdd}
 .ic v(xrep.xr6.n0)=0 v(xrep.xr6.n2)=0 v(xrep.xr6.n1)={vdd} v(xrep.xr6.n3)={vdd}
 .ic v(xrep.xr7.n0)=0 v(xrep.xr7.n2)=0 v(xrep.xr7.n1)={vdd} v(xrep.xr7.n3)={vdd}
-.ic v(xrep.xr8.n0)=0 v(xrep.xr8.n2)=0 v(xrep.xr8.n1)={vdd} v(xrep.xr8.n3)={vdd}
-.ic v(xrep.xr9.n0)=0 v(xrep.xr9.n2)=0 v(xrep.xr9.n1)={vdd} v(xrep.xr9.n3)={vdd}
-.ic v(xrep.xr10.n0)=0 v(xrep.xr10.n2)=0 v(xrep.xr10.n1)={vdd} v(xrep.xr10.n3)={vdd}
-.ic v(xrep.xr11.n0)=0 v(xrep.xr11.n2)=0 v(xrep.xr11.n1)={vdd} v(xrep.xr11.n3)={vdd}
-.ic v(xrep.xr12.n0)=0 v(xrep.xr12.n2)=0 v(xrep.xr12.n1)={vdd} v(xrep.xr12.n3)={vdd}
-.ic v(xrep.xr13.n0)=0 v(xrep.xr13.n2)=0 v(xrep.xr13.n1)={vdd} v(xrep.xr13.n3)={vdd}
 .ic v(xrep.xs0.n0)=0 v(xrep.xs0.n2)=0 v(xrep.xs0.n1)={vdd} v(xrep.xs0.n3)={vdd}
 .ic v(xrep.xs1.n0)=0 v(xrep.xs1.n2)=0 v(xrep.xs1.n1)={vdd} v(xrep.xs1.n3)={vdd}
 .ic v(xrep.xs2.n0)=0 v(xrep.xs2.n2)=0 v(xrep.xs2.n1)={vdd} v(xrep.xs2.n3)={vdd}

@@ -9,10 +9,9 @@ xp_w2 rrwl rrwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xn_w2 rrwl rrwl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_rwl rrwl vss {10f*wire}
 
-* replica column: 3 cells pull rbl down and 11 more only load it, so the replica
-* bitline carries 4.7 cell loads a pulling cell; the count sets the fast split (170 mV
-* at sf_hot, the weakest corner, to 307 mV at fs_cold) and 3 pulling cells average
-* their mismatch (see doc/notes/replica_length.rst)
+* replica column: 3 cells pull rbl down and 5 more only load it, 2.7 cell loads a
+* pulling cell. The count sets the fast split, 174 mV at sf_hot, the weakest corner,
+* with the sense amplifier's input clamp on sae (see doc/notes/replica_length.rst)
 xr0 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr1 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr2 rbl rblb rrwl vss vdd vss ilm_replica_cell
@@ -21,12 +20,6 @@ xr4 rbl rblb vss vss vdd vss ilm_dice
 xr5 rbl rblb vss vss vdd vss ilm_dice
 xr6 rbl rblb vss vss vdd vss ilm_dice
 xr7 rbl rblb vss vss vdd vss ilm_dice
-xr8 rbl rblb vss vss vdd vss ilm_dice
-xr9 rbl rblb vss vss vdd vss ilm_dice
-xr10 rbl rblb vss vss vdd vss ilm_dice
-xr11 rbl rblb vss vss vdd vss ilm_dice
-xr12 rbl rblb vss vss vdd vss ilm_dice
-xr13 rbl rblb vss vss vdd vss ilm_dice
 xpre rbl rblb pre_n vdd ilm_precharge
 cw_rbl rbl vss {6f*wire}
 

@@ -95,3 +95,108 @@ came from a second reading of the plan and were checked here by simulation.
        supply-ramp start.
      - pattern_cb, pattern_inv, access; the project rows start_state_* count
        the cells still at the complement when the first write begins
+
+Review of the first landing
+---------------------------
+
+The landed macro was read again from its netlists and waveforms, with the
+sense bench's mismatch runs under the simulator's accounting, strikes on the
+bitlines and the two crossings. Rows marked open are listed in
+signoff/pending until their fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Any read at tt or sf_hot. The read wordline falls 487 to 576 ps
+       after sae, seven stages on through wle, so the low bitline of both
+       columns on the wordline reaches ground on every read.
+     - high
+     - Open. The cut is to come from a buffer off the replica's detector
+       into the driver's small first stage, not the 10/5 um last stage,
+       whose 0.6 pF on sae would push the fast split past 200 mV.
+     - project row wordline_cut_ps (pending)
+   * - R11
+     - End of a write. Precharge comes on 270 to 356 ps before the
+       wordlines are off, about 0.6 pC of crowbar a write and a second
+       150 mV disturbance of the row. The replica wordline also rises while
+       the replica's precharge is partly on.
+     - high
+     - Open. Precharge and the write enable are to fall after a dummy copy
+       of the write wordline driver is off.
+     - project row precharge_overlap_ps (pending)
+   * - R12
+     - Between writes the write driver's low side floats at about 1.05 V,
+       and before the first write both sides float at about 1.3 V.
+     - medium
+     - Open. Idle levels released only after the wordlines are off (the
+       R11 signal).
+     - access bench print of the idle levels (pending)
+   * - R13
+     - When sae falls the sense amplifier's inputs rise to 2.19 V at tt
+       (vdd + 0.39 V), and firing pulls the high bitline from 1.83 to 1.25 V.
+     - medium
+     - A 3 um PMOS from each input to vdd, on for 0.3 to 0.6 ns after sae
+       falls and off while sae is high (sense_kickback.rst). The offset
+       sigma is unchanged at ss_cold and 7.7 mV at sf_hot against 7.3 mV
+       before, which two same-seed samples do not settle.
+     - project row sa_input_peak (at most 200 mV above vdd, every sense
+       sample at five corners)
+   * - R14
+     - Sense bench at ss_cold with mismatch. Newton fails, gmin stepping
+       ends with clk at 0.75 V and a false sae fires, and 35 storage
+       circuits have no start. The read-0 split comes out 17 to 20 mV low.
+     - high
+     - The sense bench starts with uic from .ic on every amplifier, output
+       latch, bitline and replica node, runs one full read before the two
+       it measures, and prints start_ok. The seu, leak and pair-charge
+       decks print start figures too. The replica's load cells still hold
+       state (they get their start from .ic in the sense bench).
+     - project rows start_state_sense, start_state_seu_hold,
+       start_state_seu_read, start_state_seu_bitline, start_state_leak,
+       start_state_qcrit_pair
+   * - R15
+     - rw250 at tt draws 1.206 mA against the specification's 1.2 mA.
+     - high
+     - Open. The read wordline is to be decoded by column, with rcol_n in
+       the race bench, after R10 and R11.
+     - supply_current (pending)
+   * - R16
+     - A 0.31 pC strike on a bitline during a read flips the read cell in 2
+       of 4 cases, and in hold 0.75 pC at ss_cold flips the whole column,
+       because the bitline goes about 1 V below ground and opens the off
+       access devices from their drain side.
+     - medium
+     - The hold threshold is now measured (seu_bitline, 681 fC at ss_cold
+       the least). Stronger precharge raised it by 8 to 22% at ss_cold, at
+       two to four times the pre_n load, so it was not kept
+       (bitline_strike.rst).
+     - recorded project row bitline_strike_charge
+   * - R17
+     - Comments that measurements contradict (read current, read wordline
+       load, row-line fan-out, bitline restore time, a predecode stage, and
+       the README's claim that sae caps the bitline swing).
+     - low
+     - Open, with the decoder and control repairs.
+     - reading
+   * - R18
+     - At ss, 1.98 V, -40 C the access measure took a later edge (17.76 ns),
+       because dout15 had powered up at the first read's value.
+     - medium
+     - Open. Every access figure is to come from a read that toggles its
+       output, with a measurement test on a read that does not.
+     - pending row access_toggle_check
+   * - R19
+     - CI took 97 minutes against the aim of 30, and the sense bench's 150
+       runs took 265 of 460 run-minutes.
+     - high
+     - The sense bench's uic start removes the failed operating point (110
+       down to 48 s of CPU a run at ss_cold), and its offset search keeps
+       0.5 mV steps and voids the margins when it ends at its range.
+     - README, bench costs and CI time

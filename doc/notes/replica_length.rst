@@ -44,7 +44,7 @@ Replica               fast split  robust split
 3 pull, 14 loads      170         318
 ====================  ==========  ============
 
-Three pulling cells on fourteen loads were chosen over two on four, which give
+Three pulling cells on fourteen loads were chosen at first over two on four, which give
 a similar split: the replica bitline's own discharge is then a larger part of
 the sense-enable delay, so it follows the cell current over the corners rather
 than the detector's and driver's gate delays, and three cells average their
@@ -58,3 +58,23 @@ The remaining spread over the corners (170 to 307 mV) comes from the replica
 wordline leading the decoded wordline by a gate-delay difference that does not
 track the cell current. A replica wordline driven through a copy of the
 decoder stages is the next step if later margins need it.
+
+Third attempt, after the sense amplifier's input clamp (sense_kickback.rst)
+came in. The clamp's one-shot adds about 2.5 fF of sae load in each of the
+16 amplifiers, so sae came later and the fast split at sf_hot rose from 170
+to 207 mV with three of fourteen cells. With the robust-segment switch tied
+off, robust mode would then read about 207 mV and pass split_robust. Access
+bench at sf_hot, nominal, `signoff sim` on copies of ilm_replica, with and
+without the planted fault (23 December 2026), mV:
+
+====================  ==========  ============  ====================
+Replica               fast split  robust split  robust, switch fault
+====================  ==========  ============  ====================
+3 pull, 14 loads      207         348           -
+3 pull, 10 loads      187         323           186
+3 pull, 8 loads       174         312           174
+====================  ==========  ============  ====================
+
+Three of eight were kept, which leaves the fault 26 mV under the
+specification's 200 mV. The fast split at the other corners is in the
+README.

@@ -161,6 +161,35 @@ The fast split meets the design review's aim (130 mV or more everywhere,
 under 200 mV at the weakest corner). The sense bench's mean split at tt (257
 and 231 mV) stands beside the access bench's 237 mV on the same read path.
 
+### Since that run
+
+Three changes since ba42a6e move the read path. The sense amplifier clamps
+its inputs to vdd for 0.3 to 0.6 ns after sae falls, which removes most of
+the kickback overshoot (doc/notes/sense_kickback.rst). The clamp's one-shot
+loads sae, so sae came later and the fast split at sf_hot rose to 207 mV,
+where the planted robust-switch fault would no longer fail split_robust. The
+replica was re-trimmed to three pulling cells of eight
+(doc/notes/replica_length.rst). The sense bench now starts from .ic with uic,
+runs one full read before the two it measures, and prints a start figure.
+
+Figures of these changes, from `signoff sim` runs of 23 December 2026 on the
+schematic (access bench nominal, sense bench 2 samples a corner):
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| fast split, mV | 226 | 243 | 231 | 174 | 280 |
+| robust split, mV | 395 | 387 | 390 | 312 | 478 |
+| fast access, ns | 1.98 | 2.89 | 1.62 | 2.54 | 1.52 |
+| robust split with the switch fault, mV | - | - | - | 174 | - |
+| sense-amplifier input above vdd after sae falls, mV | 83 (the sense worker's tt run) | 79 to 99 | 92 to 99 | 91 to 99 (30 samples) | 97 to 99 |
+
+The project's new rows are sa_input_peak (at most 200 mV above vdd, every
+sense sample at every corner), the recorded bitline_strike_charge, and the
+start figures of the sense, strike, leakage and pair-charge decks. The
+threshold charge of a strike on one bitline in hold (seu_bitline, schematic)
+is 2,681 fC at tt, 681 at ss_cold, 12,027 at ff_hot, 1,521 at sf_hot and
+8,013 at fs_cold.
+
 What each bench costs on this machine, one ngspice thread a run. Times are
 each run's wall time in that CI run; five runs shared the eight cores, so each
 had a core to itself and its wall time stands for its CPU time. Peak memory is
@@ -198,14 +227,15 @@ Two commands do all set-up and work:
 
 ```
 make typ      # every bench at the typical corner, mismatch rows left out (the main job)
-make check    # the measurement tests, then signoff run on signoff/ilmdice.toml
+make check    # the measurement tests, then signoff run on signoff/column.toml and signoff/ilmdice.toml
 ```
 
 `make corners` runs every bench at the five corners, `make mc` the mismatch
 runs of the sense bench, and `make seu` the strike, leakage and pair-charge
-benches. `make pex`, `make model`, `make logic` and `make sheet` stop with a
-message: the drawn column, the model, the logic flow and the datasheet are not
-built yet. `make benches` writes the whole-macro decks again from
+benches. `make layout` draws the core cells in Magic and `make pex` runs
+their DRC, LVS and extraction (signoff/column.toml). `make model`, `make
+logic` and `make sheet` stop with a message: the model, the logic flow and
+the datasheet are not built yet. `make benches` writes the whole-macro decks again from
 scripts/gen_benches.py.
 
 ## Simulator settings
