@@ -4,9 +4,10 @@ import dataclasses
 import importlib.util
 import pathlib
 import re
-import subprocess
 
 import pytest
+
+from stand_in import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -95,16 +96,7 @@ def deck(lines, reads=None, initial=None, sense=True, load=None, stop=None):
 
 
 def simulate(tmp_path, text):
-    path = tmp_path / "stand_in.sp"
-    path.write_text("\n".join(text) + "\n")
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures, failed = {}, set()
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            failed.add(name)
-    return figures, failed, run.stdout + run.stderr
+    return run_deck(tmp_path, text)
 
 
 # short read sequences of our own

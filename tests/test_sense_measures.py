@@ -2,9 +2,10 @@
 
 import pathlib
 import re
-import subprocess
 
 import pytest
+
+from stand_in import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -30,16 +31,7 @@ def simulate(tmp_path, sources, names, stop=6.3e-8):
     text = ["* stand-in for the sense bench's measures", f".param vdd={VDD}",
             ".subckt cell level=0", "vn0 n0 0 {level}", ".ends"]
     text += sources + [f".tran 0.1n {stop:.6g}"] + lines_of(*names) + [".end"]
-    path = tmp_path / "stand_in.sp"
-    path.write_text("\n".join(text) + "\n")
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures, failed = {}, set()
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            failed.add(name)
-    return figures, failed, run.stdout + run.stderr
+    return run_deck(tmp_path, text)
 
 
 def start_sources(clk=0.0, sae=0.0, pre=0.0, dout=0.0, bl1=VDD, one=VDD, zero=0.0):

@@ -1,0 +1,18 @@
+"""ngspice batch run of a stand-in deck, shared by the measurement tests."""
+
+import re
+import subprocess
+
+
+def run_deck(folder, text):
+    """Figures printed as 'name = value', the names whose value did not parse, and the log."""
+    path = folder / "stand_in.sp"
+    path.write_text("\n".join(text) + "\n")
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    figures, failed = {}, set()
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            failed.add(name)
+    return figures, failed, run.stdout + run.stderr
