@@ -38,7 +38,7 @@ xrow7 ra2 ra1 ra0 wle_n wcol1_n wcol0_n rwl7 wwl15 wwl14 vdd vss ilm_decoder_row
 
 .subckt ilm_decoder_row pa pb pc wle_n wcol1_n wcol0_n rwl wwl1 wwl0 vdd vss
 
-* predecode NAND3, low when the row is addressed
+* row select NAND3, low when the row is addressed
 xp_a sel_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_b sel_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_c sel_n pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -46,7 +46,7 @@ xn_a sel_n pa s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xn_b s1 pb s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn_c s2 pc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* read wordline: NOR with the enable, then two inverters into about 110 fF
+* read wordline: NOR with the enable, then two inverters into about 61 fF
 xp_r1 r1 wle_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp_r2 rsel sel_n r1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn_r1 rsel wle_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

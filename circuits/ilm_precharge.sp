@@ -2,7 +2,7 @@
 
 .subckt ilm_precharge bl blb pre_n vdd
 
-* 1 um each: restores a full 25 fF swing in 0.3 ns at ss_cold
+* 1 um each: a full bitline swing takes 360 to 400 ps to restore at tt
 xp_bl bl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_blb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

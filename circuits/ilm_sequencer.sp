@@ -33,7 +33,7 @@ aout [ra2_d ra1_d ra0_d ra2_n_d ra1_n_d ra0_n_d wcol1_d wcol0_d rcol1_n_d rcol0_
 + sequencer_out
 .model sequencer_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
-* row lines, 8 NAND3 inputs and their wire each (about 32 fF)
+* row lines, 4 NAND3 inputs and their wire each
 * buf_6 rather than buf_4, because these lines race the wordline enable and the race
 * bench is tightest at fs_cold, where buf_6 gains 20 ps.
 xb_ra2 ra2_q vss vss vdd vdd ra2 sky130_fd_sc_hd__buf_6

@@ -1,5 +1,5 @@
 // The sequencer registers one access request at each rising clock edge and
-// drives the macro's row predecode, column selects, read and write enables,
+// drives the macro's row address lines, column selects, read and write enables,
 // speed select and write data for that cycle. Every output comes straight
 // from a flip-flop, so the outputs settle one clock-to-Q after the edge and
 // ilm_ctrl's wordline-enable delay only has to cover that and the buffers.

@@ -49,10 +49,12 @@ raises the decoded read wordline. On a write it also raises the write
 wordline of the addressed column and enables the 16 write drivers for the
 rest of the high phase.
 
-On a read, three of the fourteen replica cells discharge the replica bitline. A
+On a read, three of the eight replica cells discharge the replica bitline. A
 skewed inverter detects it and a two-stage driver fires sae into the 16
-StrongARM sense amplifiers. sae also ends the wordline, which caps the
-bitline swing. In robust mode the replica bitline gets a second segment of
+StrongARM sense amplifiers. sae also ends the wordline, but through wle and
+the decoder, seven stages later (487 ps at tt in the design review's access
+run), so the low bitline still reaches ground on every read. An earlier cut
+at the wordline driver is open (design review R10). In robust mode the replica bitline gets a second segment of
 eight cell loads, so sae comes later and the split is larger. Each sense
 amplifier sets an SR latch that holds dout until the next read. At the
 falling edge of clk the enable falls and precharge returns.
