@@ -183,7 +183,9 @@ signoff/pending until their fix lands.
        load, row-line fan-out, bitline restore time, a predecode stage, and
        the README's claim that sae caps the bitline swing).
      - low
-     - Open, with the decoder and control repairs.
+     - Each comment now gives the review's measured figure (about 107 uA,
+       61 fF, 4 inputs, 360 to 400 ps at tt), the decoder's NAND3 is called
+       the row select, and the README says that the wordline is cut late.
      - reading
    * - R18
      - At ss, 1.98 V, -40 C the access measure took a later edge (17.76 ns),
