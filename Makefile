@@ -8,7 +8,7 @@ BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair spacing sens
 
 include mk/rtl.mk
 
-.PHONY: all typ corners mc seu check test benches layout pex model logic sheet clean
+.PHONY: all typ corners crossings mc seu check test benches layout pex model logic sheet clean
 
 all: typ
 
@@ -22,6 +22,13 @@ typ: rtl layout
 # every bench at the five corners of the specification
 corners: rtl layout
 	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --samples 0 -j $(JOBS)
+
+# each block's shortest bench at the crossings the ranges allow, outside CI
+CROSSING_BENCHES := race seu_hold seu_bitline qcrit_pair sense access
+
+crossings: rtl layout
+	$(SIM) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 -j $(JOBS) --out build/crossings/ss_1v98
+	$(SIM) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) --out build/crossings/ff_1v62
 
 # fixed-seed mismatch on the sense amplifier and one bitline pair
 mc: rtl

@@ -192,6 +192,27 @@ threshold charge of a strike on one bitline in hold (seu_bitline, schematic)
 is 2,681 fC at tt, 681 at ss_cold, 12,027 at ff_hot, 1,521 at sf_hot and
 8,013 at fs_cold.
 
+### Crossings
+
+`make crossings` runs each block's shortest bench at ss, 1.98 V, -40 C and at
+ff, 1.62 V, 125 C, outside CI. The figures below are from `signoff sim` runs
+of 23 December 2026 on the schematic, nominal, beside the worst of the five
+corners. The access bench is in the target but was not run at the crossings
+in this round: it was left out while the CI run held the machine's memory.
+
+| Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C | worst of the five corners |
+|---|---|---|---|
+| race margin, ns | 0.375 | 0.797 | 0.392 (fs_cold) |
+| cells flipped by a node strike in hold | 0 | 0 | 0 |
+| pair strike threshold, fC | 23.8 | 20.7 | 17.4 (ss_cold, sf_hot) |
+| bitline strike threshold in hold, fC | 3,461 | 5,979 | 681 (ss_cold) |
+| sense bench split, read 0 / read 1, mV | 278 / 285 | 160 / 165 | 134 / 123 (sf_hot, mean of 2 samples) |
+| sense-amplifier input above vdd, mV | 86 | 77 | 99 (sf_hot, 30 samples) |
+| sense bench start checks | 8 of 8 | 8 of 8 | 8 of 8 |
+
+Nothing missed a row at the crossings. The closest is the race margin at ss,
+1.98 V, which is 0.375 ns against the 0.3 ns row.
+
 What each bench costs on this machine, one ngspice thread a run. Times are
 each run's wall time in that CI run; five runs shared the eight cores, so each
 had a core to itself and its wall time stands for its CPU time. Peak memory is
