@@ -185,6 +185,11 @@ schematic (access bench nominal, sense bench 2 samples a corner):
 | robust split with the switch fault, mV | - | - | - | 174 | - |
 | sense-amplifier input above vdd after sae falls, mV | 83 (the sense worker's tt run) | 79 to 99 | 92 to 99 | 91 to 99 (30 samples) | 97 to 99 |
 
+At sf_hot with 30 samples the sense bench gives a mean split of 160 mV
+(read 0) and 170 mV (read 1) with 26.8 and 26.3 mV sigma, an offset sigma of
+6.1 mV, and margins (3 sigma) of 70.7 and 92.9 mV against the specification's
+40 mV (87 and 66 mV in the CI run of ba42a6e).
+
 The project's new rows are sa_input_peak (at most 200 mV above vdd, every
 sense sample at every corner), the recorded bitline_strike_charge, and the
 start figures of the sense, strike, leakage and pair-charge decks. The
@@ -206,7 +211,7 @@ in this round: it was left out while the CI run held the machine's memory.
 | cells flipped by a node strike in hold | 0 | 0 | 0 |
 | pair strike threshold, fC | 23.8 | 20.7 | 17.4 (ss_cold, sf_hot) |
 | bitline strike threshold in hold, fC | 3,461 | 5,979 | 681 (ss_cold) |
-| sense bench split, read 0 / read 1, mV | 278 / 285 | 160 / 165 | 134 / 123 (sf_hot, mean of 2 samples) |
+| sense bench split, read 0 / read 1, mV | 278 / 285 | 160 / 165 | 160 / 170 (sf_hot, mean of 30 samples) |
 | sense-amplifier input above vdd, mV | 86 | 77 | 99 (sf_hot, 30 samples) |
 | sense bench start checks | 8 of 8 | 8 of 8 | 8 of 8 |
 
