@@ -144,8 +144,8 @@ signoff/pending until their fix lands.
      - medium
      - A 3 um PMOS from each input to vdd, on for 0.3 to 0.6 ns after sae
        falls and off while sae is high (sense_kickback.rst). The offset
-       sigma is unchanged at ss_cold and 7.7 mV at sf_hot against 7.3 mV
-       before, which two same-seed samples do not settle.
+       sigma at sf_hot is 6.1 mV over 30 samples (7.3 mV before); the other
+       corners come from the CI run.
      - project row sa_input_peak (at most 200 mV above vdd, every sense
        sample at five corners)
    * - R14
