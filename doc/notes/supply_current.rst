@@ -22,3 +22,14 @@ are in the figure too.
 Next: end the read wordline of a write once the cell has flipped, the way
 sae ends it on a read, so the half-selected columns stop discharging. This
 is a change of the cycle and is left to the next issue.
+
+After the sense amplifier's input clamp (sense_kickback.rst) and the replica
+of three pulling cells in eight, rw250 at tt draws 1.297 mA (clean-clone CI
+run of 2d183af, 23 December 2026). The clamp costs about 0.09 mA. Each of
+the 16 amplifiers now has a one-shot of two long-channel inverters and a
+NAND on sae, and its clamp recharges the inputs, so sae and the one-shot
+move roughly 25 fF more in every amplifier on every read. This was not
+broken down by simulation. Driving the 16 clamps from one shared one-shot
+in the replica, rather than one in each amplifier, is the first thing to
+try. The review's R10, R11 and R15 (about 0.23 mA by its estimate) are
+still to come.
