@@ -118,84 +118,63 @@ from build/gds/ilm_cells.gds by scripts/layout_png.py.
 
 ## Results
 
-Every figure is from the schematic (no layout yet), with estimated wire
-loads, from the clean-clone CI run of commit ba42a6e (`signoff run` through
-.ci/run, 23 December 2026, SIGNOFF OPEN). Corners are those of
-signoff/ilmdice.limits.toml.
+Every figure is from the schematic, with estimated wire loads, from the
+clean-clone CI run of commit 2d183af (`signoff run` through .ci/run,
+23 December 2026, SIGNOFF OPEN). Only the cells drawn so far are extracted,
+in signoff/column.toml; the read path still simulates the schematic column.
+Corners are those of signoff/ilmdice.limits.toml.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
 | pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
 | rw250_readback (bits) | at least 256 | 256 | tt | met |
-| supply_current | at most 1.2 mA | 1.206 mA | tt | missed, open |
-| access_fast (clock to dout, fast) | at most 4.0 ns | 2.86 ns | ss_cold | met |
-| access_fast_typical (stretch) | at most 2.2 ns | 1.97 ns | tt | met |
-| split_robust | at least 200 mV | 318 mV | sf_hot | met |
-| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 87 mV | sf_hot | met |
-| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 66 mV | sf_hot | met |
+| supply_current | at most 1.2 mA | 1.297 mA | tt | missed, open |
+| access_fast (clock to dout, fast) | at most 4.0 ns | 2.89 ns | ss_cold | met |
+| access_fast_typical (stretch) | at most 2.2 ns | 1.98 ns | tt | met |
+| split_robust | at least 200 mV | 312 mV | sf_hot | met |
+| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 70.7 mV | sf_hot | met |
+| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 92.9 mV | sf_hot | met |
 | strike_hold (cells flipped) | 0 | 0 | every corner | met |
-| strike_read (stretch, cells flipped) | 0 | 8 | tt, ff_hot, sf_hot | missed, open |
+| strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
 | hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
 | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
-| race_margin (the project's own row) | at least 0.3 ns | 0.39 ns | fs_cold | met |
-| start_state_checkerboard, _inverse, _access (the project's own rows) | 256 cells | 256 | every corner | met |
+| pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
+| race_margin (project row) | at least 0.3 ns | 0.39 ns | fs_cold | met |
+| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 103 mV | fs_cold | met |
+| bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
+| start_state_* (project rows) | every cell or check | all | every corner | met |
 
-Both planted faults are caught: the robust-segment switch tied off gives a
-robust split of 172 mV at sf_hot (split_robust), and n3's pull-down gated by
-n2 flips 3 cells in hold at every corner (strike_hold).
+Both planted faults of ilmdice.toml are caught (figures in the CI log), and
+the layout fault of column.toml fails LVS.
 
 Per corner, from the same run (access bench nominal, sense bench 30 samples):
-
-| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| fast split, mV | 237 | 268 | 222 | 170 | 307 |
-| robust split, mV | 422 | 407 | 391 | 318 | 512 |
-| fast access, ns | 1.97 | 2.86 | 1.61 | 2.53 | 1.52 |
-| robust access, ns | 2.02 | 2.95 | 1.65 | 2.58 | 1.56 |
-| margin read 0 / read 1 (3 sigma), mV | 143 / 116 | 141 / 137 | 128 / 110 | 87 / 66 | 211 / 178 |
-| sense split read 0 / read 1, mean, mV | 257 / 231 | 258 / 261 | 214 / 202 | 177 / 165 | 335 / 302 |
-| sense split, sigma, mV | 37 / 36 | 39 / 40 | 28 / 28 | 30 / 30 | 42 / 39 |
-| sense-amplifier offset, sigma, mV | 6.6 | 5.3 | 7.9 | 7.3 | 6.1 |
-| race margin, ns | 0.60 | 0.70 | 0.55 | 0.89 | 0.39 |
-
-The fast split meets the design review's aim (130 mV or more everywhere,
-under 200 mV at the weakest corner). The sense bench's mean split at tt (257
-and 231 mV) stands beside the access bench's 237 mV on the same read path.
-
-### Since that run
-
-Three changes since ba42a6e move the read path. The sense amplifier clamps
-its inputs to vdd for 0.3 to 0.6 ns after sae falls, which removes most of
-the kickback overshoot (doc/notes/sense_kickback.rst). The clamp's one-shot
-loads sae, so sae came later and the fast split at sf_hot rose to 207 mV,
-where the planted robust-switch fault would no longer fail split_robust. The
-replica was re-trimmed to three pulling cells of eight
-(doc/notes/replica_length.rst). The sense bench now starts from .ic with uic,
-runs one full read before the two it measures, and prints a start figure.
-
-Figures of these changes, from `signoff sim` runs of 23 December 2026 on the
-schematic (access bench nominal, sense bench 2 samples a corner):
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | fast split, mV | 226 | 243 | 231 | 174 | 280 |
 | robust split, mV | 395 | 387 | 390 | 312 | 478 |
 | fast access, ns | 1.98 | 2.89 | 1.62 | 2.54 | 1.52 |
-| robust split with the switch fault, mV | - | - | - | 174 | - |
-| sense-amplifier input above vdd after sae falls, mV | 83 (the sense worker's tt run) | 79 to 99 | 92 to 99 | 91 to 99 (30 samples) | 97 to 99 |
+| margin read 0 / read 1 (3 sigma), mV | 112 / 136 | 119 / 143 | 119 / 146 | 71 / 93 | 153 / 182 |
+| sense split read 0 / read 1, mean, mV | 211 / 223 | 231 / 242 | 203 / 213 | 160 / 170 | 264 / 277 |
+| sense split, sigma, mV | 30 / 30 | 35 / 34 | 24 / 24 | 27 / 26 | 34 / 33 |
+| sense-amplifier offset, sigma, mV | 6.0 | 5.4 | 6.5 | 6.1 | 5.9 |
+| sense-amplifier input over vdd, highest sample, mV | 86 | 95 | 100 | 99 | 103 |
+| race margin, ns | 0.60 | 0.70 | 0.55 | 0.89 | 0.39 |
+| bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
 
-At sf_hot with 30 samples the sense bench gives a mean split of 160 mV
-(read 0) and 170 mV (read 1) with 26.8 and 26.3 mV sigma, an offset sigma of
-6.1 mV, and margins (3 sigma) of 70.7 and 92.9 mV against the specification's
-40 mV (87 and 66 mV in the CI run of ba42a6e).
-
-The project's new rows are sa_input_peak (at most 200 mV above vdd, every
-sense sample at every corner), the recorded bitline_strike_charge, and the
-start figures of the sense, strike, leakage and pair-charge decks. The
-threshold charge of a strike on one bitline in hold (seu_bitline, schematic)
-is 2,681 fC at tt, 681 at ss_cold, 12,027 at ff_hot, 1,521 at sf_hot and
-8,013 at fs_cold.
+Three changes since the first landing (ba42a6e) move the read path. The
+sense amplifier clamps its inputs to vdd for 0.3 to 0.6 ns after sae falls,
+which removes most of the kickback overshoot (doc/notes/sense_kickback.rst).
+The clamp's one-shot loads sae, so sae came later and the fast split at
+sf_hot rose from 170 to 207 mV, where the planted robust-switch fault would
+no longer fail split_robust. The replica was re-trimmed to three pulling
+cells of eight (doc/notes/replica_length.rst), which gives 174 mV, and 174 mV
+with the fault. The sense bench now starts from .ic with uic, runs one full
+read before the two it measures, and prints a start figure. Its read-0 split
+had come out low under the old, false operating point, so the margins rose
+although the split fell. The clamp also raised the supply current from 1.206
+to 1.297 mA (doc/notes/supply_current.rst).
 
 ### Crossings
 
@@ -212,35 +191,36 @@ in this round: it was left out while the CI run held the machine's memory.
 | pair strike threshold, fC | 23.8 | 20.7 | 17.4 (ss_cold, sf_hot) |
 | bitline strike threshold in hold, fC | 3,461 | 5,979 | 681 (ss_cold) |
 | sense bench split, read 0 / read 1, mV | 278 / 285 | 160 / 165 | 160 / 170 (sf_hot, mean of 30 samples) |
-| sense-amplifier input above vdd, mV | 86 | 77 | 99 (sf_hot, 30 samples) |
+| sense-amplifier input above vdd, mV | 86 | 77 | 103 (fs_cold, highest of 30 samples) |
 | sense bench start checks | 8 of 8 | 8 of 8 | 8 of 8 |
 
 Nothing missed a row at the crossings. The closest is the race margin at ss,
 1.98 V, which is 0.375 ns against the 0.3 ns row.
 
 What each bench costs on this machine, one ngspice thread a run. Times are
-each run's wall time in that CI run; five runs shared the eight cores, so each
-had a core to itself and its wall time stands for its CPU time. Peak memory is
-the resident size of one run measured with /usr/bin/time during development
-(access at ss_cold, pattern_cb at sf_hot, sense at ff_hot, rw250 at tt).
+ngspice's own analysis time of each run in the CI run of 2d183af; five runs
+shared the eight cores, so each had a core to itself. Peak memory is the
+resident size of one run: the largest child of that CI run (3.99 GB, a
+whole-macro deck) and, for the sense bench, /usr/bin/time during
+development at ss_cold.
 
-| Bench | Runs in CI | Time a run at ss_cold | Time a run, all corners | Sum | Peak memory |
-|---|---|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 16.5, 14.5 min | 12.7 to 16.7 min | 150 min | 3.8 GB |
-| access | 5, and 5 more for a planted fault | 2.7 min | 2.3 to 3.0 min | 26 min | 3.8 GB |
-| rw250 | 1 (tt only) | - | 8.9 min | 9 min | 3.8 GB |
-| sense | 150 | 0.9 to 6.6 min | 0.9 to 6.6 min | 265 min | 1.4 GB |
-| race | 5 | 0.7 min | 0.7 to 0.8 min | 4 min | 0.9 GB |
-| seu_hold (and 5 for a fault), seu_read, leak, qcrit_pair | 25 | under 0.4 min | under 0.4 min | 3 min | 0.4 GB |
+| Bench | Runs in CI | Time a run | Sum | Peak memory |
+|---|---|---|---|---|
+| pattern_cb, pattern_inv | 10 | 11.1 to 13.3 min | 123 min | 4.0 GB |
+| access | 5, and 5 more for a planted fault | 1.9 to 2.2 min | 20 min | 4.0 GB |
+| rw250 | 1 (tt only) | 7.7 min | 8 min | 4.0 GB |
+| sense | 150 | 0.7 to 1.1 min | 124 min | 1.6 GB |
+| race | 5 | 0.3 to 0.4 min | 2 min | 0.9 GB |
+| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 0.4 min | under 5 min | 0.5 GB |
+| column.toml (DRC, LVS, extraction of three cells, one fault) | 1 | under 0.2 min | - | - |
 
 Five whole-macro runs fit in memory at once, so CI runs signoff with -j 5 on
-this 8-core machine. The specification table took 5,325 s and the planted
-faults 463 s, so .ci/run took 5,790 s (97 minutes), under CI's limit of 120
-but far over the 30 minutes aimed at; a 2-core machine would not fit. The
-sense bench is now the largest part; its runs at ss_cold and fs_cold are the
-longest, and the offset search's sub-millivolt steps, which leave the
-amplifier slow to decide, are the likely cause (not yet profiled). The
-pattern runs took 21 to 29 minutes each before their uic start (22 December).
+this 8-core machine. In that run the specification table took 3,275 s and
+the planted faults 406 s, and .ci/run took 3,689 s (61 minutes, 97 in the
+run of ba42a6e). The sense bench's runs fell from 0.9 to 6.6 minutes to 0.7
+to 1.1 minutes once it stopped taking an operating point. The aim of 30
+minutes is still far off, and a 2-core machine would need about 2.5 times as
+long. The pattern runs are now the largest part.
 
 ## Running it
 
