@@ -219,8 +219,9 @@ this 8-core machine. In that run the specification table took 3,275 s and
 the planted faults 406 s, and .ci/run took 3,689 s (61 minutes, 97 in the
 run of ba42a6e). The sense bench's runs fell from 0.9 to 6.6 minutes to 0.7
 to 1.1 minutes once it stopped taking an operating point. The aim of 30
-minutes is still far off, and a 2-core machine would need about 2.5 times as
-long. The pattern runs are now the largest part.
+minutes is still far off. The run took 16,810 s of user CPU time, so a
+2-core machine would need about 140 minutes, over CI's limit of 120. The
+pattern runs are now the largest part.
 
 ## Running it
 
