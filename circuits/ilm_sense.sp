@@ -47,7 +47,7 @@ xn_qn_b q_n q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xp_out dout q_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_out dout q_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Input clamp, on for about 0.2 ns after sae falls. The input pair's channel
+* Input clamp, on for about 0.35 ns at tt after sae falls. The input pair's channel
 * charge (about 20 fC) leaves through the gates when the tail and drains reset,
 * and lifted the inputs 0.39 V above vdd through the PMOS mux. 3 um holds the
 * kick under 0.1 V in the one-column deck and adds about 1.5 fF to each input.
