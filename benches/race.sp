@@ -1,4 +1,4 @@
-* race: sequencer row address against the wordline enable, both from one clk pin
+* race: sequencer row address and read column select against the wordline enable, all from one clk pin
 .include ../circuits/ilm_ctrl.sp
 .include ../circuits/ilm_decoder.sp
 
@@ -15,6 +15,10 @@ vra0 ra0_in 0 pwl(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0)
 vra0_n ra0_n_in 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 14n 0 14.1n {vdd})
 xbuf_ra0 ra0_in vss vss vdd vdd ra0_d sky130_fd_sc_hd__buf_1
 xbuf_ra0_n ra0_n_in vss vss vdd vdd ra0_n_d sky130_fd_sc_hd__buf_1
+
+* address bit 0, the column, changes with it: column 0, then 1, then 0
+xbuf_rc0 ra0_in vss vss vdd vdd rcol0_n_d sky130_fd_sc_hd__buf_1
+xbuf_rc1 ra0_n_in vss vss vdd vdd rcol1_n_d sky130_fd_sc_hd__buf_1
 
 * ilm_ctrl inputs: a read in every cycle, so that the enable alone times wle
 vrd rd_in 0 {vdd}
@@ -47,7 +51,13 @@ xb_ra2_n ra2_n_q vss vss vdd vdd ra2_n sky130_fd_sc_hd__buf_6
 xb_ra1_n ra1_n_q vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
 xb_ra0_n ra0_n_q vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
 
-* the other 24 flops, as clock load only
+* read column select flops and buffers, as in the sequencer
+xff_rc1 ck_a rcol1_n_d vdd vss vss vdd vdd rcol1_n_q sky130_fd_sc_hd__dfrtp_1
+xff_rc0 ck_a rcol0_n_d vdd vss vss vdd vdd rcol0_n_q sky130_fd_sc_hd__dfrtp_1
+xb_rcol1_n rcol1_n_q vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_8
+xb_rcol0_n rcol0_n_q vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_8
+
+* the other 22 flops, as clock load only
 xff_a6 ck_a vss vdd vss vss vdd vdd q_a6 sky130_fd_sc_hd__dfrtp_1
 xff_a7 ck_a vss vdd vss vss vdd vdd q_a7 sky130_fd_sc_hd__dfrtp_1
 xff_a8 ck_a vss vdd vss vss vdd vdd q_a8 sky130_fd_sc_hd__dfrtp_1
@@ -55,8 +65,6 @@ xff_a9 ck_a vss vdd vss vss vdd vdd q_a9 sky130_fd_sc_hd__dfrtp_1
 xff_a10 ck_a vss vdd vss vss vdd vdd q_a10 sky130_fd_sc_hd__dfrtp_1
 xff_a11 ck_a vss vdd vss vss vdd vdd q_a11 sky130_fd_sc_hd__dfrtp_1
 xff_a12 ck_a vss vdd vss vss vdd vdd q_a12 sky130_fd_sc_hd__dfrtp_1
-xff_a13 ck_a vss vdd vss vss vdd vdd q_a13 sky130_fd_sc_hd__dfrtp_1
-xff_a14 ck_a vss vdd vss vss vdd vdd q_a14 sky130_fd_sc_hd__dfrtp_1
 xff_b0 ck_b vss vdd vss vss vdd vdd q_b0 sky130_fd_sc_hd__dfrtp_1
 xff_b1 ck_b vss vdd vss vss vdd vdd q_b1 sky130_fd_sc_hd__dfrtp_1
 xff_b2 ck_b vss vdd vss vss vdd vdd q_b2 sky130_fd_sc_hd__dfrtp_1
@@ -75,8 +83,8 @@ xff_b14 ck_b vss vdd vss vss vdd vdd q_b14 sky130_fd_sc_hd__dfrtp_1
 
 * control and decoder; clk enters ilm_ctrl without the sequencer's tree
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n wcol1 wcol0 wle
-+ rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle vdd
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
 
@@ -84,9 +92,11 @@ xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n wcol1 wcol0 wle
 cl_pre_n pre_n vss {120f + 30f*wire}
 cl_wen wen vss {100f + 30f*wire}
 cl_ren ren vss {3f + 5f*wire}
+cl_rcol1_n rcol1_n vss {50f + 60f*wire}
+cl_rcol0_n rcol0_n vss {50f + 60f*wire}
 
-* wordlines: access gates and wire
-.param rwl_load={36f*wire + 50f} wwl_load={36f*wire + 24f}
+* wordlines: 16 cells' access gates and the track across 32 cells
+.param rwl_load={76f*wire + 20f} wwl_load={76f*wire + 20f}
 crwl0 rwl0 vss {rwl_load}
 crwl1 rwl1 vss {rwl_load}
 crwl2 rwl2 vss {rwl_load}
@@ -95,6 +105,14 @@ crwl4 rwl4 vss {rwl_load}
 crwl5 rwl5 vss {rwl_load}
 crwl6 rwl6 vss {rwl_load}
 crwl7 rwl7 vss {rwl_load}
+crwl8 rwl8 vss {rwl_load}
+crwl9 rwl9 vss {rwl_load}
+crwl10 rwl10 vss {rwl_load}
+crwl11 rwl11 vss {rwl_load}
+crwl12 rwl12 vss {rwl_load}
+crwl13 rwl13 vss {rwl_load}
+crwl14 rwl14 vss {rwl_load}
+crwl15 rwl15 vss {rwl_load}
 cwwl0 wwl0 vss {wwl_load}
 cwwl1 wwl1 vss {wwl_load}
 cwwl2 wwl2 vss {wwl_load}
@@ -113,24 +131,39 @@ cwwl14 wwl14 vss {wwl_load}
 cwwl15 wwl15 vss {wwl_load}
 
 .options klu
-.save v(clk) v(wle) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n)
+.save v(clk) v(wle) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n) v(rcol0_n) v(rcol1_n)
 .tran 10p 22n
 
 * rising address bit at the second edge, falling at the third
-* Row 1 is selected and row 0 released at the second edge, and the other way round at the
-* third. The settle time is the last crossing of either NAND3 output, so a glitch counts.
+* Row 1 and column 1 are selected and row 0 and column 0 released at the second edge, and
+* the other way round at the third. The settle time is the last crossing of either NAND3
+* output or either read column select, so a glitch counts.
 .meas tran edge2_clk when v(clk)={vdd/2} rise=2
 .meas tran edge2_wle when v(wle)={vdd/2} rise=2
 .meas tran edge2_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=10n to=14n
 .meas tran edge2_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=10n to=14n
+.meas tran edge2_col0 when v(rcol0_n)={vdd/2} cross=last from=10n to=14n
+.meas tran edge2_col1 when v(rcol1_n)={vdd/2} cross=last from=10n to=14n
 .meas tran edge3_clk when v(clk)={vdd/2} rise=3
 .meas tran edge3_wle when v(wle)={vdd/2} rise=3
 .meas tran edge3_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=18n to=22n
 .meas tran edge3_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=18n to=22n
+.meas tran edge3_col0 when v(rcol0_n)={vdd/2} cross=last from=18n to=22n
+.meas tran edge3_col1 when v(rcol1_n)={vdd/2} cross=last from=18n to=22n
+
+* start: clk low before its first edge, and the flops holding what the first edge clocked
+* in (row 0, column 0) before the second
+.meas tran clk_start find v(clk) at=1.9n
+.meas tran ra0_start find v(ra0) at=9n
+.meas tran ra0_n_start find v(ra0_n) at=9n
+.meas tran col0_start find v(rcol0_n) at=9n
+.meas tran col1_start find v(rcol1_n) at=9n
+.meas tran start_ok param='(clk_start < 0.1 * vdd) + (ra0_start < 0.1 * vdd) + (ra0_n_start > 0.9 * vdd) + (col0_start < 0.1 * vdd) + (col1_start > 0.9 * vdd)'
 
 * figures in ns from the clk pin
 .meas tran enable_ns param='(edge2_wle - edge2_clk)*1e9'
 .meas tran settle_rise_ns param='(max(edge2_row0, edge2_row1) - edge2_clk)*1e9'
 .meas tran settle_fall_ns param='(max(edge3_row0, edge3_row1) - edge3_clk)*1e9'
-.meas tran margin_ns param='min(edge2_wle - max(edge2_row0, edge2_row1), edge3_wle - max(edge3_row0, edge3_row1))*1e9'
+.meas tran settle_col_ns param='(max(max(edge2_col0, edge2_col1) - edge2_clk, max(edge3_col0, edge3_col1) - edge3_clk))*1e9'
+.meas tran margin_ns param='min(edge2_wle - max(max(edge2_row0, edge2_row1), max(edge2_col0, edge2_col1)), edge3_wle - max(max(edge3_row0, edge3_row1), max(edge3_col0, edge3_col1)))*1e9'
 .end

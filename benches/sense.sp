@@ -11,6 +11,7 @@
 .include ../circuits/ilm_colmux.sp
 .include ../circuits/ilm_wdriver.sp
 .include ../circuits/ilm_sense.sp
+.include ../circuits/ilm_column.sp
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -43,44 +44,30 @@ xb_w vss vss vss vdd vdd din sky130_fd_sc_hd__buf_2
 
 * read path as in the macro
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n wcol1 wcol0 wle
-+ rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren rob pre_n sae vdd vss ilm_replica
+xrep ren rob pre_n sae cut_n vdd vss ilm_replica
 
-* slice 15, as in ilm_slice, with its bitlines at this level for the offset search
-xc0r0 bl0 blb0 rwl0 wwl0 vdd vss ilm_dice
-xc0r1 bl0 blb0 rwl1 wwl2 vdd vss ilm_dice
-xc0r2 bl0 blb0 rwl2 wwl4 vdd vss ilm_dice
-xc0r3 bl0 blb0 rwl3 wwl6 vdd vss ilm_dice
-xc0r4 bl0 blb0 rwl4 wwl8 vdd vss ilm_dice
-xc0r5 bl0 blb0 rwl5 wwl10 vdd vss ilm_dice
-xc0r6 bl0 blb0 rwl6 wwl12 vdd vss ilm_dice
-xc0r7 bl0 blb0 rwl7 wwl14 vdd vss ilm_dice
-xpre0 bl0 blb0 pre_n vdd ilm_precharge
-xmux0 bl0 blb0 sa_bl sa_blb wd_bl wd_blb rcol0_n wcol0 vdd vss ilm_colmux
-xc1r0 bl1 blb1 rwl0 wwl1 vdd vss ilm_dice
-xc1r1 bl1 blb1 rwl1 wwl3 vdd vss ilm_dice
-xc1r2 bl1 blb1 rwl2 wwl5 vdd vss ilm_dice
-xc1r3 bl1 blb1 rwl3 wwl7 vdd vss ilm_dice
-xc1r4 bl1 blb1 rwl4 wwl9 vdd vss ilm_dice
-xc1r5 bl1 blb1 rwl5 wwl11 vdd vss ilm_dice
-xc1r6 bl1 blb1 rwl6 wwl13 vdd vss ilm_dice
-xc1r7 bl1 blb1 rwl7 wwl15 vdd vss ilm_dice
+* slice 15, as in ilm_slice
+xcol rwl14 rwl12 rwl10 rwl8 rwl6 rwl4 rwl2 rwl0
++ wwl14 wwl12 wwl10 wwl8 wwl6 wwl4 wwl2 wwl0
++ rwl15 rwl13 rwl11 rwl9 rwl7 rwl5 rwl3 rwl1
++ wwl15 wwl13 wwl11 wwl9 wwl7 wwl5 wwl3 wwl1
++ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss ilm_column
+xc1r0 bl1 blb1 rwl1 wwl1 vdd vss ilm_dice
+xc1r1 bl1 blb1 rwl3 wwl3 vdd vss ilm_dice
+xc1r2 bl1 blb1 rwl5 wwl5 vdd vss ilm_dice
+xc1r3 bl1 blb1 rwl7 wwl7 vdd vss ilm_dice
+xc1r4 bl1 blb1 rwl9 wwl9 vdd vss ilm_dice
+xc1r5 bl1 blb1 rwl11 wwl11 vdd vss ilm_dice
+xc1r6 bl1 blb1 rwl13 wwl13 vdd vss ilm_dice
+xc1r7 bl1 blb1 rwl15 wwl15 vdd vss ilm_dice
 xpre1 bl1 blb1 pre_n vdd ilm_precharge
-xmux1 bl1 blb1 sa_bl sa_blb wd_bl wd_blb rcol1_n wcol1 vdd vss ilm_colmux
-xwd wd_bl wd_blb din wen vdd vss ilm_wdriver
-xsa sa_bl sa_blb sae dout vdd vss ilm_sense
 cl dout vss 10f
-cw_bl0 bl0 vss {6.5f*wire}
-cw_blb0 blb0 vss {6.5f*wire}
-cw_bl1 bl1 vss {6.5f*wire}
-cw_blb1 blb1 vss {6.5f*wire}
-cw_sa_bl sa_bl vss {2f*wire}
-cw_sa_blb sa_blb vss {2f*wire}
-cw_wd_bl wd_bl vss {2f*wire}
-cw_wd_blb wd_blb vss {2f*wire}
+cw_bl1 bl1 vss {18f*wire}
+cw_blb1 blb1 vss {18f*wire}
 
 * the other 15 sense amplifiers on sae, inputs at the precharged level
 xsa_o0 vdd vdd sae dout_o0 vdd vss ilm_sense
@@ -114,63 +101,71 @@ cl_o13 dout_o13 vss 10f
 xsa_o14 vdd vdd sae dout_o14 vdd vss ilm_sense
 cl_o14 dout_o14 vss 10f
 
-* the other 30 cells of read wordline 7, each on a precharged bitline pair
-xrow0 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow1 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow2 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow3 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow4 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow5 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow6 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow7 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow8 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow9 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow10 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow11 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow12 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow13 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow14 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow15 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow16 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow17 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow18 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow19 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow20 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow21 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow22 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow23 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow24 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow25 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow26 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow27 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow28 vdd vdd rwl7 vss vdd vss ilm_dice
-xrow29 vdd vdd rwl7 vss vdd vss ilm_dice
+* the other 15 cells of each read wordline of row 7, on precharged bitline pairs
+xrow0 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow1 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow2 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow3 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow4 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow5 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow6 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow7 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow8 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow9 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow10 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow11 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow12 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow13 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow14 vdd vdd rwl14 vss vdd vss ilm_dice
+xrow15 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow16 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow17 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow18 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow19 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow20 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow21 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow22 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow23 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow24 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow25 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow26 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow27 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow28 vdd vdd rwl15 vss vdd vss ilm_dice
+xrow29 vdd vdd rwl15 vss vdd vss ilm_dice
 
 * estimated global wire, as in ilm_array
-cw_rwl0 rwl0 vss {36f*wire}
-cw_rwl1 rwl1 vss {36f*wire}
-cw_rwl2 rwl2 vss {36f*wire}
-cw_rwl3 rwl3 vss {36f*wire}
-cw_rwl4 rwl4 vss {36f*wire}
-cw_rwl5 rwl5 vss {36f*wire}
-cw_rwl6 rwl6 vss {36f*wire}
-cw_rwl7 rwl7 vss {36f*wire}
-cw_wwl0 wwl0 vss {36f*wire}
-cw_wwl1 wwl1 vss {36f*wire}
-cw_wwl2 wwl2 vss {36f*wire}
-cw_wwl3 wwl3 vss {36f*wire}
-cw_wwl4 wwl4 vss {36f*wire}
-cw_wwl5 wwl5 vss {36f*wire}
-cw_wwl6 wwl6 vss {36f*wire}
-cw_wwl7 wwl7 vss {36f*wire}
-cw_wwl8 wwl8 vss {36f*wire}
-cw_wwl9 wwl9 vss {36f*wire}
-cw_wwl10 wwl10 vss {36f*wire}
-cw_wwl11 wwl11 vss {36f*wire}
-cw_wwl12 wwl12 vss {36f*wire}
-cw_wwl13 wwl13 vss {36f*wire}
-cw_wwl14 wwl14 vss {36f*wire}
-cw_wwl15 wwl15 vss {36f*wire}
+cw_rwl0 rwl0 vss {38f*wire}
+cw_rwl1 rwl1 vss {38f*wire}
+cw_rwl2 rwl2 vss {38f*wire}
+cw_rwl3 rwl3 vss {38f*wire}
+cw_rwl4 rwl4 vss {38f*wire}
+cw_rwl5 rwl5 vss {38f*wire}
+cw_rwl6 rwl6 vss {38f*wire}
+cw_rwl7 rwl7 vss {38f*wire}
+cw_rwl8 rwl8 vss {38f*wire}
+cw_rwl9 rwl9 vss {38f*wire}
+cw_rwl10 rwl10 vss {38f*wire}
+cw_rwl11 rwl11 vss {38f*wire}
+cw_rwl12 rwl12 vss {38f*wire}
+cw_rwl13 rwl13 vss {38f*wire}
+cw_rwl14 rwl14 vss {38f*wire}
+cw_rwl15 rwl15 vss {38f*wire}
+cw_wwl0 wwl0 vss {38f*wire}
+cw_wwl1 wwl1 vss {38f*wire}
+cw_wwl2 wwl2 vss {38f*wire}
+cw_wwl3 wwl3 vss {38f*wire}
+cw_wwl4 wwl4 vss {38f*wire}
+cw_wwl5 wwl5 vss {38f*wire}
+cw_wwl6 wwl6 vss {38f*wire}
+cw_wwl7 wwl7 vss {38f*wire}
+cw_wwl8 wwl8 vss {38f*wire}
+cw_wwl9 wwl9 vss {38f*wire}
+cw_wwl10 wwl10 vss {38f*wire}
+cw_wwl11 wwl11 vss {38f*wire}
+cw_wwl12 wwl12 vss {38f*wire}
+cw_wwl13 wwl13 vss {38f*wire}
+cw_wwl14 wwl14 vss {38f*wire}
+cw_wwl15 wwl15 vss {38f*wire}
 cw_pre_n pre_n vss {40f*wire}
 cw_rcol1_n rcol1_n vss {40f*wire}
 cw_rcol0_n rcol0_n vss {40f*wire}
@@ -180,14 +175,14 @@ cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
 
 * stored: row 7 column 1 holds 0, row 7 column 0 holds 1, the rest a checkerboard
-.ic v(xc0r0.n0)=0 v(xc0r0.n2)=0 v(xc0r0.n1)={vdd} v(xc0r0.n3)={vdd}
-.ic v(xc0r1.n0)={vdd} v(xc0r1.n2)={vdd} v(xc0r1.n1)=0 v(xc0r1.n3)=0
-.ic v(xc0r2.n0)=0 v(xc0r2.n2)=0 v(xc0r2.n1)={vdd} v(xc0r2.n3)={vdd}
-.ic v(xc0r3.n0)={vdd} v(xc0r3.n2)={vdd} v(xc0r3.n1)=0 v(xc0r3.n3)=0
-.ic v(xc0r4.n0)=0 v(xc0r4.n2)=0 v(xc0r4.n1)={vdd} v(xc0r4.n3)={vdd}
-.ic v(xc0r5.n0)={vdd} v(xc0r5.n2)={vdd} v(xc0r5.n1)=0 v(xc0r5.n3)=0
-.ic v(xc0r6.n0)=0 v(xc0r6.n2)=0 v(xc0r6.n1)={vdd} v(xc0r6.n3)={vdd}
-.ic v(xc0r7.n0)={vdd} v(xc0r7.n2)={vdd} v(xc0r7.n1)=0 v(xc0r7.n3)=0
+.ic v(xcol.xc0r0.n0)=0 v(xcol.xc0r0.n2)=0 v(xcol.xc0r0.n1)={vdd} v(xcol.xc0r0.n3)={vdd}
+.ic v(xcol.xc0r1.n0)={vdd} v(xcol.xc0r1.n2)={vdd} v(xcol.xc0r1.n1)=0 v(xcol.xc0r1.n3)=0
+.ic v(xcol.xc0r2.n0)=0 v(xcol.xc0r2.n2)=0 v(xcol.xc0r2.n1)={vdd} v(xcol.xc0r2.n3)={vdd}
+.ic v(xcol.xc0r3.n0)={vdd} v(xcol.xc0r3.n2)={vdd} v(xcol.xc0r3.n1)=0 v(xcol.xc0r3.n3)=0
+.ic v(xcol.xc0r4.n0)=0 v(xcol.xc0r4.n2)=0 v(xcol.xc0r4.n1)={vdd} v(xcol.xc0r4.n3)={vdd}
+.ic v(xcol.xc0r5.n0)={vdd} v(xcol.xc0r5.n2)={vdd} v(xcol.xc0r5.n1)=0 v(xcol.xc0r5.n3)=0
+.ic v(xcol.xc0r6.n0)=0 v(xcol.xc0r6.n2)=0 v(xcol.xc0r6.n1)={vdd} v(xcol.xc0r6.n3)={vdd}
+.ic v(xcol.xc0r7.n0)={vdd} v(xcol.xc0r7.n2)={vdd} v(xcol.xc0r7.n1)=0 v(xcol.xc0r7.n3)=0
 .ic v(xc1r0.n0)={vdd} v(xc1r0.n2)={vdd} v(xc1r0.n1)=0 v(xc1r0.n3)=0
 .ic v(xc1r1.n0)=0 v(xc1r1.n2)=0 v(xc1r1.n1)={vdd} v(xc1r1.n3)={vdd}
 .ic v(xc1r2.n0)={vdd} v(xc1r2.n2)={vdd} v(xc1r2.n1)=0 v(xc1r2.n3)=0
@@ -231,7 +226,7 @@ cw_sae sae vss {150f*wire}
 * failed and gmin stepping left clk at 0.75 V behind a buffer whose input was 0, which fired a
 * false sae. Every storage circuit is set here, and the bitlines and the replica are set
 * precharged; start_ok counts what must hold just before the first clock edge.
-.ic v(xsa.q)=0 v(xsa.q_n)={vdd} v(xsa.set_n)={vdd} v(xsa.reset_n)={vdd} v(xsa.set)=0 v(xsa.reset)=0 v(xsa.drain_bl)={vdd} v(xsa.drain_blb)={vdd} v(xsa.sae_n)={vdd} v(xsa.sae_d1)={vdd} v(xsa.sae_d2)=0 v(xsa.clamp_n)={vdd}
+.ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd} v(xcol.xsa.set_n)={vdd} v(xcol.xsa.reset_n)={vdd} v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0 v(xcol.xsa.drain_bl)={vdd} v(xcol.xsa.drain_blb)={vdd} v(xcol.xsa.sae_n)={vdd} v(xcol.xsa.sae_d1)={vdd} v(xcol.xsa.sae_d2)=0 v(xcol.xsa.clamp_n)={vdd}
 .ic v(xsa_o0.q)=0 v(xsa_o0.q_n)={vdd} v(xsa_o0.set_n)={vdd} v(xsa_o0.reset_n)={vdd} v(xsa_o0.set)=0 v(xsa_o0.reset)=0 v(xsa_o0.drain_bl)={vdd} v(xsa_o0.drain_blb)={vdd} v(xsa_o0.sae_n)={vdd} v(xsa_o0.sae_d1)={vdd} v(xsa_o0.sae_d2)=0 v(xsa_o0.clamp_n)={vdd}
 .ic v(xsa_o1.q)=0 v(xsa_o1.q_n)={vdd} v(xsa_o1.set_n)={vdd} v(xsa_o1.reset_n)={vdd} v(xsa_o1.set)=0 v(xsa_o1.reset)=0 v(xsa_o1.drain_bl)={vdd} v(xsa_o1.drain_blb)={vdd} v(xsa_o1.sae_n)={vdd} v(xsa_o1.sae_d1)={vdd} v(xsa_o1.sae_d2)=0 v(xsa_o1.clamp_n)={vdd}
 .ic v(xsa_o2.q)=0 v(xsa_o2.q_n)={vdd} v(xsa_o2.set_n)={vdd} v(xsa_o2.reset_n)={vdd} v(xsa_o2.set)=0 v(xsa_o2.reset)=0 v(xsa_o2.drain_bl)={vdd} v(xsa_o2.drain_blb)={vdd} v(xsa_o2.sae_n)={vdd} v(xsa_o2.sae_d1)={vdd} v(xsa_o2.sae_d2)=0 v(xsa_o2.clamp_n)={vdd}
@@ -247,9 +242,9 @@ cw_sae sae vss {150f*wire}
 .ic v(xsa_o12.q)=0 v(xsa_o12.q_n)={vdd} v(xsa_o12.set_n)={vdd} v(xsa_o12.reset_n)={vdd} v(xsa_o12.set)=0 v(xsa_o12.reset)=0 v(xsa_o12.drain_bl)={vdd} v(xsa_o12.drain_blb)={vdd} v(xsa_o12.sae_n)={vdd} v(xsa_o12.sae_d1)={vdd} v(xsa_o12.sae_d2)=0 v(xsa_o12.clamp_n)={vdd}
 .ic v(xsa_o13.q)=0 v(xsa_o13.q_n)={vdd} v(xsa_o13.set_n)={vdd} v(xsa_o13.reset_n)={vdd} v(xsa_o13.set)=0 v(xsa_o13.reset)=0 v(xsa_o13.drain_bl)={vdd} v(xsa_o13.drain_blb)={vdd} v(xsa_o13.sae_n)={vdd} v(xsa_o13.sae_d1)={vdd} v(xsa_o13.sae_d2)=0 v(xsa_o13.clamp_n)={vdd}
 .ic v(xsa_o14.q)=0 v(xsa_o14.q_n)={vdd} v(xsa_o14.set_n)={vdd} v(xsa_o14.reset_n)={vdd} v(xsa_o14.set)=0 v(xsa_o14.reset)=0 v(xsa_o14.drain_bl)={vdd} v(xsa_o14.drain_blb)={vdd} v(xsa_o14.sae_n)={vdd} v(xsa_o14.sae_d1)={vdd} v(xsa_o14.sae_d2)=0 v(xsa_o14.clamp_n)={vdd}
-.ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(sa_bl)={vdd} v(sa_blb)={vdd}
+.ic v(xcol.bl0)={vdd} v(xcol.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xcol.sa_bl)={vdd} v(xcol.sa_blb)={vdd}
 .ic v(xrep.rbl)={vdd} v(xrep.rblb)={vdd} v(xrep.rseg)={vdd} v(xrep.rsegb)={vdd} v(xrep.det)=0 v(xrep.sae_n)={vdd} v(sae)=0
-* the replica's load cells, until they are wired to hold no state
+* the replica's load cells, at the levels their wiring gives
 .ic v(xrep.xr3.n0)=0 v(xrep.xr3.n2)=0 v(xrep.xr3.n1)={vdd} v(xrep.xr3.n3)={vdd}
 .ic v(xrep.xr4.n0)=0 v(xrep.xr4.n2)=0 v(xrep.xr4.n1)={vdd} v(xrep.xr4.n3)={vdd}
 .ic v(xrep.xr5.n0)=0 v(xrep.xr5.n2)=0 v(xrep.xr5.n1)={vdd} v(xrep.xr5.n3)={vdd}
@@ -283,7 +278,7 @@ xpf_blb blb1 force_n ref_blb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
 
 .options klu bypass=1 acct
-.save v(xsa.q_n) v(bl1) v(blb1) v(clk) v(sae) v(sa_bl) v(sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl7)
+.save v(xcol.xsa.q_n) v(bl1) v(blb1) v(clk) v(sae) v(xrep.rrwl) v(xrep.rbl) v(cut_n) v(wle) v(xcol.sa_bl) v(xcol.sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl14) v(rwl15)
 * uic: see the start above
 .tran 0.5n 6.25e-08 uic
 
@@ -295,22 +290,22 @@ brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
 .meas tran dout_start find v(dout) at=1.9e-09
 .meas tran bl1_start find v(bl1) at=1.9e-09
 .meas tran blb1_start find v(blb1) at=1.9e-09
-.meas tran one_start find v(xc0r7.n0) at=1.9e-09
+.meas tran one_start find v(xcol.xc0r7.n0) at=1.9e-09
 .meas tran zero_start find v(xc1r7.n0) at=1.9e-09
 .meas tran start_ok param='(clk_start < 0.1 * vdd) + (sae_start < 0.1 * vdd) + (pre_start < 0.1 * vdd) + (dout_start < 0.1 * vdd) + (bl1_start > 0.9 * vdd) + (blb1_start > 0.9 * vdd) + (one_start > 0.9 * vdd) + (zero_start < 0.1 * vdd)'
 
 * sense-amplifier inputs above vdd after each measured read, when sae falls and precharge returns
-.meas tran peak0_bl max v(sa_bl) from=8.5e-09 to=1.39e-08
-.meas tran peak0_blb max v(sa_blb) from=8.5e-09 to=1.39e-08
-.meas tran peak1_bl max v(sa_bl) from=1.45e-08 to=1.99e-08
-.meas tran peak1_blb max v(sa_blb) from=1.45e-08 to=1.99e-08
+.meas tran peak0_bl max v(xcol.sa_bl) from=8.5e-09 to=1.39e-08
+.meas tran peak0_blb max v(xcol.sa_blb) from=8.5e-09 to=1.39e-08
+.meas tran peak1_bl max v(xcol.sa_bl) from=1.45e-08 to=1.99e-08
+.meas tran peak1_blb max v(xcol.sa_blb) from=1.45e-08 to=1.99e-08
 .meas tran input_peak_mv param='(max(max(peak0_bl, peak0_blb), max(peak1_bl, peak1_blb)) - vdd) * 1e3'
 
 * split at the sense enable of each read, signed so that a wrong read is negative
-.meas tran bl_r0 find v(sa_bl) when v(sae)='vdd/2' td=8e-09 rise=1
-.meas tran blb_r0 find v(sa_blb) when v(sae)='vdd/2' td=8e-09 rise=1
-.meas tran bl_r1 find v(sa_bl) when v(sae)='vdd/2' td=1.4e-08 rise=1
-.meas tran blb_r1 find v(sa_blb) when v(sae)='vdd/2' td=1.4e-08 rise=1
+.meas tran bl_r0 find v(xcol.sa_bl) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran blb_r0 find v(xcol.sa_blb) when v(sae)='vdd/2' td=8e-09 rise=1
+.meas tran bl_r1 find v(xcol.sa_bl) when v(sae)='vdd/2' td=1.4e-08 rise=1
+.meas tran blb_r1 find v(xcol.sa_blb) when v(sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran split0_mv param='(blb_r0 - bl_r0) * 1e3'
 .meas tran split1_mv param='(bl_r1 - blb_r1) * 1e3'
 .meas tran split_fast_mv param='min(split0_mv, split1_mv)'

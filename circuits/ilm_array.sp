@@ -2,7 +2,7 @@
 
 .include ilm_slice.sp
 
-.subckt ilm_array rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+.subckt ilm_array rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen sae
 + w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
@@ -10,80 +10,89 @@
 + vdd vss
 
 * slices, bit 0 nearest the decoder
-xs0 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w0 sae dout0 vdd vss ilm_slice
-xs1 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs1 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w1 sae dout1 vdd vss ilm_slice
-xs2 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs2 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w2 sae dout2 vdd vss ilm_slice
-xs3 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs3 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w3 sae dout3 vdd vss ilm_slice
-xs4 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs4 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w4 sae dout4 vdd vss ilm_slice
-xs5 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs5 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w5 sae dout5 vdd vss ilm_slice
-xs6 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs6 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w6 sae dout6 vdd vss ilm_slice
-xs7 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs7 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w7 sae dout7 vdd vss ilm_slice
-xs8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs8 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w8 sae dout8 vdd vss ilm_slice
-xs9 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs9 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w9 sae dout9 vdd vss ilm_slice
-xs10 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs10 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w10 sae dout10 vdd vss ilm_slice
-xs11 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs11 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w11 sae dout11 vdd vss ilm_slice
-xs12 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs12 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w12 sae dout12 vdd vss ilm_slice
-xs13 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs13 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w13 sae dout13 vdd vss ilm_slice
-xs14 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs14 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w14 sae dout14 vdd vss ilm_slice
-xs15 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
+xs15 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + pre_n rcol1_n rcol0_n wcol1 wcol0 wen w15 sae dout15 vdd vss ilm_slice
 
-* wordlines: 32 cells of 5.6 um at 0.2 fF/um
-cw_rwl0 rwl0 vss {36f*wire}
-cw_rwl1 rwl1 vss {36f*wire}
-cw_rwl2 rwl2 vss {36f*wire}
-cw_rwl3 rwl3 vss {36f*wire}
-cw_rwl4 rwl4 vss {36f*wire}
-cw_rwl5 rwl5 vss {36f*wire}
-cw_rwl6 rwl6 vss {36f*wire}
-cw_rwl7 rwl7 vss {36f*wire}
-cw_wwl0 wwl0 vss {36f*wire}
-cw_wwl1 wwl1 vss {36f*wire}
-cw_wwl2 wwl2 vss {36f*wire}
-cw_wwl3 wwl3 vss {36f*wire}
-cw_wwl4 wwl4 vss {36f*wire}
-cw_wwl5 wwl5 vss {36f*wire}
-cw_wwl6 wwl6 vss {36f*wire}
-cw_wwl7 wwl7 vss {36f*wire}
-cw_wwl8 wwl8 vss {36f*wire}
-cw_wwl9 wwl9 vss {36f*wire}
-cw_wwl10 wwl10 vss {36f*wire}
-cw_wwl11 wwl11 vss {36f*wire}
-cw_wwl12 wwl12 vss {36f*wire}
-cw_wwl13 wwl13 vss {36f*wire}
-cw_wwl14 wwl14 vss {36f*wire}
-cw_wwl15 wwl15 vss {36f*wire}
+* wordlines: the extracted column carries column 0's part of every track; column 1's
+* part is taken as equal, 16 cells at about 2.4 fF a cell
+cw_rwl0 rwl0 vss {38f*wire}
+cw_rwl1 rwl1 vss {38f*wire}
+cw_rwl2 rwl2 vss {38f*wire}
+cw_rwl3 rwl3 vss {38f*wire}
+cw_rwl4 rwl4 vss {38f*wire}
+cw_rwl5 rwl5 vss {38f*wire}
+cw_rwl6 rwl6 vss {38f*wire}
+cw_rwl7 rwl7 vss {38f*wire}
+cw_rwl8 rwl8 vss {38f*wire}
+cw_rwl9 rwl9 vss {38f*wire}
+cw_rwl10 rwl10 vss {38f*wire}
+cw_rwl11 rwl11 vss {38f*wire}
+cw_rwl12 rwl12 vss {38f*wire}
+cw_rwl13 rwl13 vss {38f*wire}
+cw_rwl14 rwl14 vss {38f*wire}
+cw_rwl15 rwl15 vss {38f*wire}
+cw_wwl0 wwl0 vss {38f*wire}
+cw_wwl1 wwl1 vss {38f*wire}
+cw_wwl2 wwl2 vss {38f*wire}
+cw_wwl3 wwl3 vss {38f*wire}
+cw_wwl4 wwl4 vss {38f*wire}
+cw_wwl5 wwl5 vss {38f*wire}
+cw_wwl6 wwl6 vss {38f*wire}
+cw_wwl7 wwl7 vss {38f*wire}
+cw_wwl8 wwl8 vss {38f*wire}
+cw_wwl9 wwl9 vss {38f*wire}
+cw_wwl10 wwl10 vss {38f*wire}
+cw_wwl11 wwl11 vss {38f*wire}
+cw_wwl12 wwl12 vss {38f*wire}
+cw_wwl13 wwl13 vss {38f*wire}
+cw_wwl14 wwl14 vss {38f*wire}
+cw_wwl15 wwl15 vss {38f*wire}
 
 * global control lines along the array
 cw_pre_n pre_n vss {40f*wire}

@@ -1,6 +1,6 @@
 * ilm_replica: replica bitline, detector and sense-enable driver
 
-.subckt ilm_replica ren rob pre_n sae vdd vss
+.subckt ilm_replica ren rob pre_n sae cut_n vdd vss
 
 * replica wordline driver
 xp_w1 rrwl_n ren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -10,28 +10,29 @@ xn_w2 rrwl rrwl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 cw_rwl rrwl vss {10f*wire}
 
 * replica column: 3 cells pull rbl down and 5 more only load it, 2.7 cell loads a
-* pulling cell. The count sets the fast split, 174 mV at sf_hot, the weakest corner,
+* pulling cell. The loads are replica cells on a grounded wordline, so they hold
+* no state of their own. The count sets the fast split, 174 mV at sf_hot, the weakest corner,
 * with the sense amplifier's input clamp on sae (see doc/notes/replica_length.rst)
 xr0 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr1 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr2 rbl rblb rrwl vss vdd vss ilm_replica_cell
-xr3 rbl rblb vss vss vdd vss ilm_dice
-xr4 rbl rblb vss vss vdd vss ilm_dice
-xr5 rbl rblb vss vss vdd vss ilm_dice
-xr6 rbl rblb vss vss vdd vss ilm_dice
-xr7 rbl rblb vss vss vdd vss ilm_dice
+xr3 rbl rblb vss vss vdd vss ilm_replica_cell
+xr4 rbl rblb vss vss vdd vss ilm_replica_cell
+xr5 rbl rblb vss vss vdd vss ilm_replica_cell
+xr6 rbl rblb vss vss vdd vss ilm_replica_cell
+xr7 rbl rblb vss vss vdd vss ilm_replica_cell
 xpre rbl rblb pre_n vdd ilm_precharge
 cw_rbl rbl vss {6f*wire}
 
 * robust segment: eight more cell loads switched onto rbl
-xs0 rseg rsegb vss vss vdd vss ilm_dice
-xs1 rseg rsegb vss vss vdd vss ilm_dice
-xs2 rseg rsegb vss vss vdd vss ilm_dice
-xs3 rseg rsegb vss vss vdd vss ilm_dice
-xs4 rseg rsegb vss vss vdd vss ilm_dice
-xs5 rseg rsegb vss vss vdd vss ilm_dice
-xs6 rseg rsegb vss vss vdd vss ilm_dice
-xs7 rseg rsegb vss vss vdd vss ilm_dice
+xs0 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs1 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs2 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs3 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs4 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs5 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs6 rseg rsegb vss vss vdd vss ilm_replica_cell
+xs7 rseg rsegb vss vss vdd vss ilm_replica_cell
 xpres rseg rsegb pre_n vdd ilm_precharge
 cw_seg rseg vss {6f*wire}
 xn_sw rbl rob rseg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,6 +43,15 @@ xn_rb rob_n rob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * detector, skewed high so it trips early on the falling rbl
 xp_det det rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_det det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wordline cut: its own buffer, so the 32 read wordline drivers' NAND inputs
+* (about 0.35 pF with the wire) stay off det and sae
+xp_c1 cut1 det vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_c1 cut1 det vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xp_c2 cut2 cut1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn_c2 cut2 cut1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp_c3 cut_n cut2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xn_c3 cut_n cut2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * sense-enable driver: 16 sense amplifiers and about 150 fF of wire
 xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -22,7 +22,9 @@ def checkerboard(address):
 
 def cell_nodes(address, bit):
     row, column = address >> 1, address & 1
-    return f"xdut.xarr.xs{bit}.xc{column}r{row}"
+    if column == 0:
+        return f"xdut.xarr.xs{bit}.xcol.xc0r{row}"
+    return f"xdut.xarr.xs{bit}.xc1r{row}"
 
 
 def start_word(words, address):
@@ -139,8 +141,8 @@ def read_checks(cycles, period):
         one = (expected >> 15) & 1
         lines.append(f".meas tran acc{index} trig v(clk) val='vdd/2' td={edge - 0.5e-9:.4g} rise=1 "
                      f"targ v(dout15) val='vdd/2' td={edge:.4g} {'rise' if one else 'fall'}=1")
-        lines.append(f".meas tran bl{index} find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
-        lines.append(f".meas tran blb{index} find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
+        lines.append(f".meas tran bl{index} find v(xdut.xarr.xs15.xcol.sa_bl) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
+        lines.append(f".meas tran blb{index} find v(xdut.xarr.xs15.xcol.sa_blb) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
         lines.append(f".meas tran split{index} param='{'bl' if one else 'blb'}{index} - {'blb' if one else 'bl'}{index}'")
     return lines, totals
 
@@ -173,7 +175,7 @@ def complement_start(words, stop, saves, first_edge):
     return lines + start_checks(words, first_edge - 0.5e-9)
 
 
-READ_SAVES = (["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
+READ_SAVES = (["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.xcol.sa_bl)", "v(xdut.xarr.xs15.xcol.sa_blb)"]
               + [f"v(dout{i})" for i in range(BITS)])
 
 
@@ -240,7 +242,7 @@ def rw250():
     last = START + (len(cycles) - 1) * period
     lines = header("rw250", "16 write and fast read pairs at 250 MHz from a supply ramp") + stimulus(cycles, period)
     lines += [""] + macro("vddm vddm 0 pwl(0 0 1.5n {vdd})")
-    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)", "i(vddm)"]
+    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.xcol.sa_bl)", "v(xdut.xarr.xs15.xcol.sa_blb)", "i(vddm)"]
                   + [f"v(dout{i})" for i in range(BITS)])
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
