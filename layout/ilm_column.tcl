@@ -368,11 +368,309 @@ proc draw_cells {} {
     save ilm_cells
 }
 
+# ---------------------------------------------------------------- periphery blocks
+# The write driver and the sense amplifier are drawn as rows of devices,
+# NMOS and PMOS in turn. An NMOS row takes its gates up and its sources and
+# drains down, a PMOS row the other way, so each row has a channel of metal2
+# tracks on either side, one track per net. A net that meets more than one
+# channel, and every port, gets its own metal3 column through the block; ports
+# are labelled at the block's top edge. Wide devices are drawn as separate
+# fingers and matched pairs in an interleaved order with a dummy at each end.
+
+set track(pitch) 0.6
+set track(edge) 0.3
+set m3(pitch) 0.7
+
+# diffusion half width along the row, and source/drain contact offset
+proc half_width {l} { return [expr {$l / 2. + 0.29}] }
+proc sd_offset {l} { return [expr {$l / 2. + 0.145}] }
+
+# one device cell with its gate contact on the top or the bottom
+proc finger {kind w l side} {
+    global gate_offset
+    set topc [expr {$side eq "top"}]
+    set botc [expr {!$topc}]
+    set name [string map {. p} "${kind}_w${w}_l${l}_${side}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        set par [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] \
+            [dict create w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc \
+                 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+        sky130::sky130_fd_pr__${kind}_01v8_draw $par
+        save $name
+        set gpc [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+        set gate_offset($name) [expr {($topc ? 1 : -1) * ($gpc + 0.035) / 2.}]
+    }
+    return $name
+}
+
+# Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
+# gate, source and drain on the rail, so LVS drops it.
+proc draw_block {cell rows ports} {
+    global track m3 blockport
+    set rail(n) vss
+    set rail(p) vdd
+
+    # row and channel positions, bottom up
+    set nrows [llength $rows]
+    set yy 0
+    set width 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set up [expr {$kind eq "n"}]
+        set wmax 0.42
+        set x 0.5
+        set xs {}
+        set prev ""
+        foreach item $items {
+            if {[lindex $item 0] eq "tap"} {
+                set hw 0.205
+            } elseif {[lindex $item 0] eq "dummy"} {
+                set hw [half_width [lindex $item 2]]
+                set wmax [expr {max($wmax, [lindex $item 1])}]
+            } else {
+                set hw [half_width [lindex $item 2]]
+                set wmax [expr {max($wmax, [lindex $item 1])}]
+            }
+            if {$prev ne ""} {
+                set gap [expr {($prev eq "tap" || [lindex $item 0] eq "tap") ? 0.5 : 0.3}]
+                set x [expr {$x + $gap + $hw}]
+            } else {
+                set x [expr {$x + $hw}]
+            }
+            lappend xs $x
+            set x [expr {$x + $hw}]
+            set prev [lindex $item 0]
+        }
+        set width [expr {max($width, $x + 0.5)}]
+        set row($r,xs) $xs
+        set row($r,wmax) $wmax
+        set row($r,up) $up
+    }
+
+    # terminals: channel r,0 is below row r, r,1 above
+    set nets {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set sd [expr {$row($r,up) ? 0 : 1}]
+        set g [expr {1 - $sd}]
+        set term($r,0) {}
+        set term($r,1) {}
+        foreach item $items x $row($r,xs) {
+            switch [lindex $item 0] {
+                tap { lappend term($r,$sd) [list $rail($kind) $x tap] }
+                dummy {
+                    set d [sd_offset [lindex $item 2]]
+                    lappend term($r,$sd) [list $rail($kind) [expr {$x - $d}] sd $x]
+                    lappend term($r,$sd) [list $rail($kind) [expr {$x + $d}] sd $x]
+                    lappend term($r,$g) [list $rail($kind) $x gate]
+                }
+                default {
+                    lassign $item name w l gnet snet dnet
+                    set d [sd_offset $l]
+                    lappend term($r,$sd) [list $snet [expr {$x - $d}] sd $x]
+                    lappend term($r,$sd) [list $dnet [expr {$x + $d}] sd $x]
+                    lappend term($r,$g) [list $gnet $x gate]
+                }
+            }
+        }
+    }
+
+    # channel membership
+    set where [dict create]
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach s {0 1} {
+            set list {}
+            foreach t $term($r,$s) {
+                set n [lindex $t 0]
+                if {$n ni $list} { lappend list $n }
+            }
+            set chan($r,$s) [lsort $list]
+            foreach n $list { dict lappend where $n "$r,$s" }
+        }
+    }
+    foreach n $ports { if {![dict exists $where $n]} { error "$cell: port $n meets no device" } }
+
+    # metal3 columns
+    set slot 0
+    set column [dict create]
+    foreach n [lsort [dict keys $where]] {
+        if {[llength [dict get $where $n]] > 1 || $n in $ports} {
+            dict set column $n [expr {0.6 + $slot * $m3(pitch)}]
+            incr slot
+        }
+    }
+    set width [expr {max($width, 0.6 + $slot * $m3(pitch))}]
+
+    # vertical positions
+    for {set r 0} {$r < $nrows} {incr r} {
+        set n0 [llength $chan($r,0)]
+        set base [expr {$yy + $track(edge)}]
+        for {set i 0} {$i < $n0} {incr i} {
+            set ytrack($r,0,[lindex $chan($r,0) $i]) [expr {$base + $i * $track(pitch)}]
+        }
+        set yy [expr {$base + max($n0 - 1, 0) * $track(pitch) + $track(edge)}]
+        set wmax $row($r,wmax)
+        if {$row($r,up)} {
+            set row($r,edge) [expr {$yy + 0.2 + $wmax}]
+            set row($r,y0) $yy
+            set yy [expr {$row($r,edge) + 0.55}]
+        } else {
+            set row($r,edge) [expr {$yy + 0.6}]
+            set row($r,y0) $yy
+            set yy [expr {$row($r,edge) + $wmax + 0.2}]
+        }
+        set row($r,y1) $yy
+        set n1 [llength $chan($r,1)]
+        set base [expr {$yy + $track(edge)}]
+        for {set i 0} {$i < $n1} {incr i} {
+            set ytrack($r,1,[lindex $chan($r,1) $i]) [expr {$base + $i * $track(pitch)}]
+        }
+        set yy [expr {$base + max($n1 - 1, 0) * $track(pitch) + $track(edge)}]
+    }
+    set height $yy
+
+    # devices; the generator cells come first, since making one changes the edit cell
+    foreach spec $rows {
+        lassign $spec kind items
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set side [expr {$kind eq "n" ? "top" : "bottom"}]
+        foreach item $items {
+            if {[lindex $item 0] eq "tap"} continue
+            if {[lindex $item 0] eq "dummy"} {
+                finger $fet [lindex $item 1] [lindex $item 2] $side
+            } else {
+                finger $fet [lindex $item 1] [lindex $item 2] $side
+            }
+        }
+    }
+    load $cell -silent
+    box values 0 0 0 0
+    set k 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set up $row($r,up)
+        set side [expr {$up ? "top" : "bottom"}]
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+        set e $row($r,edge)
+        foreach item $items x $row($r,xs) {
+            if {[lindex $item 0] eq "tap"} {
+                set yt [expr {$up ? $row($r,y0) + 0.345 : $row($r,y1) - 0.345}]
+                if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
+                set tapy($r,$x) $yt
+                continue
+            }
+            if {[lindex $item 0] eq "dummy"} {
+                lassign $item - w l
+                set name xdummy$k
+            } else {
+                lassign $item name w l
+            }
+            incr k
+            set dev [finger $fet $w $l $side]
+            set yc [expr {$up ? $e - $w / 2. : $e + $w / 2.}]
+            place $dev $x $yc $name
+            set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
+            set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
+        }
+        if {$kind eq "p"} {
+            rect nwell 0 [expr {$row($r,y0) - 0.2}] $width [expr {$row($r,y1) + 0.2}]
+        }
+    }
+
+    # straps from each terminal to its track
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach s {0 1} {
+            foreach t $term($r,$s) {
+                lassign $t n x what xc
+                set yt $ytrack($r,$s,$n)
+                switch $what {
+                    tap {
+                        set yd [lindex [array get tapy "$r,$x"] 1]
+                    }
+                    sd {
+                        set yd $far($r,$xc)
+                        mcon $x $yd
+                    }
+                    gate {
+                        set yd $gate($r,$x)
+                        mcon $x $yd
+                    }
+                }
+                vwire m1 $x $yd $yt 0.23
+                via1 $x $yt
+                lappend span($r,$s,$n) $x
+            }
+        }
+    }
+
+    # tracks, and metal3 columns up to the top edge for ports
+    foreach n [dict keys $where] {
+        set ys {}
+        foreach rs [dict get $where $n] {
+            lassign [split $rs ,] r s
+            set xs $span($r,$s,$n)
+            set yt $ytrack($r,$s,$n)
+            if {[dict exists $column $n]} {
+                set xm [dict get $column $n]
+                lappend xs $xm
+                via2 $xm $yt
+                lappend ys $yt
+            }
+            hwire m2 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.37
+        }
+        if {[dict exists $column $n]} {
+            set xm [dict get $column $n]
+            if {$n in $ports} { lappend ys [expr {$height - 0.2}] }
+            vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+        }
+    }
+
+    set i 1
+    foreach n $ports {
+        set xm [dict get $column $n]
+        label_at $n m3 $xm [expr {$height - 0.2}]
+        set blockport($cell,$n) [list $xm $height]
+        select clear
+        findlabel $n
+        port make $i
+        incr i
+    }
+    set blockport($cell,size) [list $width $height]
+    save $cell
+    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+}
+
+# ---------------------------------------------------------------- ilm_wdriver
+proc draw_wdriver {} {
+    set n {
+        {tap}
+        {xn_inv 0.42 0.15 din din_n vss}
+        {xn_d0 2 0.15 din_n vss s0}
+        {xn_en0 2 0.15 wen s0 wd_bl}
+        {xn_en1 2 0.15 wen wd_blb s1}
+        {xn_d1 2 0.15 din s1 vss}
+        {tap}
+    }
+    set p {
+        {tap}
+        {xp_inv 0.84 0.15 din din_n vdd}
+        {xp_i0 0.42 0.15 wen vdd wd_bl}
+        {xp_k0 0.84 0.15 wd_blb vdd wd_bl}
+        {xp_k1 0.84 0.15 wd_bl wd_blb vdd}
+        {xp_i1 0.42 0.15 wen vdd wd_blb}
+        {tap}
+    }
+    draw_block ilm_wdriver [list [list n $n] [list p $p]] {wd_bl wd_blb din wen vdd vss}
+}
+
 draw_dice
 draw_cells
 draw_precharge
 draw_colmux
-foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux} {
+draw_wdriver
+foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver} {
     load $cell
     gds write $out/$cell.gds
 }
