@@ -665,12 +665,66 @@ proc draw_wdriver {} {
     draw_block ilm_wdriver [list [list n $n] [list p $p]] {wd_bl wd_blb din wen vdd vss}
 }
 
+# ---------------------------------------------------------------- ilm_sense
+# Input pair and NMOS latch pair in 2 um fingers, A B B A order with a dummy
+# at each end; the PMOS latch pair the same way in 0.75 um fingers. The tail
+# fingers sit outside the input pair, one at each end.
+proc draw_sense {} {
+    set in_a {xn_in_bl 2 0.3 sa_bl tail drain_bl}
+    set in_b {xn_in_blb 2 0.3 sa_blb tail drain_blb}
+    set tail {xn_tail 2 0.15 sae vss tail}
+    set n0 [list {tap} $tail {dummy 2 0.3} $in_a $in_b $in_b $in_a $in_a $in_b $in_b $in_a {dummy 2 0.3} $tail {tap}]
+
+    set lp_a {xp_latch_bl 0.75 0.3 reset_n vdd set_n}
+    set lp_b {xp_latch_blb 0.75 0.3 set_n vdd reset_n}
+    set p1 [list {tap} {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} \
+        {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n} \
+        {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb} {tap}]
+
+    set ln_a {xn_latch_bl 2 0.3 reset_n drain_bl set_n}
+    set ln_b {xn_latch_blb 2 0.3 set_n drain_blb reset_n}
+    set n2 [list {tap} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
+        {xn_set 1 0.15 set_n vss set} {xn_reset 1 0.15 reset_n vss reset} \
+        {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q} \
+        {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n} {tap}]
+
+    set p3 {
+        {tap}
+        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
+        {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
+        {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
+        {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
+        {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
+        {tap}
+    }
+    set n4 {
+        {tap}
+        {xn_out 1.5 0.15 q_n vss dout}
+        {xn_sn 0.42 0.15 sae vss sae_n}
+        {xn_d1 0.42 0.5 sae vss sae_d1} {xn_d2 0.42 0.5 sae_d1 vss sae_d2}
+        {xn_c2 1 0.15 sae_d2 vss c_mid} {xn_c1 1 0.15 sae_n c_mid clamp_n}
+        {tap}
+    }
+    set p5 {
+        {tap}
+        {xp_sn 0.84 0.15 sae vdd sae_n}
+        {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
+        {xp_c1 0.84 0.15 sae_n vdd clamp_n} {xp_c2 0.84 0.15 sae_d2 vdd clamp_n}
+        {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl} {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
+        {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb} {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
+        {tap}
+    }
+    draw_block ilm_sense [list [list n $n0] [list p $p1] [list n $n2] [list p $p3] [list n $n4] [list p $p5]] \
+        {sa_bl sa_blb sae dout vdd vss}
+}
+
 draw_dice
 draw_cells
 draw_precharge
 draw_colmux
 draw_wdriver
-foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver} {
+draw_sense
+foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver ilm_sense} {
     load $cell
     gds write $out/$cell.gds
 }
