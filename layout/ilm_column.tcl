@@ -379,7 +379,7 @@ proc draw_cells {} {
 
 set track(pitch) 0.6
 set track(edge) 0.3
-set m3(pitch) 0.7
+set m3(pitch) 0.85
 
 # diffusion half width along the row, and source/drain contact offset
 proc half_width {l} { return [expr {$l / 2. + 0.29}] }
@@ -622,7 +622,7 @@ proc draw_block {cell rows ports} {
         }
         if {[dict exists $column $n]} {
             set xm [dict get $column $n]
-            if {$n in $ports} { lappend ys [expr {$height - 0.2}] }
+            if {$n in $ports} { lappend ys [expr {$height + 0.5}] }
             vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
         }
     }
@@ -630,8 +630,8 @@ proc draw_block {cell rows ports} {
     set i 1
     foreach n $ports {
         set xm [dict get $column $n]
-        label_at $n m3 $xm [expr {$height - 0.2}]
-        set blockport($cell,$n) [list $xm $height]
+        label_at $n m3 $xm [expr {$height + 0.5}]
+        set blockport($cell,$n) [list $xm [expr {$height + 0.5}]]
         select clear
         findlabel $n
         port make $i
@@ -718,13 +718,165 @@ proc draw_sense {} {
         {sa_bl sa_blb sae dout vdd vss}
 }
 
+# ---------------------------------------------------------------- ilm_column
+# The cell stack on top, then the precharge and the two mux legs side by side,
+# a channel of metal3 tracks for the nets they share with the periphery, and
+# the sense amplifier and write driver at the bottom. Read-side mux pins drop
+# on metal2 and write-side pins on metal1, so the read tracks sit above the
+# write tracks. The periphery's ports come up on metal4.
+
+proc draw_column {} {
+    global dice y blockport
+    set H $dice(height)
+    set W $dice(width)
+    load ilm_column -silent
+    box values 0 0 0 0
+
+    box position 0 0
+    getcell ilm_cells child 0 0
+    identify xcells
+    set pre(x) -0.76
+    set pre(y) -2.0
+    box position [um $pre(x)] [um $pre(y)]
+    getcell ilm_precharge child 0 0
+    identify xpre0
+    set mux(0) -0.48
+    set mux(1) 4.02
+    set ymux -4.3
+    foreach k {0 1} {
+        box position [um $mux($k)] [um $ymux]
+        getcell ilm_colmux child 0 0
+        identify xmux$k
+    }
+    rect nwell -1.06 -5.15 7.82 -3.0
+
+    # periphery below the track channel
+    set top -13.0
+    lassign $blockport(ilm_sense,size) wsa hsa
+    lassign $blockport(ilm_wdriver,size) wwd hwd
+    set origin(ilm_sense) [list -1.0 [expr {$top - $hsa}]]
+    set origin(ilm_wdriver) [list 17.4 [expr {$top - $hwd}]]
+    foreach cell {ilm_sense ilm_wdriver} inst {xsa xwd} {
+        lassign $origin($cell) ox oy
+        box position [um $ox] [um $oy]
+        getcell $cell child 0 0
+        identify $inst
+    }
+
+    # bitlines from the stack to the precharge and the mux
+    set xbl [expr {$dice(x0) - 0.66}]
+    set xblb [expr {$dice(x0) + $dice(pitch) - 0.66}]
+    set pre_blb [expr {$pre(x) + 2.0}]
+    set mux_blb [expr {$mux(0) + 2.28}]
+    vwire m3 $xbl 0 [expr {$ymux - 1.0}] 0.3
+    vwire m3 $xblb 0 -1.0 0.3
+    hwire m3 -1.0 $xblb $pre_blb 0.3
+    vwire m3 $pre_blb -1.0 [expr {$ymux + 0.2}] 0.3
+    hwire m3 [expr {$ymux + 0.2}] $pre_blb $mux_blb 0.3
+    vwire m3 $mux_blb [expr {$ymux + 0.2}] [expr {$ymux - 1.0}] 0.3
+
+    # supplies: vss down the left, vdd down the right, the precharge rail across
+    set xvss -1.5
+    set xvdd [expr {$W + 0.6}]
+    hwire m1 0 $xvss -0.4 0.34
+    hwire m1 [expr {$pre(y) - 0.9}] [expr {$pre(x) + 3.7}] $xvdd 0.34
+
+    # track channel
+    set tracks {sa_bl sa_blb vdd wd_bl wd_blb vss}
+    set i 0
+    foreach n $tracks {
+        set yt($n) [expr {-7.4 - 0.85 * $i}]
+        set span($n) {}
+        incr i
+    }
+    foreach k {0 1} {
+        set x0 $mux($k)
+        foreach {n dx dy layer} {sa_bl 0.28 0 m2 sa_blb 2.72 0 m2 vdd 3.4 0 m2
+                                 wd_bl 0.28 -2 m1 wd_blb 2.72 -2 m1 vss 3.4 -2 m1} {
+            set xx [expr {$x0 + $dx}]
+            set yp [expr {$ymux + $dy}]
+            if {$layer eq "m2"} {
+                via1 $xx $yp
+                vwire m2 $xx $yp $yt($n) 0.2
+            } else {
+                vwire m1 $xx $yp $yt($n) 0.23
+                via1 $xx $yt($n)
+            }
+            via2 $xx $yt($n)
+            lappend span($n) $xx
+        }
+    }
+    vwire m1 $xvss 0 $yt(vss) 0.23
+    vwire m1 $xvdd $H $yt(vdd) 0.23
+    foreach {n xx} [list vss $xvss vdd $xvdd] {
+        via1 $xx $yt($n)
+        via2 $xx $yt($n)
+        lappend span($n) $xx
+    }
+
+    # periphery ports up to the tracks on metal4
+    foreach {cell n} {ilm_sense sa_bl ilm_sense sa_blb ilm_sense vdd ilm_sense vss
+                      ilm_wdriver wd_bl ilm_wdriver wd_blb ilm_wdriver vdd ilm_wdriver vss} {
+        lassign $origin($cell) ox oy
+        lassign $blockport($cell,$n) px py
+        set xx [expr {$ox + $px}]
+        set yp [expr {$oy + $py}]
+        via3 $xx $yp
+        vwire m4 $xx $yp $yt($n) 0.3
+        via3 $xx $yt($n)
+        lappend span($n) $xx
+    }
+    foreach n $tracks {
+        hwire m3 $yt($n) [tcl::mathfunc::min {*}$span($n)] [tcl::mathfunc::max {*}$span($n)] 0.5
+    }
+
+    # port labels
+    for {set r 0} {$r < 8} {incr r} {
+        foreach {net local} [list rwl$r rwl wwl$r wwl rwlx$r rwlx wwlx$r wwlx] {
+            set yy [expr {$r % 2 ? ($r + 1) * $H - $y($local) : $r * $H + $y($local)}]
+            label_at $net m4 0.3 $yy
+        }
+    }
+    set ygate [expr {$ymux + 0.82}]
+    set ysel [expr {$ymux - 2.0 + 0.775}]
+    label_at bl1 m3 [expr {$mux(1) + 0.72}] [expr {$ymux - 1.0}]
+    label_at blb1 m3 [expr {$mux(1) + 2.28}] [expr {$ymux - 1.0}]
+    label_at pre_n m1 [expr {$pre(x) + 1.0}] [expr {$pre(y) + 0.82}]
+    label_at rcol1_n m1 [expr {$mux(1) + 1.5}] $ygate
+    label_at rcol0_n m1 [expr {$mux(0) + 1.5}] $ygate
+    label_at wcol1 m1 [expr {$mux(1) + 1.5}] $ysel
+    label_at wcol0 m1 [expr {$mux(0) + 1.5}] $ysel
+    foreach {cell n} {ilm_wdriver wen ilm_wdriver din ilm_sense sae ilm_sense dout} {
+        lassign $origin($cell) ox oy
+        lassign $blockport($cell,$n) px py
+        label_at $n m3 [expr {$ox + $px}] [expr {$oy + $py}]
+    }
+    label_at vdd m1 $xvdd [expr {$H / 2.}]
+    label_at vss m1 $xvss -1.0
+
+    set ports {}
+    foreach p {rwl wwl rwlx wwlx} { for {set r 7} {$r >= 0} {incr r -1} { lappend ports $p$r } }
+    lappend ports bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss
+    set i 1
+    foreach p $ports {
+        select clear
+        findlabel $p
+        port make $i
+        incr i
+    }
+    save ilm_column
+    select top cell
+    puts "ilm_column drawn, [box width] x [box height] internal units"
+}
+
 draw_dice
 draw_cells
 draw_precharge
 draw_colmux
 draw_wdriver
 draw_sense
-foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver ilm_sense} {
+draw_column
+foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver ilm_sense ilm_column} {
     load $cell
     gds write $out/$cell.gds
 }
