@@ -404,9 +404,17 @@ proc finger {kind w l side} {
     return $name
 }
 
+# nets named in first come first, in that order, then the rest by name
+proc ordered {nets first} {
+    set out {}
+    foreach n $first { if {$n in $nets} { lappend out $n } }
+    foreach n [lsort $nets] { if {$n ni $out} { lappend out $n } }
+    return $out
+}
+
 # Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
 # gate, source and drain on the rail, so LVS drops it.
-proc draw_block {cell rows ports} {
+proc draw_block {cell rows ports {first {}} {shields {}}} {
     global track m3 blockport
     set rail(n) vss
     set rail(p) vdd
@@ -485,7 +493,10 @@ proc draw_block {cell rows ports} {
                 set n [lindex $t 0]
                 if {$n ni $list} { lappend list $n }
             }
-            set chan($r,$s) [lsort $list]
+            if {[dict exists $shields "$r,$s"]} {
+                foreach n [dict get $shields "$r,$s"] { if {$n ni $list} { lappend list $n } }
+            }
+            set chan($r,$s) [ordered $list $first]
             foreach n $list { dict lappend where $n "$r,$s" }
         }
     }
@@ -494,7 +505,7 @@ proc draw_block {cell rows ports} {
     # metal3 columns
     set slot 0
     set column [dict create]
-    foreach n [lsort [dict keys $where]] {
+    foreach n [ordered [dict keys $where] $first] {
         if {[llength [dict get $where $n]] > 1 || $n in $ports} {
             dict set column $n [expr {0.6 + $slot * $m3(pitch)}]
             incr slot
@@ -610,7 +621,8 @@ proc draw_block {cell rows ports} {
         set ys {}
         foreach rs [dict get $where $n] {
             lassign [split $rs ,] r s
-            set xs $span($r,$s,$n)
+            set xs {}
+            if {[info exists span($r,$s,$n)]} { set xs $span($r,$s,$n) }
             set yt $ytrack($r,$s,$n)
             if {[dict exists $column $n]} {
                 set xm [dict get $column $n]
@@ -668,54 +680,61 @@ proc draw_wdriver {} {
 # ---------------------------------------------------------------- ilm_sense
 # Input pair and NMOS latch pair in 2 um fingers, A B B A order with a dummy
 # at each end; the PMOS latch pair the same way in 0.75 um fingers. The tail
-# fingers sit outside the input pair, one at each end.
+# fingers sit outside the input pair, one at each end. The input pair is the
+# top row, so the inputs, with the clamps right below, stay short, and both
+# input columns sit at the left edge next to the clamps.
 proc draw_sense {} {
     set in_a {xn_in_bl 2 0.3 sa_bl tail drain_bl}
     set in_b {xn_in_blb 2 0.3 sa_blb tail drain_blb}
     set tail {xn_tail 2 0.15 sae vss tail}
-    set n0 [list {tap} $tail {dummy 2 0.3} $in_a $in_b $in_b $in_a $in_a $in_b $in_b $in_a {dummy 2 0.3} $tail {tap}]
+    set inputs [list {tap} $tail {dummy 2 0.3} $in_a $in_b $in_b $in_a $in_a $in_b $in_b $in_a {dummy 2 0.3} $tail {tap}]
 
     set lp_a {xp_latch_bl 0.75 0.3 reset_n vdd set_n}
     set lp_b {xp_latch_blb 0.75 0.3 set_n vdd reset_n}
-    set p1 [list {tap} {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} \
+    set clamp_a {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
+    set clamp_b {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
+    set platch [list {tap} $clamp_a $clamp_b $clamp_b $clamp_a \
         {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n} \
+        {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} \
         {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb} {tap}]
 
     set ln_a {xn_latch_bl 2 0.3 reset_n drain_bl set_n}
     set ln_b {xn_latch_blb 2 0.3 set_n drain_blb reset_n}
-    set n2 [list {tap} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
-        {xn_set 1 0.15 set_n vss set} {xn_reset 1 0.15 reset_n vss reset} \
-        {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q} \
-        {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n} {tap}]
+    set nlatch [list {tap} {xn_set 1 0.15 set_n vss set} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
+        {xn_reset 1 0.15 reset_n vss reset} {tap}]
 
-    set p3 {
+    set pout {
         {tap}
         {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
         {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
         {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
         {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
-        {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
         {tap}
     }
-    set n4 {
+    set nout {
         {tap}
+        {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q}
+        {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n}
         {xn_out 1.5 0.15 q_n vss dout}
         {xn_sn 0.42 0.15 sae vss sae_n}
         {xn_d1 0.42 0.5 sae vss sae_d1} {xn_d2 0.42 0.5 sae_d1 vss sae_d2}
         {xn_c2 1 0.15 sae_d2 vss c_mid} {xn_c1 1 0.15 sae_n c_mid clamp_n}
         {tap}
     }
-    set p5 {
+    set pclamp {
         {tap}
+        {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
         {xp_sn 0.84 0.15 sae vdd sae_n}
         {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
         {xp_c1 0.84 0.15 sae_n vdd clamp_n} {xp_c2 0.84 0.15 sae_d2 vdd clamp_n}
-        {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl} {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
-        {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb} {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
         {tap}
     }
-    draw_block ilm_sense [list [list n $n0] [list p $p1] [list n $n2] [list p $p3] [list n $n4] [list p $p5]] \
-        {sa_bl sa_blb sae dout vdd vss}
+
+    # The inputs' tracks and metal3 columns have a rail on either side, so sae and
+    # the latch nodes do not couple into one input only.
+    draw_block ilm_sense [list [list p $pclamp] [list n $nout] [list p $pout] [list n $nlatch] \
+                              [list p $platch] [list n $inputs]] \
+        {sa_bl sa_blb sae dout vdd vss} {sa_bl vss sa_blb vdd} {5,1 vdd 4,1 vss}
 }
 
 # ---------------------------------------------------------------- ilm_column
@@ -782,7 +801,7 @@ proc draw_column {} {
     hwire m1 [expr {$pre(y) - 0.9}] [expr {$pre(x) + 3.7}] $xvdd 0.34
 
     # track channel
-    set tracks {sa_bl sa_blb vdd wd_bl wd_blb vss}
+    set tracks {sa_bl vdd sa_blb wd_bl vss wd_blb}
     set i 0
     foreach n $tracks {
         set yt($n) [expr {-7.4 - 0.85 * $i}]
