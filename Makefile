@@ -52,12 +52,12 @@ pex: layout
 
 # drawn cells, from the Magic script; Magic writes its scratch .mag files in build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/gds/ilm_dice.gds
+LAYOUT_GDS := build/gds/ilm_column.gds
 
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/ilm_column.tcl
-	rm -rf build/layout $(LAYOUT_GDS)
+	rm -rf build/layout build/gds
 	mkdir -p build/layout
 	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
 	test -s $(LAYOUT_GDS)

@@ -88,15 +88,16 @@ xc1r7 bl1 blb1 rwlx7 wwlx7 vdd vss ilm_dice
 xpre1 bl1 blb1 pre_n vdd ilm_precharge
 
 * Start: every cell holds the complement of its neighbour, row 7 of column 0 a 1 and row 6
-* a 0; bitlines precharged; the output latch holds dout at 0. The deck runs with uic.
-.ic v(xdut.xc0r0_n0)=0 v(xdut.xc0r0_n2)=0 v(xdut.xc0r0_n1)={vdd} v(xdut.xc0r0_n3)={vdd}
-.ic v(xdut.xc0r1_n0)={vdd} v(xdut.xc0r1_n2)={vdd} v(xdut.xc0r1_n1)=0 v(xdut.xc0r1_n3)=0
-.ic v(xdut.xc0r2_n0)=0 v(xdut.xc0r2_n2)=0 v(xdut.xc0r2_n1)={vdd} v(xdut.xc0r2_n3)={vdd}
-.ic v(xdut.xc0r3_n0)={vdd} v(xdut.xc0r3_n2)={vdd} v(xdut.xc0r3_n1)=0 v(xdut.xc0r3_n3)=0
-.ic v(xdut.xc0r4_n0)=0 v(xdut.xc0r4_n2)=0 v(xdut.xc0r4_n1)={vdd} v(xdut.xc0r4_n3)={vdd}
-.ic v(xdut.xc0r5_n0)={vdd} v(xdut.xc0r5_n2)={vdd} v(xdut.xc0r5_n1)=0 v(xdut.xc0r5_n3)=0
-.ic v(xdut.xc0r6_n0)=0 v(xdut.xc0r6_n2)=0 v(xdut.xc0r6_n1)={vdd} v(xdut.xc0r6_n3)={vdd}
-.ic v(xdut.xc0r7_n0)={vdd} v(xdut.xc0r7_n2)={vdd} v(xdut.xc0r7_n1)=0 v(xdut.xc0r7_n3)=0
+* a 0; bitlines precharged; the output latch holds dout at 0. The deck runs with uic. Nodes
+* are named as in the schematic, which signoff maps onto the extracted column.
+.ic v(xdut.xc0r0.n0)=0 v(xdut.xc0r0.n2)=0 v(xdut.xc0r0.n1)={vdd} v(xdut.xc0r0.n3)={vdd}
+.ic v(xdut.xc0r1.n0)={vdd} v(xdut.xc0r1.n2)={vdd} v(xdut.xc0r1.n1)=0 v(xdut.xc0r1.n3)=0
+.ic v(xdut.xc0r2.n0)=0 v(xdut.xc0r2.n2)=0 v(xdut.xc0r2.n1)={vdd} v(xdut.xc0r2.n3)={vdd}
+.ic v(xdut.xc0r3.n0)={vdd} v(xdut.xc0r3.n2)={vdd} v(xdut.xc0r3.n1)=0 v(xdut.xc0r3.n3)=0
+.ic v(xdut.xc0r4.n0)=0 v(xdut.xc0r4.n2)=0 v(xdut.xc0r4.n1)={vdd} v(xdut.xc0r4.n3)={vdd}
+.ic v(xdut.xc0r5.n0)={vdd} v(xdut.xc0r5.n2)={vdd} v(xdut.xc0r5.n1)=0 v(xdut.xc0r5.n3)=0
+.ic v(xdut.xc0r6.n0)=0 v(xdut.xc0r6.n2)=0 v(xdut.xc0r6.n1)={vdd} v(xdut.xc0r6.n3)={vdd}
+.ic v(xdut.xc0r7.n0)={vdd} v(xdut.xc0r7.n2)={vdd} v(xdut.xc0r7.n1)=0 v(xdut.xc0r7.n3)=0
 .ic v(xc1r0.n0)={vdd} v(xc1r0.n2)={vdd} v(xc1r0.n1)=0 v(xc1r0.n3)=0
 .ic v(xc1r1.n0)=0 v(xc1r1.n2)=0 v(xc1r1.n1)={vdd} v(xc1r1.n3)={vdd}
 .ic v(xc1r2.n0)={vdd} v(xc1r2.n2)={vdd} v(xc1r2.n1)=0 v(xc1r2.n3)=0
@@ -107,7 +108,7 @@ xpre1 bl1 blb1 pre_n vdd ilm_precharge
 .ic v(xc1r7.n0)=0 v(xc1r7.n2)=0 v(xc1r7.n1)={vdd} v(xc1r7.n3)={vdd}
 .ic v(xdut.bl0)={vdd} v(xdut.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 .ic v(xdut.sa_bl)={vdd} v(xdut.sa_blb)={vdd} v(xdut.wd_bl)={vdd} v(xdut.wd_blb)={vdd}
-.ic v(xdut.xsa_q_n)={vdd} v(xdut.xsa_q)=0 v(dout)=0
+.ic v(xdut.xsa.q_n)={vdd} v(xdut.xsa.q)=0 v(dout)=0
 
 .options acct
 .save v(rwl7) v(rwl6) v(sae) v(pre_n) v(dout) v(xdut.sa_bl) v(xdut.sa_blb) v(xdut.bl0) v(xdut.blb0)
@@ -119,10 +120,10 @@ xpre1 bl1 blb1 pre_n vdd ilm_precharge
 .meas tran dout_start find v(dout) at=1.9e-09
 .meas tran bl_start find v(xdut.bl0) at=1.9e-09
 .meas tran blb_start find v(xdut.blb0) at=1.9e-09
-.meas tran one_start find v(xdut.xc0r7_n0) at=1.9e-09
-.meas tran one_start_b find v(xdut.xc0r7_n3) at=1.9e-09
-.meas tran zero_start find v(xdut.xc0r6_n0) at=1.9e-09
-.meas tran zero_start_b find v(xdut.xc0r6_n3) at=1.9e-09
+.meas tran one_start find v(xdut.xc0r7.n0) at=1.9e-09
+.meas tran one_start_b find v(xdut.xc0r7.n3) at=1.9e-09
+.meas tran zero_start find v(xdut.xc0r6.n0) at=1.9e-09
+.meas tran zero_start_b find v(xdut.xc0r6.n3) at=1.9e-09
 .meas tran start_ok param='(pre_start < 0.1 * vdd) + (sae_start < 0.1 * vdd) + (dout_start < 0.1 * vdd)
 + + (bl_start > 0.9 * vdd) + (blb_start > 0.9 * vdd) + (one_start > 0.9 * vdd) + (one_start_b < 0.1 * vdd)
 + + (zero_start < 0.1 * vdd) + (zero_start_b > 0.9 * vdd)'
