@@ -502,17 +502,6 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
     }
     foreach n $ports { if {![dict exists $where $n]} { error "$cell: port $n meets no device" } }
 
-    # metal3 columns
-    set slot 0
-    set column [dict create]
-    foreach n [ordered [dict keys $where] $first] {
-        if {[llength [dict get $where $n]] > 1 || $n in $ports} {
-            dict set column $n [expr {0.6 + $slot * $m3(pitch)}]
-            incr slot
-        }
-    }
-    set width [expr {max($width, 0.6 + $slot * $m3(pitch))}]
-
     # vertical positions
     for {set r 0} {$r < $nrows} {incr r} {
         set n0 [llength $chan($r,0)]
@@ -541,6 +530,36 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
     }
     set height $yy
 
+    # Metal3 columns. Nets in first keep a column each; the others share a
+    # column where their spans lie 0.9 um or more apart.
+    set column [dict create]
+    set slots {}
+    foreach n [ordered [dict keys $where] $first] {
+        if {[llength [dict get $where $n]] < 2 && $n ni $ports} continue
+        set ys {}
+        foreach rs [dict get $where $n] { lappend ys $ytrack($rs,$n) }
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [expr {$n in $ports ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+        set pick -1
+        if {$n ni $first} {
+            for {set i 0} {$i < [llength $slots]} {incr i} {
+                set busy [lindex $slots $i]
+                if {$busy eq "own"} continue
+                set free 1
+                foreach {a b} $busy { if {$lo < $b + 0.9 && $hi > $a - 0.9} { set free 0 } }
+                if {$free} { set pick $i; break }
+            }
+        }
+        if {$pick < 0} {
+            lappend slots [expr {$n in $first ? "own" : [list $lo $hi]}]
+        } else {
+            lset slots $pick [concat [lindex $slots $pick] $lo $hi]
+        }
+        set k [expr {$pick < 0 ? [llength $slots] - 1 : $pick}]
+        dict set column $n [expr {0.6 + $k * $m3(pitch)}]
+    }
+    set width [expr {max($width, 0.6 + [llength $slots] * $m3(pitch))}]
+
     # devices; the generator cells come first, since making one changes the edit cell
     foreach spec $rows {
         lassign $spec kind items
@@ -548,11 +567,7 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
         set side [expr {$kind eq "n" ? "top" : "bottom"}]
         foreach item $items {
             if {[lindex $item 0] eq "tap"} continue
-            if {[lindex $item 0] eq "dummy"} {
-                finger $fet [lindex $item 1] [lindex $item 2] $side
-            } else {
-                finger $fet [lindex $item 1] [lindex $item 2] $side
-            }
+            finger $fet [lindex $item 1] [lindex $item 2] $side
         }
     }
     load $cell -silent
@@ -678,34 +693,33 @@ proc draw_wdriver {} {
 }
 
 # ---------------------------------------------------------------- ilm_sense
-# Input pair and NMOS latch pair in 2 um fingers, A B B A order with a dummy
-# at each end; the PMOS latch pair the same way in 0.75 um fingers. The tail
-# fingers sit outside the input pair, one at each end. The input pair is the
-# top row, so the inputs, with the clamps right below, stay short, and both
-# input columns sit at the left edge next to the clamps.
+# The input pair in 4 um fingers and the NMOS latch pair in 2 um fingers, each
+# A B B A with a dummy at both ends; the PMOS latch pair and the clamps the same
+# way. The tail fingers sit one at each end of the input row. The input pair
+# is the top row, so the inputs, with the clamps right below, stay short, and
+# both input columns sit at the left edge next to the clamps.
 proc draw_sense {} {
-    set in_a {xn_in_bl 2 0.3 sa_bl tail drain_bl}
-    set in_b {xn_in_blb 2 0.3 sa_blb tail drain_blb}
+    set in_a {xn_in_bl 4 0.3 sa_bl tail drain_bl}
+    set in_b {xn_in_blb 4 0.3 sa_blb tail drain_blb}
     set tail {xn_tail 2 0.15 sae vss tail}
-    set inputs [list {tap} $tail {dummy 2 0.3} $in_a $in_b $in_b $in_a $in_a $in_b $in_b $in_a {dummy 2 0.3} $tail {tap}]
+    set inputs [list {tap} $tail {dummy 4 0.3} $in_a $in_b $in_b $in_a {dummy 4 0.3} $tail {tap}]
 
     set lp_a {xp_latch_bl 0.75 0.3 reset_n vdd set_n}
     set lp_b {xp_latch_blb 0.75 0.3 set_n vdd reset_n}
     set clamp_a {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
     set clamp_b {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
     set platch [list {tap} $clamp_a $clamp_b $clamp_b $clamp_a \
-        {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n} \
-        {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} \
-        {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb} {tap}]
+        {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} {tap}]
 
     set ln_a {xn_latch_bl 2 0.3 reset_n drain_bl set_n}
     set ln_b {xn_latch_blb 2 0.3 set_n drain_blb reset_n}
     set nlatch [list {tap} {xn_set 1 0.15 set_n vss set} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
         {xn_reset 1 0.15 reset_n vss reset} {tap}]
 
-    set pout {
+    set preset {
         {tap}
-        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
+        {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n}
+        {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb}
         {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
         {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
         {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
@@ -721,8 +735,9 @@ proc draw_sense {} {
         {xn_c2 1 0.15 sae_d2 vss c_mid} {xn_c1 1 0.15 sae_n c_mid clamp_n}
         {tap}
     }
-    set pclamp {
+    set pout {
         {tap}
+        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
         {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
         {xp_sn 0.84 0.15 sae vdd sae_n}
         {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
@@ -732,17 +747,18 @@ proc draw_sense {} {
 
     # The inputs' tracks and metal3 columns have a rail on either side, so sae and
     # the latch nodes do not couple into one input only.
-    draw_block ilm_sense [list [list p $pclamp] [list n $nout] [list p $pout] [list n $nlatch] \
+    draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
                               [list p $platch] [list n $inputs]] \
         {sa_bl sa_blb sae dout vdd vss} {sa_bl vss sa_blb vdd} {5,1 vdd 4,1 vss}
 }
 
 # ---------------------------------------------------------------- ilm_column
 # The cell stack on top, then the precharge and the two mux legs side by side,
-# a channel of metal3 tracks for the nets they share with the periphery, and
-# the sense amplifier and write driver at the bottom. Read-side mux pins drop
+# a channel of metal3 tracks for the nets they share with the periphery, the
+# sense amplifier, and the write driver at the bottom. Read-side mux pins drop
 # on metal2 and write-side pins on metal1, so the read tracks sit above the
-# write tracks. The periphery's ports come up on metal4.
+# write tracks. The periphery's ports come up on metal4; the write driver's
+# pass over the sense amplifier, which has no metal4.
 
 proc draw_column {} {
     global dice y blockport
@@ -774,7 +790,7 @@ proc draw_column {} {
     lassign $blockport(ilm_sense,size) wsa hsa
     lassign $blockport(ilm_wdriver,size) wwd hwd
     set origin(ilm_sense) [list -1.0 [expr {$top - $hsa}]]
-    set origin(ilm_wdriver) [list 17.4 [expr {$top - $hwd}]]
+    set origin(ilm_wdriver) [list 1.0 [expr {$top - $hsa - 1.5 - $hwd}]]
     foreach cell {ilm_sense ilm_wdriver} inst {xsa xwd} {
         lassign $origin($cell) ox oy
         box position [um $ox] [um $oy]
