@@ -407,14 +407,14 @@ proc finger {kind w l side} {
 # nets named in first come first, in that order, then the rest by name
 proc ordered {nets first} {
     set out {}
-    foreach n $first { if {$n in $nets} { lappend out $n } }
+    foreach n $first { if {$n in $nets && $n ni $out} { lappend out $n } }
     foreach n [lsort $nets] { if {$n ni $out} { lappend out $n } }
     return $out
 }
 
 # Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
 # gate, source and drain on the rail, so LVS drops it.
-proc draw_block {cell rows ports {first {}} {shields {}}} {
+proc draw_block {cell rows ports {first {}} {orders {}}} {
     global track m3 blockport
     set rail(n) vss
     set rail(p) vdd
@@ -493,11 +493,18 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
                 set n [lindex $t 0]
                 if {$n ni $list} { lappend list $n }
             }
-            if {[dict exists $shields "$r,$s"]} {
-                foreach n [dict get $shields "$r,$s"] { if {$n ni $list} { lappend list $n } }
+            if {[dict exists $orders "$r,$s"]} {
+                set chan($r,$s) [dict get $orders "$r,$s"]
+                foreach n $list {
+                    if {$n ni $chan($r,$s)} { error "$cell: channel $r,$s leaves out $n" }
+                }
+            } else {
+                set chan($r,$s) [ordered $list $first]
             }
-            set chan($r,$s) [ordered $list $first]
-            foreach n $list { dict lappend where $n "$r,$s" }
+            foreach n $chan($r,$s) {
+                dict lappend where [lindex [split $n @] 0] "$r,$s,$n"
+                if {$n ni $list} { set shield($r,$s,$n) 1 }
+            }
         }
     }
     foreach n $ports { if {![dict exists $where $n]} { error "$cell: port $n meets no device" } }
@@ -530,33 +537,49 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
     }
     set height $yy
 
-    # Metal3 columns. Nets in first keep a column each; the others share a
-    # column where their spans lie 0.9 um or more apart.
+    # Metal3 columns. Nets in first take a column each, in that order ("-" is
+    # an empty one), kept to themselves over the span of that group; the other
+    # nets share a column where their spans lie 0.9 um or more apart.
     set column [dict create]
-    set slots {}
-    foreach n [ordered [dict keys $where] $first] {
+    foreach n [dict keys $where] {
         if {[llength [dict get $where $n]] < 2 && $n ni $ports} continue
         set ys {}
-        foreach rs [dict get $where $n] { lappend ys $ytrack($rs,$n) }
-        set lo [tcl::mathfunc::min {*}$ys]
-        set hi [expr {$n in $ports ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+        foreach rsn [dict get $where $n] { lappend ys $ytrack($rsn) }
+        set span_lo($n) [tcl::mathfunc::min {*}$ys]
+        set span_hi($n) [expr {$n in $ports ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+    }
+    set group {}
+    foreach n $first {
+        if {[info exists span_lo($n)] && $n ni {vdd vss}} { lappend group $span_lo($n) $span_hi($n) }
+    }
+    set slots {}
+    if {$group ne ""} {
+        set glo [tcl::mathfunc::min {*}$group]
+        set ghi [tcl::mathfunc::max {*}$group]
+        foreach n $first {
+            if {$n ne "-" && ![info exists span_lo($n)]} continue
+            if {$n ne "-"} { dict set column $n [expr {0.6 + [llength $slots] * $m3(pitch)}] }
+            set lo [expr {$n eq "-" ? $glo : min($glo, $span_lo($n))}]
+            set hi [expr {$n eq "-" ? $ghi : max($ghi, $span_hi($n))}]
+            lappend slots [list $lo $hi]
+        }
+    }
+    foreach n [lsort [dict keys $where]] {
+        if {![info exists span_lo($n)] || [dict exists $column $n]} continue
+        set lo $span_lo($n)
+        set hi $span_hi($n)
         set pick -1
-        if {$n ni $first} {
-            for {set i 0} {$i < [llength $slots]} {incr i} {
-                set busy [lindex $slots $i]
-                if {$busy eq "own"} continue
-                set free 1
-                foreach {a b} $busy { if {$lo < $b + 0.9 && $hi > $a - 0.9} { set free 0 } }
-                if {$free} { set pick $i; break }
-            }
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            set free 1
+            foreach {a b} [lindex $slots $i] { if {$lo < $b + 0.9 && $hi > $a - 0.9} { set free 0 } }
+            if {$free} { set pick $i; break }
         }
         if {$pick < 0} {
-            lappend slots [expr {$n in $first ? "own" : [list $lo $hi]}]
-        } else {
-            lset slots $pick [concat [lindex $slots $pick] $lo $hi]
+            set pick [llength $slots]
+            lappend slots {}
         }
-        set k [expr {$pick < 0 ? [llength $slots] - 1 : $pick}]
-        dict set column $n [expr {0.6 + $k * $m3(pitch)}]
+        lset slots $pick [concat [lindex $slots $pick] $lo $hi]
+        dict set column $n [expr {0.6 + $pick * $m3(pitch)}]
     }
     set width [expr {max($width, 0.6 + [llength $slots] * $m3(pitch))}]
 
@@ -634,11 +657,12 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
     # tracks, and metal3 columns up to the top edge for ports
     foreach n [dict keys $where] {
         set ys {}
-        foreach rs [dict get $where $n] {
-            lassign [split $rs ,] r s
+        foreach rsn [dict get $where $n] {
+            lassign [split $rsn ,] r s tn
             set xs {}
-            if {[info exists span($r,$s,$n)]} { set xs $span($r,$s,$n) }
-            set yt $ytrack($r,$s,$n)
+            if {[info exists span($r,$s,$tn)]} { set xs $span($r,$s,$tn) }
+            if {[info exists shield($r,$s,$tn)]} { lappend xs 0.3 [expr {$width - 0.3}] }
+            set yt $ytrack($rsn)
             if {[dict exists $column $n]} {
                 set xm [dict get $column $n]
                 lappend xs $xm
@@ -650,7 +674,7 @@ proc draw_block {cell rows ports {first {}} {shields {}}} {
         if {[dict exists $column $n]} {
             set xm [dict get $column $n]
             if {$n in $ports} { lappend ys [expr {$height + 0.5}] }
-            vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+            vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.38
         }
     }
 
@@ -745,11 +769,12 @@ proc draw_sense {} {
         {tap}
     }
 
-    # The inputs' tracks and metal3 columns have a rail on either side, so sae and
-    # the latch nodes do not couple into one input only.
+    # The metal3 columns of the inputs, the StrongARM's drains and its latch
+    # nodes come first, each pair mirrored with an empty column at its ends, so
+    # that no other net (sae above all) runs beside one side only.
     draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
                               [list p $platch] [list n $inputs]] \
-        {sa_bl sa_blb sae dout vdd vss} {sa_bl vss sa_blb vdd} {5,1 vdd 4,1 vss}
+        {sa_bl sa_blb sae dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -}
 }
 
 # ---------------------------------------------------------------- ilm_column
@@ -789,8 +814,22 @@ proc draw_column {} {
     set top -13.0
     lassign $blockport(ilm_sense,size) wsa hsa
     lassign $blockport(ilm_wdriver,size) wwd hwd
-    set origin(ilm_sense) [list -1.0 [expr {$top - $hsa}]]
-    set origin(ilm_wdriver) [list 1.0 [expr {$top - $hsa - 1.5 - $hwd}]]
+    set origin(ilm_sense) [list -1.5 [expr {$top - $hsa}]]
+
+    # the write driver's metal4 passes the sense amplifier's port vias 0.7 um clear
+    set taken {}
+    foreach n {sa_bl sa_blb vdd vss} { lappend taken [expr {-1.5 + [lindex $blockport(ilm_sense,$n) 0]}] }
+    for {set step 0} {$step < 400} {incr step} {
+        set xw [expr {-1.0 + 0.05 * $step}]
+        set clear 1
+        foreach n {wd_bl wd_blb vdd vss} {
+            set xx [expr {$xw + [lindex $blockport(ilm_wdriver,$n) 0]}]
+            foreach xt $taken { if {abs($xx - $xt) < 0.7} { set clear 0 } }
+        }
+        if {$clear} break
+    }
+    if {!$clear} { error "ilm_column: no place for the write driver's metal4" }
+    set origin(ilm_wdriver) [list $xw [expr {$top - $hsa - 1.5 - $hwd}]]
     foreach cell {ilm_sense ilm_wdriver} inst {xsa xwd} {
         lassign $origin($cell) ox oy
         box position [um $ox] [um $oy]
