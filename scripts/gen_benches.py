@@ -20,11 +20,16 @@ def checkerboard(address):
     return 0xAAAA if address % 2 == 0 else 0x5555
 
 
-def cell_nodes(address, bit):
+def cell_nodes(address, bit, node):
+    """A storage node of the cell at address and bit.
+
+    Column 0 is inside the drawn column, whose extracted netlist is flat (x1/n becomes
+    x1_n); signoff does not rename a node that deep into an included circuit.
+    """
     row, column = address >> 1, address & 1
     if column == 0:
-        return f"xdut.xarr.xs{bit}.xcol.xc0r{row}"
-    return f"xdut.xarr.xs{bit}.xc1r{row}"
+        return f"xdut.xarr.xs{bit}.xcol.xc0r{row}_{node}"
+    return f"xdut.xarr.xs{bit}.xc1r{row}.{node}"
 
 
 def start_word(words, address):
@@ -45,9 +50,9 @@ def initial_state(words):
         data = start_word(words, address)
         for bit in range(BITS):
             one = (data >> bit) & 1
-            cell = cell_nodes(address, bit)
+            node = lambda name: cell_nodes(address, bit, name)
             high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.n0)={high} v({cell}.n2)={high} v({cell}.n1)={low} v({cell}.n3)={low}")
+            lines.append(f".ic v({node('n0')})={high} v({node('n2')})={high} v({node('n1')})={low} v({node('n3')})={low}")
     return lines
 
 
@@ -62,10 +67,9 @@ def start_checks(words, time):
         data = start_word(words, address)
         terms = []
         for bit in range(BITS):
-            cell = cell_nodes(address, bit)
             name = f"s{address}_{bit}"
-            lines.append(f".meas tran {name} find v({cell}.n2) at={time:.4g}")
-            lines.append(f".meas tran {name}b find v({cell}.n3) at={time:.4g}")
+            lines.append(f".meas tran {name} find v({cell_nodes(address, bit, 'n2')}) at={time:.4g}")
+            lines.append(f".meas tran {name}b find v({cell_nodes(address, bit, 'n3')}) at={time:.4g}")
             high, low = (name, f"{name}b") if (data >> bit) & 1 else (f"{name}b", name)
             terms.append(f"({high} > vdd/2)*({low} < vdd/2)")
         lines.append(f".meas tran start{address} param='{' + '.join(terms)}'")
@@ -75,7 +79,7 @@ def start_checks(words, time):
 
 
 def start_saves():
-    return [f"v({cell_nodes(address, bit)}.{node})" for address in range(16) for bit in range(BITS)
+    return [f"v({cell_nodes(address, bit, node)})" for address in range(16) for bit in range(BITS)
             for node in ("n2", "n3")]
 
 
