@@ -6,17 +6,22 @@ rows of kit generator devices, NMOS and PMOS in turn. An NMOS row takes its
 gates up and its sources and drains down, a PMOS row the other way, so every
 row has a channel of metal2 tracks above and below it, one track per net. A
 net that meets more than one channel, and every port, gets a metal3 column;
-ports end 0.5 um above the block's top edge. ilm_column stacks the eight-row
-cell block, the precharge, both mux legs, a channel of metal3 tracks for
-sa_bl, sa_blb, wd_bl, wd_blb, vdd and vss, and the two periphery blocks, whose
-ports come up to the tracks on metal4.
+nets whose spans lie apart share one. Ports end 0.5 um above the block's top
+edge.
 
-The sense amplifier's input pair (8/0.3) is four 2 um fingers a side in the
-order A B B A A B B A, its NMOS latch pair two 2 um fingers a side (A B B A),
-and its PMOS latch pair two 0.75 um fingers a side (A B B A), each group with
-a dummy at both ends whose gate, source and drain are on the rail. LVS drops
-the dummies and merges the fingers (43 devices against 43 in netgen). The
-tail fingers sit one at each end of the input row.
+ilm_column stacks the eight-row cell block, the precharge, both mux legs side
+by side, a channel of metal3 tracks for sa_bl, sa_blb, wd_bl, wd_blb, vdd and
+vss, the sense amplifier and, at the bottom, the write driver. The periphery's
+ports come up to the tracks on metal4; the write driver's pass over the sense
+amplifier, which has no metal4.
+
+The sense amplifier's input pair (8/0.3) is two 4 um fingers a side in the
+order A B B A, the NMOS latch pair two 2 um fingers a side, the PMOS latch
+pair two 0.75 um fingers a side and the input clamps two 1.5 um fingers a
+side, in the same order. Each matched group but the clamps has a dummy at both
+ends, with gate, source and drain on the rail, which LVS drops (43 devices
+against 43 in netgen). The tail fingers sit one at each end of the input
+row, and the input pair is the top row, so the inputs stay short.
 
 Size and extracted wiring
 -------------------------
@@ -28,13 +33,15 @@ net's whole wiring capacitance, coupling to other nets included.
 ============================  ==================
 Item                          Value
 ============================  ==================
-column, bounding box          26.8 um x 107.2 um
-ilm_sense                     17.8 um x 59.0 um
+column, bounding box          18.7 um x 125.3 um
+ilm_sense                     18.5 um x 61.0 um
 ilm_wdriver                   7.7 um x 14.6 um
 bl0, blb0                     19.4 fF, 18.9 fF
-sa_bl, sa_blb                 10.3 fF, 12.4 fF
-wd_bl, wd_blb                 11.5 fF, 10.8 fF
-sae (in the column)           18.9 fF
+sa_bl, sa_blb                 9.0 fF, 10.1 fF
+wd_bl, wd_blb                 21.8 fF, 19.2 fF
+drain_bl, drain_blb           10.9 fF, 9.9 fF
+set_n, reset_n                23.8 fF, 23.4 fF
+sae (in the column)           20.0 fF
 rwl, wwl (each row)           2.6 fF, 2.8 fF
 rwlx, wwlx (each row)         1.35 fF, 1.1 to 1.4 fF
 ============================  ==================
@@ -42,9 +49,10 @@ rwlx, wwlx (each row)         1.35 fF, 1.1 to 1.4 fF
 The column bench (benches/column.sp) reads a 1 and then a 0 with sae a fixed
 delay after the read wordline, 109 ps between them at tt, as the sense
 bench's macro read path gives (110 ps, schematic). The split at the sense
-amplifier's inputs came out 83 mV at tt, 63 mV at ss_cold, 130 mV at
-ff_hot, 73 mV at sf_hot and 94 mV at fs_cold (`signoff run
-signoff/column.toml`).
+amplifier's inputs is 96 mV at tt, 73 mV at ss_cold, 147 mV at ff_hot,
+85 mV at sf_hot and 108 mV at fs_cold (`signoff run signoff/column.toml`).
+The schematic column, with no wiring at all, gives 341 mV at tt in the same
+bench.
 
 Failures met
 ------------
@@ -52,21 +60,27 @@ Failures met
 The first write driver failed Magic's met2.2 at 18 places. The via pads
 (0.26 x 0.32 um for via1, 0.37 um for via2) sat on 0.2 um tracks, and two pads
 of one net 0.06 um apart left a notch between them. Tracks are now 0.37 um
-wide at a 0.6 um pitch, so every pad lies inside its track.
+wide at a 0.6 um pitch, so every pad lies inside its track. The same notch
+came back later on the metal3 columns, between the via2 pads of two tracks of
+one net 0.6 um apart; the columns are now as wide as a via2 pad.
 
 The first assembled column failed nwell.2a and hvi.5, with the write driver's
-well 0.62 um from the sense amplifier's; the driver moved 1.4 um to the
-right. It also failed met3.2, because the 0.5 um via3 pads at the block ports
-sat on metal3 columns 0.7 um apart. The columns are now 0.85 um apart, the
-column's metal3 tracks are as wide as a via3 pad, and a port ends 0.5 um above
-its block, clear of the via2 pads of the block's top channel.
+well 0.62 um from the sense amplifier's. It also failed met3.2, because the
+0.5 um via3 pads at the block ports sat on metal3 columns 0.7 um apart. The
+columns are now 0.85 um apart, the column's metal3 tracks are as wide as a
+via3 pad, and a port ends 0.5 um above its block, clear of the via2 pads of
+the block's top channel. With the write driver moved below the sense
+amplifier its metal4 shorted sa_blb to vdd at a port via, so the script now
+places the driver where its metal4 passes 0.7 um clear of those vias.
 
 The first column bench on the extracted column read the 1 wrong: the split at
 the sae edge was -28 mV at tt, with +141 mV between bl0 and blb0 at the same
 moment. The metal3 columns were placed in net name order, so sae ran beside
 sa_blb through the whole 57 um amplifier (4.8 fF between them, 0.3 fF to
-sa_bl), and sae's edge lifted sa_blb alone. The inputs' columns are now the
-first ones, with vss between them and vdd beside sa_blb, the input tracks have
-a rail track next to them, and the input pair is the amplifier's top row with
-the clamps right below. sae to sa_blb fell to 0.7 fF, and sa_bl and sa_blb
-from 17.8 and 20.1 fF to 10.3 and 12.4 fF.
+sa_bl), and sae's edge lifted sa_blb alone. The columns of the three
+differential pairs (sa_bl/sa_blb, drain_bl/drain_blb, set_n/reset_n) now come
+first, each mirrored with an empty column or a rail at its ends, and the input
+pair is the amplifier's top row with the clamps right below. An attempt that
+also gave every pair's tracks a rail on both sides, with extra rail tracks
+drawn across the block, left set_n and reset_n 3.5 fF apart and grew the
+amplifier to 73 um, so it was dropped.
