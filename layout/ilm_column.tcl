@@ -414,7 +414,7 @@ proc ordered {nets first} {
 
 # Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
 # gate, source and drain on the rail, so LVS drops it.
-proc draw_block {cell rows ports {first {}} {orders {}}} {
+proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
     global track m3 blockport
     set rail(n) vss
     set rail(p) vdd
@@ -546,7 +546,8 @@ proc draw_block {cell rows ports {first {}} {orders {}}} {
         set ys {}
         foreach rsn [dict get $where $n] { lappend ys $ytrack($rsn) }
         set span_lo($n) [tcl::mathfunc::min {*}$ys]
-        set span_hi($n) [expr {$n in $ports ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+        set span_hi($n) [expr {$n in $ports && $n ni $bottom ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+        if {$n in $bottom} { set span_lo($n) -0.5 }
     }
     set group {}
     foreach n $first {
@@ -673,7 +674,7 @@ proc draw_block {cell rows ports {first {}} {orders {}}} {
         }
         if {[dict exists $column $n]} {
             set xm [dict get $column $n]
-            if {$n in $ports} { lappend ys [expr {$height + 0.5}] }
+            if {$n in $ports} { lappend ys [expr {$n in $bottom ? -0.5 : $height + 0.5}] }
             vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.38
         }
     }
@@ -681,8 +682,9 @@ proc draw_block {cell rows ports {first {}} {orders {}}} {
     set i 1
     foreach n $ports {
         set xm [dict get $column $n]
-        label_at $n m3 $xm [expr {$height + 0.5}]
-        set blockport($cell,$n) [list $xm [expr {$height + 0.5}]]
+        set yp [expr {$n in $bottom ? -0.5 : $height + 0.5}]
+        label_at $n m3 $xm $yp
+        set blockport($cell,$n) [list $xm $yp]
         select clear
         findlabel $n
         port make $i
@@ -721,7 +723,8 @@ proc draw_wdriver {} {
 # A B B A with a dummy at both ends; the PMOS latch pair and the clamps the same
 # way. The tail fingers sit one at each end of the input row. The input pair
 # is the top row, so the inputs, with the clamps right below, stay short, and
-# both input columns sit at the left edge next to the clamps.
+# both input columns sit at the left edge next to the clamps. dout leaves at
+# the bottom, next to its driver.
 proc draw_sense {} {
     set in_a {xn_in_bl 4 0.3 sa_bl tail drain_bl}
     set in_b {xn_in_blb 4 0.3 sa_blb tail drain_blb}
@@ -747,6 +750,7 @@ proc draw_sense {} {
         {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
         {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
         {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
+        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
         {tap}
     }
     set nout {
@@ -761,7 +765,6 @@ proc draw_sense {} {
     }
     set pout {
         {tap}
-        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
         {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
         {xp_sn 0.84 0.15 sae vdd sae_n}
         {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
@@ -774,7 +777,7 @@ proc draw_sense {} {
     # that no other net (sae above all) runs beside one side only.
     draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
                               [list p $platch] [list n $inputs]] \
-        {sa_bl sa_blb sae dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -}
+        {sa_bl sa_blb sae dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -} {} dout
 }
 
 # ---------------------------------------------------------------- ilm_column
@@ -829,7 +832,7 @@ proc draw_column {} {
         if {$clear} break
     }
     if {!$clear} { error "ilm_column: no place for the write driver's metal4" }
-    set origin(ilm_wdriver) [list $xw [expr {$top - $hsa - 1.5 - $hwd}]]
+    set origin(ilm_wdriver) [list $xw [expr {$top - $hsa - 2.5 - $hwd}]]
     foreach cell {ilm_sense ilm_wdriver} inst {xsa xwd} {
         lassign $origin($cell) ox oy
         box position [um $ox] [um $oy]
