@@ -7,7 +7,8 @@ gates up and its sources and drains down, a PMOS row the other way, so every
 row has a channel of metal2 tracks above and below it, one track per net. A
 net that meets more than one channel, and every port, gets a metal3 column;
 nets whose spans lie apart share one. Ports end 0.5 um above the block's top
-edge.
+edge, except the sense amplifier's dout, which leaves 0.5 um below its bottom
+edge next to the output driver.
 
 ilm_column stacks the eight-row cell block, the precharge, both mux legs side
 by side, a channel of metal3 tracks for sa_bl, sa_blb, wd_bl, wd_blb, vdd and
@@ -33,15 +34,17 @@ net's whole wiring capacitance, coupling to other nets included.
 ============================  ==================
 Item                          Value
 ============================  ==================
-column, bounding box          18.7 um x 125.3 um
-ilm_sense                     18.5 um x 61.0 um
+column, bounding box          15.3 um x 126.3 um
+ilm_sense                     15.1 um x 61.0 um
 ilm_wdriver                   7.7 um x 14.6 um
 bl0, blb0                     19.4 fF, 18.9 fF
 sa_bl, sa_blb                 9.0 fF, 10.1 fF
-wd_bl, wd_blb                 21.8 fF, 19.2 fF
-drain_bl, drain_blb           10.9 fF, 9.9 fF
-set_n, reset_n                23.8 fF, 23.4 fF
-sae (in the column)           20.0 fF
+wd_bl, wd_blb                 21.4 fF, 18.5 fF
+drain_bl, drain_blb           11.1 fF, 10.1 fF
+set_n, reset_n                19.5 fF, 18.7 fF
+q, q_n                        13.3 fF, 18.9 fF
+dout (in the column)          5.9 fF
+sae (in the column)           19.7 fF
 rwl, wwl (each row)           2.6 fF, 2.8 fF
 rwlx, wwlx (each row)         1.35 fF, 1.1 to 1.4 fF
 ============================  ==================
@@ -49,8 +52,8 @@ rwlx, wwlx (each row)         1.35 fF, 1.1 to 1.4 fF
 The column bench (benches/column.sp) reads a 1 and then a 0 with sae a fixed
 delay after the read wordline, 109 ps between them at tt, as the sense
 bench's macro read path gives (110 ps, schematic). The split at the sense
-amplifier's inputs is 96 mV at tt, 73 mV at ss_cold, 147 mV at ff_hot,
-85 mV at sf_hot and 108 mV at fs_cold (`signoff run signoff/column.toml`).
+amplifier's inputs is 96 mV at tt, 73 mV at ss_cold, 148 mV at ff_hot,
+85 mV at sf_hot and 109 mV at fs_cold (`signoff run signoff/column.toml`).
 The schematic column, with no wiring at all, gives 341 mV at tt in the same
 bench.
 
