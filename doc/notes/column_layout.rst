@@ -87,3 +87,24 @@ pair is the amplifier's top row with the clamps right below. An attempt that
 also gave every pair's tracks a rail on both sides, with extra rail tracks
 drawn across the block, left set_n and reset_n 3.5 fF apart and grew the
 amplifier to 73 um, so it was dropped.
+
+The read path on the drawn column
+---------------------------------
+
+With ilm_column listed with its layout in signoff/ilmdice.toml, every macro
+deck simulates its extraction. At tt (`signoff sim signoff/ilmdice.toml
+access --corner tt --samples 0`) the fast access came out 2.39 ns and the
+robust one 2.43 ns, against 1.99 and 2.04 ns for the schematic column (the
+same deck with the column-0 node names put back by hand, since signoff stops
+on them under --schematic). The fast and robust splits were 226 and 327 mV
+(schematic 227 and 379 mV). The sense bench at tt gave a fast split of
+140 mV (schematic 216 mV) and an input peak of 193 mV above vdd (schematic
+102 mV), close to its 200 mV limit.
+
+Two layout changes were tried on the access time. Taking dout out at the
+bottom of the amplifier, next to its driver, and moving the set and reset
+inverters' PMOS beside the latch cut dout from 14.8 to 5.9 fF and set_n and
+reset_n from 24 to 19 fF, and the fast access from 2.45 to 2.39 ns. Moving the
+clamp's last one-shot stage (xp_c1, xp_c2, xn_c1, xn_c2) beside the clamps
+raised the sense bench's input peak from 193 to 242 mV at tt, so it was
+dropped.
