@@ -368,11 +368,592 @@ proc draw_cells {} {
     save ilm_cells
 }
 
+# ---------------------------------------------------------------- periphery blocks
+# The write driver and the sense amplifier are drawn as rows of devices,
+# NMOS and PMOS in turn. An NMOS row takes its gates up and its sources and
+# drains down, a PMOS row the other way, so each row has a channel of metal2
+# tracks on either side, one track per net. A net that meets more than one
+# channel, and every port, gets its own metal3 column through the block; ports
+# are labelled at the block's top edge. Wide devices are drawn as separate
+# fingers and matched pairs in an interleaved order with a dummy at each end.
+
+set track(pitch) 0.6
+set track(edge) 0.3
+set m3(pitch) 0.85
+
+# diffusion half width along the row, and source/drain contact offset
+proc half_width {l} { return [expr {$l / 2. + 0.29}] }
+proc sd_offset {l} { return [expr {$l / 2. + 0.145}] }
+
+# one device cell with its gate contact on the top or the bottom
+proc finger {kind w l side} {
+    global gate_offset
+    set topc [expr {$side eq "top"}]
+    set botc [expr {!$topc}]
+    set name [string map {. p} "${kind}_w${w}_l${l}_${side}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        set par [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] \
+            [dict create w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc \
+                 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+        sky130::sky130_fd_pr__${kind}_01v8_draw $par
+        save $name
+        set gpc [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+        set gate_offset($name) [expr {($topc ? 1 : -1) * ($gpc + 0.035) / 2.}]
+    }
+    return $name
+}
+
+# nets named in first come first, in that order, then the rest by name
+proc ordered {nets first} {
+    set out {}
+    foreach n $first { if {$n in $nets && $n ni $out} { lappend out $n } }
+    foreach n [lsort $nets] { if {$n ni $out} { lappend out $n } }
+    return $out
+}
+
+# Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
+# gate, source and drain on the rail, so LVS drops it.
+proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
+    global track m3 blockport
+    set rail(n) vss
+    set rail(p) vdd
+
+    # row and channel positions, bottom up
+    set nrows [llength $rows]
+    set yy 0
+    set width 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set up [expr {$kind eq "n"}]
+        set wmax 0.42
+        set x 0.5
+        set xs {}
+        set prev ""
+        foreach item $items {
+            if {[lindex $item 0] eq "tap"} {
+                set hw 0.205
+            } elseif {[lindex $item 0] eq "dummy"} {
+                set hw [half_width [lindex $item 2]]
+                set wmax [expr {max($wmax, [lindex $item 1])}]
+            } else {
+                set hw [half_width [lindex $item 2]]
+                set wmax [expr {max($wmax, [lindex $item 1])}]
+            }
+            if {$prev ne ""} {
+                set gap [expr {($prev eq "tap" || [lindex $item 0] eq "tap") ? 0.5 : 0.3}]
+                set x [expr {$x + $gap + $hw}]
+            } else {
+                set x [expr {$x + $hw}]
+            }
+            lappend xs $x
+            set x [expr {$x + $hw}]
+            set prev [lindex $item 0]
+        }
+        set width [expr {max($width, $x + 0.5)}]
+        set row($r,xs) $xs
+        set row($r,wmax) $wmax
+        set row($r,up) $up
+    }
+
+    # terminals: channel r,0 is below row r, r,1 above
+    set nets {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set sd [expr {$row($r,up) ? 0 : 1}]
+        set g [expr {1 - $sd}]
+        set term($r,0) {}
+        set term($r,1) {}
+        foreach item $items x $row($r,xs) {
+            switch [lindex $item 0] {
+                tap { lappend term($r,$sd) [list $rail($kind) $x tap] }
+                dummy {
+                    set d [sd_offset [lindex $item 2]]
+                    lappend term($r,$sd) [list $rail($kind) [expr {$x - $d}] sd $x]
+                    lappend term($r,$sd) [list $rail($kind) [expr {$x + $d}] sd $x]
+                    lappend term($r,$g) [list $rail($kind) $x gate]
+                }
+                default {
+                    lassign $item name w l gnet snet dnet
+                    set d [sd_offset $l]
+                    lappend term($r,$sd) [list $snet [expr {$x - $d}] sd $x]
+                    lappend term($r,$sd) [list $dnet [expr {$x + $d}] sd $x]
+                    lappend term($r,$g) [list $gnet $x gate]
+                }
+            }
+        }
+    }
+
+    # channel membership
+    set where [dict create]
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach s {0 1} {
+            set list {}
+            foreach t $term($r,$s) {
+                set n [lindex $t 0]
+                if {$n ni $list} { lappend list $n }
+            }
+            if {[dict exists $orders "$r,$s"]} {
+                set chan($r,$s) [dict get $orders "$r,$s"]
+                foreach n $list {
+                    if {$n ni $chan($r,$s)} { error "$cell: channel $r,$s leaves out $n" }
+                }
+            } else {
+                set chan($r,$s) [ordered $list $first]
+            }
+            foreach n $chan($r,$s) {
+                dict lappend where [lindex [split $n @] 0] "$r,$s,$n"
+                if {$n ni $list} { set shield($r,$s,$n) 1 }
+            }
+        }
+    }
+    foreach n $ports { if {![dict exists $where $n]} { error "$cell: port $n meets no device" } }
+
+    # vertical positions
+    for {set r 0} {$r < $nrows} {incr r} {
+        set n0 [llength $chan($r,0)]
+        set base [expr {$yy + $track(edge)}]
+        for {set i 0} {$i < $n0} {incr i} {
+            set ytrack($r,0,[lindex $chan($r,0) $i]) [expr {$base + $i * $track(pitch)}]
+        }
+        set yy [expr {$base + max($n0 - 1, 0) * $track(pitch) + $track(edge)}]
+        set wmax $row($r,wmax)
+        if {$row($r,up)} {
+            set row($r,edge) [expr {$yy + 0.2 + $wmax}]
+            set row($r,y0) $yy
+            set yy [expr {$row($r,edge) + 0.55}]
+        } else {
+            set row($r,edge) [expr {$yy + 0.6}]
+            set row($r,y0) $yy
+            set yy [expr {$row($r,edge) + $wmax + 0.2}]
+        }
+        set row($r,y1) $yy
+        set n1 [llength $chan($r,1)]
+        set base [expr {$yy + $track(edge)}]
+        for {set i 0} {$i < $n1} {incr i} {
+            set ytrack($r,1,[lindex $chan($r,1) $i]) [expr {$base + $i * $track(pitch)}]
+        }
+        set yy [expr {$base + max($n1 - 1, 0) * $track(pitch) + $track(edge)}]
+    }
+    set height $yy
+
+    # Metal3 columns. Nets in first take a column each, in that order ("-" is
+    # an empty one), kept to themselves over the span of that group; the other
+    # nets share a column where their spans lie 0.9 um or more apart.
+    set column [dict create]
+    foreach n [dict keys $where] {
+        if {[llength [dict get $where $n]] < 2 && $n ni $ports} continue
+        set ys {}
+        foreach rsn [dict get $where $n] { lappend ys $ytrack($rsn) }
+        set span_lo($n) [tcl::mathfunc::min {*}$ys]
+        set span_hi($n) [expr {$n in $ports && $n ni $bottom ? $height + 0.5 : [tcl::mathfunc::max {*}$ys]}]
+        if {$n in $bottom} { set span_lo($n) -0.5 }
+    }
+    set group {}
+    foreach n $first {
+        if {[info exists span_lo($n)] && $n ni {vdd vss}} { lappend group $span_lo($n) $span_hi($n) }
+    }
+    set slots {}
+    if {$group ne ""} {
+        set glo [tcl::mathfunc::min {*}$group]
+        set ghi [tcl::mathfunc::max {*}$group]
+        foreach n $first {
+            if {$n ne "-" && ![info exists span_lo($n)]} continue
+            if {$n ne "-"} { dict set column $n [expr {0.6 + [llength $slots] * $m3(pitch)}] }
+            set lo [expr {$n eq "-" ? $glo : min($glo, $span_lo($n))}]
+            set hi [expr {$n eq "-" ? $ghi : max($ghi, $span_hi($n))}]
+            lappend slots [list $lo $hi]
+        }
+    }
+    foreach n [lsort [dict keys $where]] {
+        if {![info exists span_lo($n)] || [dict exists $column $n]} continue
+        set lo $span_lo($n)
+        set hi $span_hi($n)
+        set pick -1
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            set free 1
+            foreach {a b} [lindex $slots $i] { if {$lo < $b + 0.9 && $hi > $a - 0.9} { set free 0 } }
+            if {$free} { set pick $i; break }
+        }
+        if {$pick < 0} {
+            set pick [llength $slots]
+            lappend slots {}
+        }
+        lset slots $pick [concat [lindex $slots $pick] $lo $hi]
+        dict set column $n [expr {0.6 + $pick * $m3(pitch)}]
+    }
+    set width [expr {max($width, 0.6 + [llength $slots] * $m3(pitch))}]
+
+    # devices; the generator cells come first, since making one changes the edit cell
+    foreach spec $rows {
+        lassign $spec kind items
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set side [expr {$kind eq "n" ? "top" : "bottom"}]
+        foreach item $items {
+            if {[lindex $item 0] eq "tap"} continue
+            finger $fet [lindex $item 1] [lindex $item 2] $side
+        }
+    }
+    load $cell -silent
+    box values 0 0 0 0
+    set k 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind items
+        set up $row($r,up)
+        set side [expr {$up ? "top" : "bottom"}]
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+        set e $row($r,edge)
+        foreach item $items x $row($r,xs) {
+            if {[lindex $item 0] eq "tap"} {
+                set yt [expr {$up ? $row($r,y0) + 0.345 : $row($r,y1) - 0.345}]
+                if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
+                set tapy($r,$x) $yt
+                continue
+            }
+            if {[lindex $item 0] eq "dummy"} {
+                lassign $item - w l
+                set name xdummy$k
+            } else {
+                lassign $item name w l
+            }
+            incr k
+            set dev [finger $fet $w $l $side]
+            set yc [expr {$up ? $e - $w / 2. : $e + $w / 2.}]
+            place $dev $x $yc $name
+            set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
+            set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
+        }
+        if {$kind eq "p"} {
+            rect nwell 0 [expr {$row($r,y0) - 0.2}] $width [expr {$row($r,y1) + 0.2}]
+        }
+    }
+
+    # straps from each terminal to its track
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach s {0 1} {
+            foreach t $term($r,$s) {
+                lassign $t n x what xc
+                set yt $ytrack($r,$s,$n)
+                switch $what {
+                    tap {
+                        set yd [lindex [array get tapy "$r,$x"] 1]
+                    }
+                    sd {
+                        set yd $far($r,$xc)
+                        mcon $x $yd
+                    }
+                    gate {
+                        set yd $gate($r,$x)
+                        mcon $x $yd
+                    }
+                }
+                vwire m1 $x $yd $yt 0.23
+                via1 $x $yt
+                lappend span($r,$s,$n) $x
+            }
+        }
+    }
+
+    # tracks, and metal3 columns up to the top edge for ports
+    foreach n [dict keys $where] {
+        set ys {}
+        foreach rsn [dict get $where $n] {
+            lassign [split $rsn ,] r s tn
+            set xs {}
+            if {[info exists span($r,$s,$tn)]} { set xs $span($r,$s,$tn) }
+            if {[info exists shield($r,$s,$tn)]} { lappend xs 0.3 [expr {$width - 0.3}] }
+            set yt $ytrack($rsn)
+            if {[dict exists $column $n]} {
+                set xm [dict get $column $n]
+                lappend xs $xm
+                via2 $xm $yt
+                lappend ys $yt
+            }
+            hwire m2 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.37
+        }
+        if {[dict exists $column $n]} {
+            set xm [dict get $column $n]
+            if {$n in $ports} { lappend ys [expr {$n in $bottom ? -0.5 : $height + 0.5}] }
+            vwire m3 $xm [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.38
+        }
+    }
+
+    set i 1
+    foreach n $ports {
+        set xm [dict get $column $n]
+        set yp [expr {$n in $bottom ? -0.5 : $height + 0.5}]
+        label_at $n m3 $xm $yp
+        set blockport($cell,$n) [list $xm $yp]
+        select clear
+        findlabel $n
+        port make $i
+        incr i
+    }
+    set blockport($cell,size) [list $width $height]
+    save $cell
+    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+}
+
+# ---------------------------------------------------------------- ilm_wdriver
+proc draw_wdriver {} {
+    set n {
+        {tap}
+        {xn_inv 0.42 0.15 din din_n vss}
+        {xn_d0 2 0.15 din_n vss s0}
+        {xn_en0 2 0.15 wen s0 wd_bl}
+        {xn_en1 2 0.15 wen wd_blb s1}
+        {xn_d1 2 0.15 din s1 vss}
+        {tap}
+    }
+    set p {
+        {tap}
+        {xp_inv 0.84 0.15 din din_n vdd}
+        {xp_i0 0.42 0.15 wen vdd wd_bl}
+        {xp_k0 0.84 0.15 wd_blb vdd wd_bl}
+        {xp_k1 0.84 0.15 wd_bl wd_blb vdd}
+        {xp_i1 0.42 0.15 wen vdd wd_blb}
+        {tap}
+    }
+    draw_block ilm_wdriver [list [list n $n] [list p $p]] {wd_bl wd_blb din wen vdd vss}
+}
+
+# ---------------------------------------------------------------- ilm_sense
+# The input pair in 4 um fingers and the NMOS latch pair in 2 um fingers, each
+# A B B A with a dummy at both ends; the PMOS latch pair and the clamps the same
+# way. The tail fingers sit one at each end of the input row. The input pair
+# is the top row, so the inputs, with the clamps right below, stay short, and
+# both input columns sit at the left edge next to the clamps. dout leaves at
+# the bottom, next to its driver.
+proc draw_sense {} {
+    set in_a {xn_in_bl 4 0.3 sa_bl tail drain_bl}
+    set in_b {xn_in_blb 4 0.3 sa_blb tail drain_blb}
+    set tail {xn_tail 2 0.15 sae vss tail}
+    set inputs [list {tap} $tail {dummy 4 0.3} $in_a $in_b $in_b $in_a {dummy 4 0.3} $tail {tap}]
+
+    set lp_a {xp_latch_bl 0.75 0.3 reset_n vdd set_n}
+    set lp_b {xp_latch_blb 0.75 0.3 set_n vdd reset_n}
+    set clamp_a {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
+    set clamp_b {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
+    set platch [list {tap} $clamp_a $clamp_b $clamp_b $clamp_a \
+        {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} {tap}]
+
+    set ln_a {xn_latch_bl 2 0.3 reset_n drain_bl set_n}
+    set ln_b {xn_latch_blb 2 0.3 set_n drain_blb reset_n}
+    set nlatch [list {tap} {xn_set 1 0.15 set_n vss set} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
+        {xn_reset 1 0.15 reset_n vss reset} {tap}]
+
+    set preset {
+        {tap}
+        {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n}
+        {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb}
+        {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
+        {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
+        {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
+        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
+        {tap}
+    }
+    set nout {
+        {tap}
+        {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q}
+        {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n}
+        {xn_out 1.5 0.15 q_n vss dout}
+        {xn_sn 0.42 0.15 sae vss sae_n}
+        {xn_d1 0.42 0.5 sae vss sae_d1} {xn_d2 0.42 0.5 sae_d1 vss sae_d2}
+        {xn_c2 1 0.15 sae_d2 vss c_mid} {xn_c1 1 0.15 sae_n c_mid clamp_n}
+        {tap}
+    }
+    set pout {
+        {tap}
+        {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
+        {xp_sn 0.84 0.15 sae vdd sae_n}
+        {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
+        {xp_c1 0.84 0.15 sae_n vdd clamp_n} {xp_c2 0.84 0.15 sae_d2 vdd clamp_n}
+        {tap}
+    }
+
+    # The metal3 columns of the inputs, the StrongARM's drains and its latch
+    # nodes come first, each pair mirrored with an empty column at its ends, so
+    # that no other net (sae above all) runs beside one side only.
+    draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
+                              [list p $platch] [list n $inputs]] \
+        {sa_bl sa_blb sae dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -} {} dout
+}
+
+# ---------------------------------------------------------------- ilm_column
+# The cell stack on top, then the precharge and the two mux legs side by side,
+# a channel of metal3 tracks for the nets they share with the periphery, the
+# sense amplifier, and the write driver at the bottom. Read-side mux pins drop
+# on metal2 and write-side pins on metal1, so the read tracks sit above the
+# write tracks. The periphery's ports come up on metal4; the write driver's
+# pass over the sense amplifier, which has no metal4.
+
+proc draw_column {} {
+    global dice y blockport
+    set H $dice(height)
+    set W $dice(width)
+    load ilm_column -silent
+    box values 0 0 0 0
+
+    box position 0 0
+    getcell ilm_cells child 0 0
+    identify xcells
+    set pre(x) -0.76
+    set pre(y) -2.0
+    box position [um $pre(x)] [um $pre(y)]
+    getcell ilm_precharge child 0 0
+    identify xpre0
+    set mux(0) -0.48
+    set mux(1) 4.02
+    set ymux -4.3
+    foreach k {0 1} {
+        box position [um $mux($k)] [um $ymux]
+        getcell ilm_colmux child 0 0
+        identify xmux$k
+    }
+    rect nwell -1.06 -5.15 7.82 -3.0
+
+    # periphery below the track channel
+    set top -13.0
+    lassign $blockport(ilm_sense,size) wsa hsa
+    lassign $blockport(ilm_wdriver,size) wwd hwd
+    set origin(ilm_sense) [list -1.5 [expr {$top - $hsa}]]
+
+    # the write driver's metal4 passes the sense amplifier's port vias 0.7 um clear
+    set taken {}
+    foreach n {sa_bl sa_blb vdd vss} { lappend taken [expr {-1.5 + [lindex $blockport(ilm_sense,$n) 0]}] }
+    for {set step 0} {$step < 400} {incr step} {
+        set xw [expr {-1.0 + 0.05 * $step}]
+        set clear 1
+        foreach n {wd_bl wd_blb vdd vss} {
+            set xx [expr {$xw + [lindex $blockport(ilm_wdriver,$n) 0]}]
+            foreach xt $taken { if {abs($xx - $xt) < 0.7} { set clear 0 } }
+        }
+        if {$clear} break
+    }
+    if {!$clear} { error "ilm_column: no place for the write driver's metal4" }
+    set origin(ilm_wdriver) [list $xw [expr {$top - $hsa - 2.5 - $hwd}]]
+    foreach cell {ilm_sense ilm_wdriver} inst {xsa xwd} {
+        lassign $origin($cell) ox oy
+        box position [um $ox] [um $oy]
+        getcell $cell child 0 0
+        identify $inst
+    }
+
+    # bitlines from the stack to the precharge and the mux
+    set xbl [expr {$dice(x0) - 0.66}]
+    set xblb [expr {$dice(x0) + $dice(pitch) - 0.66}]
+    set pre_blb [expr {$pre(x) + 2.0}]
+    set mux_blb [expr {$mux(0) + 2.28}]
+    vwire m3 $xbl 0 [expr {$ymux - 1.0}] 0.3
+    vwire m3 $xblb 0 -1.0 0.3
+    hwire m3 -1.0 $xblb $pre_blb 0.3
+    vwire m3 $pre_blb -1.0 [expr {$ymux + 0.2}] 0.3
+    hwire m3 [expr {$ymux + 0.2}] $pre_blb $mux_blb 0.3
+    vwire m3 $mux_blb [expr {$ymux + 0.2}] [expr {$ymux - 1.0}] 0.3
+
+    # supplies: vss down the left, vdd down the right, the precharge rail across
+    set xvss -1.5
+    set xvdd [expr {$W + 0.6}]
+    hwire m1 0 $xvss -0.4 0.34
+    hwire m1 [expr {$pre(y) - 0.9}] [expr {$pre(x) + 3.7}] $xvdd 0.34
+
+    # track channel
+    set tracks {sa_bl vdd sa_blb wd_bl vss wd_blb}
+    set i 0
+    foreach n $tracks {
+        set yt($n) [expr {-7.4 - 0.85 * $i}]
+        set span($n) {}
+        incr i
+    }
+    foreach k {0 1} {
+        set x0 $mux($k)
+        foreach {n dx dy layer} {sa_bl 0.28 0 m2 sa_blb 2.72 0 m2 vdd 3.4 0 m2
+                                 wd_bl 0.28 -2 m1 wd_blb 2.72 -2 m1 vss 3.4 -2 m1} {
+            set xx [expr {$x0 + $dx}]
+            set yp [expr {$ymux + $dy}]
+            if {$layer eq "m2"} {
+                via1 $xx $yp
+                vwire m2 $xx $yp $yt($n) 0.2
+            } else {
+                vwire m1 $xx $yp $yt($n) 0.23
+                via1 $xx $yt($n)
+            }
+            via2 $xx $yt($n)
+            lappend span($n) $xx
+        }
+    }
+    vwire m1 $xvss 0 $yt(vss) 0.23
+    vwire m1 $xvdd $H $yt(vdd) 0.23
+    foreach {n xx} [list vss $xvss vdd $xvdd] {
+        via1 $xx $yt($n)
+        via2 $xx $yt($n)
+        lappend span($n) $xx
+    }
+
+    # periphery ports up to the tracks on metal4
+    foreach {cell n} {ilm_sense sa_bl ilm_sense sa_blb ilm_sense vdd ilm_sense vss
+                      ilm_wdriver wd_bl ilm_wdriver wd_blb ilm_wdriver vdd ilm_wdriver vss} {
+        lassign $origin($cell) ox oy
+        lassign $blockport($cell,$n) px py
+        set xx [expr {$ox + $px}]
+        set yp [expr {$oy + $py}]
+        via3 $xx $yp
+        vwire m4 $xx $yp $yt($n) 0.3
+        via3 $xx $yt($n)
+        lappend span($n) $xx
+    }
+    foreach n $tracks {
+        hwire m3 $yt($n) [tcl::mathfunc::min {*}$span($n)] [tcl::mathfunc::max {*}$span($n)] 0.5
+    }
+
+    # port labels
+    for {set r 0} {$r < 8} {incr r} {
+        foreach {net local} [list rwl$r rwl wwl$r wwl rwlx$r rwlx wwlx$r wwlx] {
+            set yy [expr {$r % 2 ? ($r + 1) * $H - $y($local) : $r * $H + $y($local)}]
+            label_at $net m4 0.3 $yy
+        }
+    }
+    set ygate [expr {$ymux + 0.82}]
+    set ysel [expr {$ymux - 2.0 + 0.775}]
+    label_at bl1 m3 [expr {$mux(1) + 0.72}] [expr {$ymux - 1.0}]
+    label_at blb1 m3 [expr {$mux(1) + 2.28}] [expr {$ymux - 1.0}]
+    label_at pre_n m1 [expr {$pre(x) + 1.0}] [expr {$pre(y) + 0.82}]
+    label_at rcol1_n m1 [expr {$mux(1) + 1.5}] $ygate
+    label_at rcol0_n m1 [expr {$mux(0) + 1.5}] $ygate
+    label_at wcol1 m1 [expr {$mux(1) + 1.5}] $ysel
+    label_at wcol0 m1 [expr {$mux(0) + 1.5}] $ysel
+    foreach {cell n} {ilm_wdriver wen ilm_wdriver din ilm_sense sae ilm_sense dout} {
+        lassign $origin($cell) ox oy
+        lassign $blockport($cell,$n) px py
+        label_at $n m3 [expr {$ox + $px}] [expr {$oy + $py}]
+    }
+    label_at vdd m1 $xvdd [expr {$H / 2.}]
+    label_at vss m1 $xvss -1.0
+
+    set ports {}
+    foreach p {rwl wwl rwlx wwlx} { for {set r 7} {$r >= 0} {incr r -1} { lappend ports $p$r } }
+    lappend ports bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss
+    set i 1
+    foreach p $ports {
+        select clear
+        findlabel $p
+        port make $i
+        incr i
+    }
+    save ilm_column
+    select top cell
+    puts "ilm_column drawn, [box width] x [box height] internal units"
+}
+
 draw_dice
 draw_cells
 draw_precharge
 draw_colmux
-foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux} {
+draw_wdriver
+draw_sense
+draw_column
+foreach cell {ilm_dice ilm_cells ilm_precharge ilm_colmux ilm_wdriver ilm_sense ilm_column} {
     load $cell
     gds write $out/$cell.gds
 }
