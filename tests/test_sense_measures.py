@@ -27,28 +27,33 @@ START = ["clk_start", "sae_start", "pre_start", "dout_start", "bl1_start", "blb1
 PEAK = ["peak0_bl", "peak0_blb", "peak1_bl", "peak1_blb", "input_peak_mv"]
 
 
-def simulate(tmp_path, sources, names, stop=6.3e-8):
+def simulate(tmp_path, sources, names, column=(), stop=6.3e-8):
+    """sources sit at the top level, column inside xcol, where the bench probes the drawn column."""
     text = ["* stand-in for the sense bench's measures", f".param vdd={VDD}",
-            ".subckt cell level=0", "vn0 n0 0 {level}", ".ends"]
+            ".subckt cell level=0", "vn0 n0 0 {level}", ".ends",
+            ".subckt column_stand_in", *column, ".ends", "xcol column_stand_in"]
     text += sources + [f".tran 0.1n {stop:.6g}"] + lines_of(*names) + [".end"]
     return run_deck(tmp_path, text)
 
 
 def start_sources(clk=0.0, sae=0.0, pre=0.0, dout=0.0, bl1=VDD, one=VDD, zero=0.0):
-    return [f"vclk clk 0 {clk}", f"vsae sae 0 {sae}", f"vpre pre_n 0 {pre}", f"vdout dout 0 {dout}",
-            f"vbl1 bl1 0 {bl1}", f"vblb1 blb1 0 {VDD}",
-            f"xc0r7 cell level={one}", f"xc1r7 cell level={zero}"]
+    """Top-level sources, and the read-1 cell, which lies in the drawn column."""
+    top = [f"vclk clk 0 {clk}", f"vsae sae 0 {sae}", f"vpre pre_n 0 {pre}", f"vdout dout 0 {dout}",
+           f"vbl1 bl1 0 {bl1}", f"vblb1 blb1 0 {VDD}", f"xc1r7 cell level={zero}"]
+    return top, [f"xc0r7 cell level={one}"]
 
 
 def test_start_counts_every_check(tmp_path):
-    figures, _, _ = simulate(tmp_path, start_sources(), START)
+    top, column = start_sources()
+    figures, _, _ = simulate(tmp_path, top, START, column)
     assert figures["start_ok"] == 8
 
 
 @pytest.mark.parametrize("fault", [dict(clk=0.75), dict(sae=VDD), dict(pre=VDD), dict(dout=VDD),
                                    dict(bl1=0.9), dict(one=0.0), dict(zero=VDD)])
 def test_a_false_start_loses_a_check(tmp_path, fault):
-    figures, _, _ = simulate(tmp_path, start_sources(**fault), START)
+    top, column = start_sources(**fault)
+    figures, _, _ = simulate(tmp_path, top, START, column)
     assert figures["start_ok"] == 7
 
 
@@ -71,12 +76,12 @@ def peak_sources(read0, read1):
     ((0.3, 0.0), (0.0, 0.0), 300),
 ])
 def test_input_peak_is_the_highest_of_both_inputs_and_reads(tmp_path, read0, read1, peak):
-    figures, _, _ = simulate(tmp_path, peak_sources(read0, read1), PEAK)
+    figures, _, _ = simulate(tmp_path, [], PEAK, peak_sources(read0, read1))
     assert figures["input_peak_mv"] == pytest.approx(peak, abs=2)
 
 
 def test_input_peak_without_its_nodes_fails(tmp_path):
-    _, failed, output = simulate(tmp_path, ["vsa_bl sa_bl 0 {vdd}"], PEAK)
+    _, failed, output = simulate(tmp_path, [], PEAK, ["vsa_bl sa_bl 0 {vdd}"])
     assert "error" in output.lower() or "input_peak_mv" in failed or "failed" in output
 
 
