@@ -20,8 +20,9 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 2e-09 100p 100p 3.9e-09 6e-09)
 xb_clk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_1
 
-* sequencer outputs through their own kit buffers: row 7 for the three reads, then no row
-vrow row_src 0 pwl(0 {vdd} 1.9e-08 {vdd} 1.91e-08 0)
+* sequencer outputs through their own kit buffers, switching 0.4 ns after the clock edge as
+* the sequencer's flops do: row 7 for the three reads, then no row
+vrow row_src 0 pwl(0 {vdd} 2.04e-08 {vdd} 2.05e-08 0)
 xb_ra2 row_src vss vss vdd vdd ra2 sky130_fd_sc_hd__buf_6
 xb_ra1 row_src vss vss vdd vdd ra1 sky130_fd_sc_hd__buf_6
 xb_ra0 row_src vss vss vdd vdd ra0 sky130_fd_sc_hd__buf_6
@@ -30,9 +31,9 @@ xb_ra1_n vss vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
 xb_ra0_n vss vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
 * column 0 for the first read (a 1, unmeasured) and the read of 1, column 1 for the read of
 * 0 and the offset search, so that every measured read toggles dout
-vcol1 col1_src 0 pwl(0 {vdd} 7e-09 {vdd} 7.1e-09 0 1.3e-08 0 1.31e-08 {vdd} 1.9e-08 {vdd} 1.91e-08 0)
+vcol1 col1_src 0 pwl(0 {vdd} 8.4e-09 {vdd} 8.5e-09 0 1.44e-08 0 1.45e-08 {vdd} 2.04e-08 {vdd} 2.05e-08 0)
 vcol0 col0_src 0 {vdd}
-vcol0n col0n_src 0 pwl(0 0 7e-09 0 7.1e-09 {vdd} 1.3e-08 {vdd} 1.31e-08 0 1.9e-08 0 1.91e-08 {vdd})
+vcol0n col0n_src 0 pwl(0 0 8.4e-09 0 8.5e-09 {vdd} 1.44e-08 {vdd} 1.45e-08 0 2.04e-08 0 2.05e-08 {vdd})
 xb_rcol1_n col1_src vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_8
 xb_rcol0_n col0n_src vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_8
 xb_wcol1 vss vss vss vdd vdd wcol1 sky130_fd_sc_hd__buf_8
@@ -173,6 +174,8 @@ cw_wcol1 wcol1 vss {40f*wire}
 cw_wcol0 wcol0 vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
+* sae's wiring inside the other 15 columns, 19.7 fF each in the drawn column's extraction
+cw_sae_cols sae vss {296f*wire}
 
 * stored: row 7 column 1 holds 0, row 7 column 0 holds 1, the rest a checkerboard
 .ic v(xcol.xc0r0.n0)=0 v(xcol.xc0r0.n2)=0 v(xcol.xc0r0.n1)={vdd} v(xcol.xc0r0.n3)={vdd}
@@ -294,11 +297,12 @@ brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
 .meas tran zero_start find v(xc1r7.n0) at=1.9e-09
 .meas tran start_ok param='(clk_start < 0.1 * vdd) + (sae_start < 0.1 * vdd) + (pre_start < 0.1 * vdd) + (dout_start < 0.1 * vdd) + (bl1_start > 0.9 * vdd) + (blb1_start > 0.9 * vdd) + (one_start > 0.9 * vdd) + (zero_start < 0.1 * vdd)'
 
-* sense-amplifier inputs above vdd after each measured read, when sae falls and precharge returns
-.meas tran peak0_bl max v(xcol.sa_bl) from=8.5e-09 to=1.39e-08
-.meas tran peak0_blb max v(xcol.sa_blb) from=8.5e-09 to=1.39e-08
-.meas tran peak1_bl max v(xcol.sa_bl) from=1.45e-08 to=1.99e-08
-.meas tran peak1_blb max v(xcol.sa_blb) from=1.45e-08 to=1.99e-08
+* sense-amplifier inputs above vdd in each measured read's cycle: the column select switching,
+* sae falling and precharge returning
+.meas tran peak0_bl max v(xcol.sa_bl) from=8.3e-09 to=1.43e-08
+.meas tran peak0_blb max v(xcol.sa_blb) from=8.3e-09 to=1.43e-08
+.meas tran peak1_bl max v(xcol.sa_bl) from=1.43e-08 to=2.03e-08
+.meas tran peak1_blb max v(xcol.sa_blb) from=1.43e-08 to=2.03e-08
 .meas tran input_peak_mv param='(max(max(peak0_bl, peak0_blb), max(peak1_bl, peak1_blb)) - vdd) * 1e3'
 
 * split at the sense enable of each read, signed so that a wrong read is negative
