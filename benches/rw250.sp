@@ -80,8 +80,8 @@ vio vio 0 {vdd}
 vss vss 0 0
 
 .options klu bypass=1
-.save v(clk) v(xdut.sae) v(xdut.xarr.xs15.sa_bl) v(xdut.xarr.xs15.sa_blb) i(vddm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
-.save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(clk) v(xdut.sae) v(xdut.xarr.xs15.sa_bl) v(xdut.xarr.xs15.sa_blb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
+.save v(dout12) v(dout13) v(dout14) v(dout15) i(vddm)
 .tran 0.1n 1.42e-07
 
 * results
@@ -102,7 +102,10 @@ vss vss 0 0
 .meas tran q3_14 find v(dout14) at=1.77e-08
 .meas tran q3_15 find v(dout15) at=1.77e-08
 .meas tran ok3 param='(q3_0 < vdd/2) + (q3_1 > vdd/2) + (q3_2 < vdd/2) + (q3_3 > vdd/2) + (q3_4 < vdd/2) + (q3_5 > vdd/2) + (q3_6 < vdd/2) + (q3_7 > vdd/2) + (q3_8 < vdd/2) + (q3_9 > vdd/2) + (q3_10 < vdd/2) + (q3_11 > vdd/2) + (q3_12 < vdd/2) + (q3_13 > vdd/2) + (q3_14 < vdd/2) + (q3_15 > vdd/2)'
-.meas tran acc3 trig v(clk) val='vdd/2' td=1.35e-08 rise=1 targ v(dout15) val='vdd/2' td=1.4e-08 rise=1
+.meas tran clk3 when v(clk)='vdd/2' rise=1 from=1.35e-08 to=1.8e-08
+.meas tran was3 find v(dout15) at=1.4e-08
+.meas tran out3 when v(dout15)='vdd/2' rise=1 from=1.4e-08 to=1.8e-08
+.meas tran acc3 param='(out3 - clk3) / (was3 < vdd/2)'
 .meas tran bl3 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran blb3 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran split3 param='bl3 - blb3'
@@ -123,7 +126,10 @@ vss vss 0 0
 .meas tran q5_14 find v(dout14) at=2.57e-08
 .meas tran q5_15 find v(dout15) at=2.57e-08
 .meas tran ok5 param='(q5_0 > vdd/2) + (q5_1 < vdd/2) + (q5_2 > vdd/2) + (q5_3 < vdd/2) + (q5_4 > vdd/2) + (q5_5 < vdd/2) + (q5_6 > vdd/2) + (q5_7 < vdd/2) + (q5_8 > vdd/2) + (q5_9 < vdd/2) + (q5_10 > vdd/2) + (q5_11 < vdd/2) + (q5_12 > vdd/2) + (q5_13 < vdd/2) + (q5_14 > vdd/2) + (q5_15 < vdd/2)'
-.meas tran acc5 trig v(clk) val='vdd/2' td=2.15e-08 rise=1 targ v(dout15) val='vdd/2' td=2.2e-08 fall=1
+.meas tran clk5 when v(clk)='vdd/2' rise=1 from=2.15e-08 to=2.6e-08
+.meas tran was5 find v(dout15) at=2.2e-08
+.meas tran out5 when v(dout15)='vdd/2' fall=1 from=2.2e-08 to=2.6e-08
+.meas tran acc5 param='(out5 - clk5) / (was5 > vdd/2)'
 .meas tran bl5 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=2.2e-08 rise=1
 .meas tran blb5 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=2.2e-08 rise=1
 .meas tran split5 param='blb5 - bl5'
@@ -144,7 +150,10 @@ vss vss 0 0
 .meas tran q7_14 find v(dout14) at=3.37e-08
 .meas tran q7_15 find v(dout15) at=3.37e-08
 .meas tran ok7 param='(q7_0 < vdd/2) + (q7_1 > vdd/2) + (q7_2 < vdd/2) + (q7_3 > vdd/2) + (q7_4 < vdd/2) + (q7_5 > vdd/2) + (q7_6 < vdd/2) + (q7_7 > vdd/2) + (q7_8 < vdd/2) + (q7_9 > vdd/2) + (q7_10 < vdd/2) + (q7_11 > vdd/2) + (q7_12 < vdd/2) + (q7_13 > vdd/2) + (q7_14 < vdd/2) + (q7_15 > vdd/2)'
-.meas tran acc7 trig v(clk) val='vdd/2' td=2.95e-08 rise=1 targ v(dout15) val='vdd/2' td=3e-08 rise=1
+.meas tran clk7 when v(clk)='vdd/2' rise=1 from=2.95e-08 to=3.4e-08
+.meas tran was7 find v(dout15) at=3e-08
+.meas tran out7 when v(dout15)='vdd/2' rise=1 from=3e-08 to=3.4e-08
+.meas tran acc7 param='(out7 - clk7) / (was7 < vdd/2)'
 .meas tran bl7 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=3e-08 rise=1
 .meas tran blb7 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=3e-08 rise=1
 .meas tran split7 param='bl7 - blb7'
@@ -165,7 +174,10 @@ vss vss 0 0
 .meas tran q9_14 find v(dout14) at=4.17e-08
 .meas tran q9_15 find v(dout15) at=4.17e-08
 .meas tran ok9 param='(q9_0 > vdd/2) + (q9_1 < vdd/2) + (q9_2 > vdd/2) + (q9_3 < vdd/2) + (q9_4 > vdd/2) + (q9_5 < vdd/2) + (q9_6 > vdd/2) + (q9_7 < vdd/2) + (q9_8 > vdd/2) + (q9_9 < vdd/2) + (q9_10 > vdd/2) + (q9_11 < vdd/2) + (q9_12 > vdd/2) + (q9_13 < vdd/2) + (q9_14 > vdd/2) + (q9_15 < vdd/2)'
-.meas tran acc9 trig v(clk) val='vdd/2' td=3.75e-08 rise=1 targ v(dout15) val='vdd/2' td=3.8e-08 fall=1
+.meas tran clk9 when v(clk)='vdd/2' rise=1 from=3.75e-08 to=4.2e-08
+.meas tran was9 find v(dout15) at=3.8e-08
+.meas tran out9 when v(dout15)='vdd/2' fall=1 from=3.8e-08 to=4.2e-08
+.meas tran acc9 param='(out9 - clk9) / (was9 > vdd/2)'
 .meas tran bl9 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=3.8e-08 rise=1
 .meas tran blb9 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=3.8e-08 rise=1
 .meas tran split9 param='blb9 - bl9'
@@ -186,7 +198,10 @@ vss vss 0 0
 .meas tran q11_14 find v(dout14) at=4.97e-08
 .meas tran q11_15 find v(dout15) at=4.97e-08
 .meas tran ok11 param='(q11_0 < vdd/2) + (q11_1 > vdd/2) + (q11_2 < vdd/2) + (q11_3 > vdd/2) + (q11_4 < vdd/2) + (q11_5 > vdd/2) + (q11_6 < vdd/2) + (q11_7 > vdd/2) + (q11_8 < vdd/2) + (q11_9 > vdd/2) + (q11_10 < vdd/2) + (q11_11 > vdd/2) + (q11_12 < vdd/2) + (q11_13 > vdd/2) + (q11_14 < vdd/2) + (q11_15 > vdd/2)'
-.meas tran acc11 trig v(clk) val='vdd/2' td=4.55e-08 rise=1 targ v(dout15) val='vdd/2' td=4.6e-08 rise=1
+.meas tran clk11 when v(clk)='vdd/2' rise=1 from=4.55e-08 to=5e-08
+.meas tran was11 find v(dout15) at=4.6e-08
+.meas tran out11 when v(dout15)='vdd/2' rise=1 from=4.6e-08 to=5e-08
+.meas tran acc11 param='(out11 - clk11) / (was11 < vdd/2)'
 .meas tran bl11 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=4.6e-08 rise=1
 .meas tran blb11 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=4.6e-08 rise=1
 .meas tran split11 param='bl11 - blb11'
@@ -207,7 +222,10 @@ vss vss 0 0
 .meas tran q13_14 find v(dout14) at=5.77e-08
 .meas tran q13_15 find v(dout15) at=5.77e-08
 .meas tran ok13 param='(q13_0 > vdd/2) + (q13_1 < vdd/2) + (q13_2 > vdd/2) + (q13_3 < vdd/2) + (q13_4 > vdd/2) + (q13_5 < vdd/2) + (q13_6 > vdd/2) + (q13_7 < vdd/2) + (q13_8 > vdd/2) + (q13_9 < vdd/2) + (q13_10 > vdd/2) + (q13_11 < vdd/2) + (q13_12 > vdd/2) + (q13_13 < vdd/2) + (q13_14 > vdd/2) + (q13_15 < vdd/2)'
-.meas tran acc13 trig v(clk) val='vdd/2' td=5.35e-08 rise=1 targ v(dout15) val='vdd/2' td=5.4e-08 fall=1
+.meas tran clk13 when v(clk)='vdd/2' rise=1 from=5.35e-08 to=5.8e-08
+.meas tran was13 find v(dout15) at=5.4e-08
+.meas tran out13 when v(dout15)='vdd/2' fall=1 from=5.4e-08 to=5.8e-08
+.meas tran acc13 param='(out13 - clk13) / (was13 > vdd/2)'
 .meas tran bl13 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=5.4e-08 rise=1
 .meas tran blb13 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=5.4e-08 rise=1
 .meas tran split13 param='blb13 - bl13'
@@ -228,7 +246,10 @@ vss vss 0 0
 .meas tran q15_14 find v(dout14) at=6.57e-08
 .meas tran q15_15 find v(dout15) at=6.57e-08
 .meas tran ok15 param='(q15_0 < vdd/2) + (q15_1 > vdd/2) + (q15_2 < vdd/2) + (q15_3 > vdd/2) + (q15_4 < vdd/2) + (q15_5 > vdd/2) + (q15_6 < vdd/2) + (q15_7 > vdd/2) + (q15_8 < vdd/2) + (q15_9 > vdd/2) + (q15_10 < vdd/2) + (q15_11 > vdd/2) + (q15_12 < vdd/2) + (q15_13 > vdd/2) + (q15_14 < vdd/2) + (q15_15 > vdd/2)'
-.meas tran acc15 trig v(clk) val='vdd/2' td=6.15e-08 rise=1 targ v(dout15) val='vdd/2' td=6.2e-08 rise=1
+.meas tran clk15 when v(clk)='vdd/2' rise=1 from=6.15e-08 to=6.6e-08
+.meas tran was15 find v(dout15) at=6.2e-08
+.meas tran out15 when v(dout15)='vdd/2' rise=1 from=6.2e-08 to=6.6e-08
+.meas tran acc15 param='(out15 - clk15) / (was15 < vdd/2)'
 .meas tran bl15 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=6.2e-08 rise=1
 .meas tran blb15 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=6.2e-08 rise=1
 .meas tran split15 param='bl15 - blb15'
@@ -249,7 +270,10 @@ vss vss 0 0
 .meas tran q17_14 find v(dout14) at=7.37e-08
 .meas tran q17_15 find v(dout15) at=7.37e-08
 .meas tran ok17 param='(q17_0 > vdd/2) + (q17_1 < vdd/2) + (q17_2 > vdd/2) + (q17_3 < vdd/2) + (q17_4 > vdd/2) + (q17_5 < vdd/2) + (q17_6 > vdd/2) + (q17_7 < vdd/2) + (q17_8 > vdd/2) + (q17_9 < vdd/2) + (q17_10 > vdd/2) + (q17_11 < vdd/2) + (q17_12 > vdd/2) + (q17_13 < vdd/2) + (q17_14 > vdd/2) + (q17_15 < vdd/2)'
-.meas tran acc17 trig v(clk) val='vdd/2' td=6.95e-08 rise=1 targ v(dout15) val='vdd/2' td=7e-08 fall=1
+.meas tran clk17 when v(clk)='vdd/2' rise=1 from=6.95e-08 to=7.4e-08
+.meas tran was17 find v(dout15) at=7e-08
+.meas tran out17 when v(dout15)='vdd/2' fall=1 from=7e-08 to=7.4e-08
+.meas tran acc17 param='(out17 - clk17) / (was17 > vdd/2)'
 .meas tran bl17 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=7e-08 rise=1
 .meas tran blb17 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=7e-08 rise=1
 .meas tran split17 param='blb17 - bl17'
@@ -270,7 +294,10 @@ vss vss 0 0
 .meas tran q19_14 find v(dout14) at=8.17e-08
 .meas tran q19_15 find v(dout15) at=8.17e-08
 .meas tran ok19 param='(q19_0 < vdd/2) + (q19_1 > vdd/2) + (q19_2 < vdd/2) + (q19_3 > vdd/2) + (q19_4 < vdd/2) + (q19_5 > vdd/2) + (q19_6 < vdd/2) + (q19_7 > vdd/2) + (q19_8 < vdd/2) + (q19_9 > vdd/2) + (q19_10 < vdd/2) + (q19_11 > vdd/2) + (q19_12 < vdd/2) + (q19_13 > vdd/2) + (q19_14 < vdd/2) + (q19_15 > vdd/2)'
-.meas tran acc19 trig v(clk) val='vdd/2' td=7.75e-08 rise=1 targ v(dout15) val='vdd/2' td=7.8e-08 rise=1
+.meas tran clk19 when v(clk)='vdd/2' rise=1 from=7.75e-08 to=8.2e-08
+.meas tran was19 find v(dout15) at=7.8e-08
+.meas tran out19 when v(dout15)='vdd/2' rise=1 from=7.8e-08 to=8.2e-08
+.meas tran acc19 param='(out19 - clk19) / (was19 < vdd/2)'
 .meas tran bl19 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=7.8e-08 rise=1
 .meas tran blb19 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=7.8e-08 rise=1
 .meas tran split19 param='bl19 - blb19'
@@ -291,7 +318,10 @@ vss vss 0 0
 .meas tran q21_14 find v(dout14) at=8.97e-08
 .meas tran q21_15 find v(dout15) at=8.97e-08
 .meas tran ok21 param='(q21_0 > vdd/2) + (q21_1 < vdd/2) + (q21_2 > vdd/2) + (q21_3 < vdd/2) + (q21_4 > vdd/2) + (q21_5 < vdd/2) + (q21_6 > vdd/2) + (q21_7 < vdd/2) + (q21_8 > vdd/2) + (q21_9 < vdd/2) + (q21_10 > vdd/2) + (q21_11 < vdd/2) + (q21_12 > vdd/2) + (q21_13 < vdd/2) + (q21_14 > vdd/2) + (q21_15 < vdd/2)'
-.meas tran acc21 trig v(clk) val='vdd/2' td=8.55e-08 rise=1 targ v(dout15) val='vdd/2' td=8.6e-08 fall=1
+.meas tran clk21 when v(clk)='vdd/2' rise=1 from=8.55e-08 to=9e-08
+.meas tran was21 find v(dout15) at=8.6e-08
+.meas tran out21 when v(dout15)='vdd/2' fall=1 from=8.6e-08 to=9e-08
+.meas tran acc21 param='(out21 - clk21) / (was21 > vdd/2)'
 .meas tran bl21 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=8.6e-08 rise=1
 .meas tran blb21 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=8.6e-08 rise=1
 .meas tran split21 param='blb21 - bl21'
@@ -312,7 +342,10 @@ vss vss 0 0
 .meas tran q23_14 find v(dout14) at=9.77e-08
 .meas tran q23_15 find v(dout15) at=9.77e-08
 .meas tran ok23 param='(q23_0 < vdd/2) + (q23_1 > vdd/2) + (q23_2 < vdd/2) + (q23_3 > vdd/2) + (q23_4 < vdd/2) + (q23_5 > vdd/2) + (q23_6 < vdd/2) + (q23_7 > vdd/2) + (q23_8 < vdd/2) + (q23_9 > vdd/2) + (q23_10 < vdd/2) + (q23_11 > vdd/2) + (q23_12 < vdd/2) + (q23_13 > vdd/2) + (q23_14 < vdd/2) + (q23_15 > vdd/2)'
-.meas tran acc23 trig v(clk) val='vdd/2' td=9.35e-08 rise=1 targ v(dout15) val='vdd/2' td=9.4e-08 rise=1
+.meas tran clk23 when v(clk)='vdd/2' rise=1 from=9.35e-08 to=9.8e-08
+.meas tran was23 find v(dout15) at=9.4e-08
+.meas tran out23 when v(dout15)='vdd/2' rise=1 from=9.4e-08 to=9.8e-08
+.meas tran acc23 param='(out23 - clk23) / (was23 < vdd/2)'
 .meas tran bl23 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=9.4e-08 rise=1
 .meas tran blb23 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=9.4e-08 rise=1
 .meas tran split23 param='bl23 - blb23'
@@ -333,7 +366,10 @@ vss vss 0 0
 .meas tran q25_14 find v(dout14) at=1.057e-07
 .meas tran q25_15 find v(dout15) at=1.057e-07
 .meas tran ok25 param='(q25_0 > vdd/2) + (q25_1 < vdd/2) + (q25_2 > vdd/2) + (q25_3 < vdd/2) + (q25_4 > vdd/2) + (q25_5 < vdd/2) + (q25_6 > vdd/2) + (q25_7 < vdd/2) + (q25_8 > vdd/2) + (q25_9 < vdd/2) + (q25_10 > vdd/2) + (q25_11 < vdd/2) + (q25_12 > vdd/2) + (q25_13 < vdd/2) + (q25_14 > vdd/2) + (q25_15 < vdd/2)'
-.meas tran acc25 trig v(clk) val='vdd/2' td=1.015e-07 rise=1 targ v(dout15) val='vdd/2' td=1.02e-07 fall=1
+.meas tran clk25 when v(clk)='vdd/2' rise=1 from=1.015e-07 to=1.06e-07
+.meas tran was25 find v(dout15) at=1.02e-07
+.meas tran out25 when v(dout15)='vdd/2' fall=1 from=1.02e-07 to=1.06e-07
+.meas tran acc25 param='(out25 - clk25) / (was25 > vdd/2)'
 .meas tran bl25 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.02e-07 rise=1
 .meas tran blb25 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.02e-07 rise=1
 .meas tran split25 param='blb25 - bl25'
@@ -354,7 +390,10 @@ vss vss 0 0
 .meas tran q27_14 find v(dout14) at=1.137e-07
 .meas tran q27_15 find v(dout15) at=1.137e-07
 .meas tran ok27 param='(q27_0 < vdd/2) + (q27_1 > vdd/2) + (q27_2 < vdd/2) + (q27_3 > vdd/2) + (q27_4 < vdd/2) + (q27_5 > vdd/2) + (q27_6 < vdd/2) + (q27_7 > vdd/2) + (q27_8 < vdd/2) + (q27_9 > vdd/2) + (q27_10 < vdd/2) + (q27_11 > vdd/2) + (q27_12 < vdd/2) + (q27_13 > vdd/2) + (q27_14 < vdd/2) + (q27_15 > vdd/2)'
-.meas tran acc27 trig v(clk) val='vdd/2' td=1.095e-07 rise=1 targ v(dout15) val='vdd/2' td=1.1e-07 rise=1
+.meas tran clk27 when v(clk)='vdd/2' rise=1 from=1.095e-07 to=1.14e-07
+.meas tran was27 find v(dout15) at=1.1e-07
+.meas tran out27 when v(dout15)='vdd/2' rise=1 from=1.1e-07 to=1.14e-07
+.meas tran acc27 param='(out27 - clk27) / (was27 < vdd/2)'
 .meas tran bl27 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.1e-07 rise=1
 .meas tran blb27 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.1e-07 rise=1
 .meas tran split27 param='bl27 - blb27'
@@ -375,7 +414,10 @@ vss vss 0 0
 .meas tran q29_14 find v(dout14) at=1.217e-07
 .meas tran q29_15 find v(dout15) at=1.217e-07
 .meas tran ok29 param='(q29_0 > vdd/2) + (q29_1 < vdd/2) + (q29_2 > vdd/2) + (q29_3 < vdd/2) + (q29_4 > vdd/2) + (q29_5 < vdd/2) + (q29_6 > vdd/2) + (q29_7 < vdd/2) + (q29_8 > vdd/2) + (q29_9 < vdd/2) + (q29_10 > vdd/2) + (q29_11 < vdd/2) + (q29_12 > vdd/2) + (q29_13 < vdd/2) + (q29_14 > vdd/2) + (q29_15 < vdd/2)'
-.meas tran acc29 trig v(clk) val='vdd/2' td=1.175e-07 rise=1 targ v(dout15) val='vdd/2' td=1.18e-07 fall=1
+.meas tran clk29 when v(clk)='vdd/2' rise=1 from=1.175e-07 to=1.22e-07
+.meas tran was29 find v(dout15) at=1.18e-07
+.meas tran out29 when v(dout15)='vdd/2' fall=1 from=1.18e-07 to=1.22e-07
+.meas tran acc29 param='(out29 - clk29) / (was29 > vdd/2)'
 .meas tran bl29 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.18e-07 rise=1
 .meas tran blb29 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.18e-07 rise=1
 .meas tran split29 param='blb29 - bl29'
@@ -396,7 +438,10 @@ vss vss 0 0
 .meas tran q31_14 find v(dout14) at=1.297e-07
 .meas tran q31_15 find v(dout15) at=1.297e-07
 .meas tran ok31 param='(q31_0 < vdd/2) + (q31_1 > vdd/2) + (q31_2 < vdd/2) + (q31_3 > vdd/2) + (q31_4 < vdd/2) + (q31_5 > vdd/2) + (q31_6 < vdd/2) + (q31_7 > vdd/2) + (q31_8 < vdd/2) + (q31_9 > vdd/2) + (q31_10 < vdd/2) + (q31_11 > vdd/2) + (q31_12 < vdd/2) + (q31_13 > vdd/2) + (q31_14 < vdd/2) + (q31_15 > vdd/2)'
-.meas tran acc31 trig v(clk) val='vdd/2' td=1.255e-07 rise=1 targ v(dout15) val='vdd/2' td=1.26e-07 rise=1
+.meas tran clk31 when v(clk)='vdd/2' rise=1 from=1.255e-07 to=1.3e-07
+.meas tran was31 find v(dout15) at=1.26e-07
+.meas tran out31 when v(dout15)='vdd/2' rise=1 from=1.26e-07 to=1.3e-07
+.meas tran acc31 param='(out31 - clk31) / (was31 < vdd/2)'
 .meas tran bl31 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.26e-07 rise=1
 .meas tran blb31 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.26e-07 rise=1
 .meas tran split31 param='bl31 - blb31'
@@ -417,7 +462,10 @@ vss vss 0 0
 .meas tran q33_14 find v(dout14) at=1.377e-07
 .meas tran q33_15 find v(dout15) at=1.377e-07
 .meas tran ok33 param='(q33_0 > vdd/2) + (q33_1 < vdd/2) + (q33_2 > vdd/2) + (q33_3 < vdd/2) + (q33_4 > vdd/2) + (q33_5 < vdd/2) + (q33_6 > vdd/2) + (q33_7 < vdd/2) + (q33_8 > vdd/2) + (q33_9 < vdd/2) + (q33_10 > vdd/2) + (q33_11 < vdd/2) + (q33_12 > vdd/2) + (q33_13 < vdd/2) + (q33_14 > vdd/2) + (q33_15 < vdd/2)'
-.meas tran acc33 trig v(clk) val='vdd/2' td=1.335e-07 rise=1 targ v(dout15) val='vdd/2' td=1.34e-07 fall=1
+.meas tran clk33 when v(clk)='vdd/2' rise=1 from=1.335e-07 to=1.38e-07
+.meas tran was33 find v(dout15) at=1.34e-07
+.meas tran out33 when v(dout15)='vdd/2' fall=1 from=1.34e-07 to=1.38e-07
+.meas tran acc33 param='(out33 - clk33) / (was33 > vdd/2)'
 .meas tran bl33 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.34e-07 rise=1
 .meas tran blb33 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.34e-07 rise=1
 .meas tran split33 param='blb33 - bl33'

@@ -20,6 +20,23 @@ def checkerboard(address):
     return 0xAAAA if address % 2 == 0 else 0x5555
 
 
+def rwl_net(address):
+    """The read wordline of address."""
+    return f"xdut.rwl{address // 2}"
+
+
+def slice_net(bit, net):
+    """A net of the slice of bit, such as sa_bl or wd_bl."""
+    return f"xdut.xarr.xs{bit}.{net}"
+
+
+WRITE_WORDLINES = [f"xdut.wwl{row}" for row in range(16)]
+READ_WORDLINES = list(dict.fromkeys(rwl_net(address) for address in range(16)))
+REPLICA_WORDLINE = "xdut.xrep.rrwl"
+PRECHARGE = "xdut.pre_n"
+WRITE_ENABLE = "xdut.wen"
+
+
 def cell_nodes(address, bit):
     row, column = address >> 1, address & 1
     return f"xdut.xarr.xs{bit}.xc{column}r{row}"
@@ -121,13 +138,19 @@ def macro(supply):
 
 
 def read_checks(cycles, period):
-    """Bit checks at the end of each read, per-read access on dout15 and split on slice 15."""
+    """Bit checks at the end of each read, per-read access on dout15 and split on slice 15.
+
+    The access time is taken only from a read that moves dout15 within its own cycle. A read
+    whose dout15 already held the expected level before the edge divides by zero, and one
+    whose edge comes in a later cycle finds none, so either way acc fails instead of passing.
+    """
     lines, totals = [], []
     for index, cycle in enumerate(cycles):
         if not cycle.get("cs") or cycle.get("we"):
             continue
         edge = START + index * period
-        sample = edge + period - 0.3e-9
+        end = edge + period
+        sample = end - 0.3e-9
         expected = cycle["expect"]
         terms = []
         for bit in range(BITS):
@@ -137,12 +160,110 @@ def read_checks(cycles, period):
         lines.append(f".meas tran ok{index} param='{' + '.join(terms)}'")
         totals.append(f"ok{index}")
         one = (expected >> 15) & 1
-        lines.append(f".meas tran acc{index} trig v(clk) val='vdd/2' td={edge - 0.5e-9:.4g} rise=1 "
-                     f"targ v(dout15) val='vdd/2' td={edge:.4g} {'rise' if one else 'fall'}=1")
-        lines.append(f".meas tran bl{index} find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
-        lines.append(f".meas tran blb{index} find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
+        lines.append(f".meas tran clk{index} when v(clk)='vdd/2' rise=1 from={edge - 0.5e-9:.4g} to={end:.4g}")
+        lines.append(f".meas tran was{index} find v(dout15) at={edge:.4g}")
+        lines.append(f".meas tran out{index} when v(dout15)='vdd/2' {'rise' if one else 'fall'}=1 "
+                     f"from={edge:.4g} to={end:.4g}")
+        lines.append(f".meas tran acc{index} param='(out{index} - clk{index}) / (was{index} {'<' if one else '>'} vdd/2)'")
+        for side in ("bl", "blb"):
+            lines.append(f".meas tran {side}{index} find v({slice_net(15, 'sa_' + side)}) "
+                         f"when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
         lines.append(f".meas tran split{index} param='{'bl' if one else 'blb'}{index} - {'blb' if one else 'bl'}{index}'")
     return lines, totals
+
+
+def worst(function, names):
+    """A param expression of the max or min of names, as a balanced tree of two-argument calls."""
+    if not names:
+        raise ValueError(f"{function} of nothing")
+    if len(names) == 1:
+        return names[0]
+    half = (len(names) + 1) // 2
+    return f"{function}({worst(function, names[:half])}, {worst(function, names[half:])})"
+
+
+def wordline_cuts(cycles, period):
+    """sae rising to the addressed read wordline falling, both at vdd/2, for every read."""
+    lines, cuts = [], []
+    for index, cycle in enumerate(cycles):
+        if not cycle.get("cs") or cycle.get("we"):
+            continue
+        edge = START + index * period
+        window = f"from={edge:.4g} to={edge + period:.4g}"
+        lines.append(f".meas tran sae{index} when v(xdut.sae)='vdd/2' rise=1 {window}")
+        lines.append(f".meas tran rwl_off{index} when v({rwl_net(cycle['addr'])})='vdd/2' fall=1 {window}")
+        lines.append(f".meas tran cut{index} param='(rwl_off{index} - sae{index}) * 1e12'")
+        cuts.append(f"cut{index}")
+    lines.append(f".meas tran wordline_cut_ps param='{worst('max', cuts)}'")
+    return lines
+
+
+def any_above(nets, level):
+    """1 while any of nets is above level, else 0, for a B-source."""
+    return "min(1, " + " + ".join(f"u(v({net}) - {level})" for net in nets) + ")"
+
+
+def continued(line, width=100):
+    """A long element line cut into SPICE continuation lines, after a + or a comma where it can."""
+    out, rest = [], line
+    while len(rest) > width:
+        cut = max(rest.rfind(" + ", 2, width - 2) + 2, rest.rfind(", ", 2, width - 1) + 1)
+        if cut < 2:
+            cut = rest.index(" ", width)
+        out.append(rest[:cut])
+        rest = "+ " + rest[cut + 1:]
+    return out + [rest]
+
+
+def precharge_overlap(start, stop):
+    """Time that precharge is on while a wordline is open, for each kind of wordline and in all.
+
+    Each flag is a B-source at 1 V while pre_n is below vdd - 0.4 V and a wordline is above
+    0.4 V; its integral over the run is the overlap in seconds. The flags load nothing.
+    """
+    groups = {"write": WRITE_WORDLINES, "read": READ_WORDLINES, "replica": [REPLICA_WORDLINE],
+              "any": WRITE_WORDLINES + READ_WORDLINES + [REPLICA_WORDLINE]}
+    lines = ["* precharge on (pre_n below vdd - 0.4 V) while a wordline is above 0.4 V"]
+    measures = []
+    for name, nets in groups.items():
+        flag = f"u(vdd - 0.4 - v({PRECHARGE})) * {any_above(nets, 0.4)}"
+        lines += continued(f"bover_{name} overlap_{name} 0 v='{flag}'")
+        measures.append(f".meas tran overlap_{name} integ v(overlap_{name}) from={start:.4g} to={stop:.4g}")
+    measures += [f".meas tran overlap_{name}_ps param='overlap_{name} * 1e12'" for name in ("write", "read", "replica")]
+    measures.append(".meas tran overlap_ps param='overlap_any * 1e12'")
+    return lines, measures, [f"v(overlap_{name})" for name in groups]
+
+
+def driver_idle(cycles, period, stop):
+    """Lowest level of the write drivers' two nodes while idle, and their release after a write.
+
+    Idle is every cycle that does not write, and the last nanosecond before each write's
+    clock edge, which for back-to-back writes is the gap between them. The release overlap
+    is the time that wen is below vdd - 0.4 V, with the idle pull-ups on, while a write
+    wordline is above 0.4 V.
+    """
+    nodes = [slice_net(bit, side) for bit in range(BITS) for side in ("wd_bl", "wd_blb")]
+    lines = ["* lowest of the 32 write-driver nodes, and wen low while a write wordline is open"]
+    lines += continued(f"bdriver_low driver_low 0 v='{worst('min', [f'v({node})' for node in nodes])}'")
+    release = f"u(vdd - 0.4 - v({WRITE_ENABLE})) * {any_above(WRITE_WORDLINES, 0.4)}"
+    lines += continued(f"bdriver_release driver_release 0 v='{release}'")
+
+    measures, windows = [], []
+    for index, cycle in enumerate(cycles):
+        edge = START + index * period
+        if cycle.get("cs") and cycle.get("we"):
+            begin, end = edge - 1e-9, edge
+        else:
+            begin, end = edge, min(edge + period, stop)
+        if index == 0 or end <= begin:
+            continue
+        measures.append(f".meas tran idle{index} min v(driver_low) from={begin:.4g} to={end:.4g}")
+        windows.append(f"idle{index}")
+    measures += [f".meas tran wd_idle_low_v param='{worst('min', windows)}'",
+                 ".meas tran wd_idle_drop_mv param='(vdd - wd_idle_low_v) * 1e3'",
+                 f".meas tran driver_release integ v(driver_release) from={START:.4g} to={stop:.4g}",
+                 ".meas tran driver_release_ps param='driver_release * 1e12'"]
+    return lines, measures, ["v(driver_low)", "v(driver_release)"]
 
 
 def header(title, about):
@@ -173,7 +294,7 @@ def complement_start(words, stop, saves, first_edge):
     return lines + start_checks(words, first_edge - 0.5e-9)
 
 
-READ_SAVES = (["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)"]
+READ_SAVES = (["v(clk)", "v(xdut.sae)", f"v({slice_net(15, 'sa_bl')})", f"v({slice_net(15, 'sa_blb')})"]
               + [f"v(dout{i})" for i in range(BITS)])
 
 
@@ -213,17 +334,24 @@ def access():
               {}]
     checks, totals = read_checks(cycles, period)
     stop = START + len(cycles) * period
+    overlap_lines, overlap_measures, overlap_saves = precharge_overlap(START, stop)
+    idle_lines, idle_measures, idle_saves = driver_idle(cycles, period, stop)
+    wordlines = [f"v({net})" for net in dict.fromkeys(rwl_net(cycle["addr"]) for cycle in cycles[3:8])]
+
     lines = header("access", "far row and column, reads of 0 and 1 in each speed at 125 MHz") + stimulus(cycles, period)
     lines += [""] + macro("vddm vddm 0 {vdd}")
-    lines += complement_start(words, stop, READ_SAVES, START + period)
+    lines += [""] + overlap_lines + [""] + idle_lines
+    lines += complement_start(words, stop, READ_SAVES + wordlines + overlap_saves + idle_saves, START + period)
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               ".meas tran fast_ns param='max(acc4, acc5) * 1e9'",
               ".meas tran robust_ns param='max(acc6, acc7) * 1e9'",
               ".meas tran split_fast_mv param='min(split4, split5) * 1e3'",
-              ".meas tran split_robust_mv param='min(split6, split7) * 1e3'",
-              ".end"]
-    return lines
+              ".meas tran split_robust_mv param='min(split6, split7) * 1e3'"]
+    lines += ["* read wordline cut after sae"] + wordline_cuts(cycles, period)
+    lines += ["* precharge against the wordlines"] + overlap_measures
+    lines += ["* write drivers while idle"] + idle_measures
+    return lines + [".end"]
 
 
 def rw250():
@@ -240,8 +368,7 @@ def rw250():
     last = START + (len(cycles) - 1) * period
     lines = header("rw250", "16 write and fast read pairs at 250 MHz from a supply ramp") + stimulus(cycles, period)
     lines += [""] + macro("vddm vddm 0 pwl(0 0 1.5n {vdd})")
-    lines += tail(stop, ["v(clk)", "v(xdut.sae)", "v(xdut.xarr.xs15.sa_bl)", "v(xdut.xarr.xs15.sa_blb)", "i(vddm)"]
-                  + [f"v(dout{i})" for i in range(BITS)])
+    lines += tail(stop, READ_SAVES + ["i(vddm)"])
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               f".meas tran idd avg i(vddm) from={first:.4g} to={last:.4g}",

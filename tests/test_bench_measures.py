@@ -35,11 +35,18 @@ def measures(lines):
     return [line for line in lines if line.startswith(".meas")]
 
 
+def read_measures(lines):
+    """The bench's read checks and figures, without the wordline, precharge and driver sections."""
+    if "* read wordline cut after sae" in lines:
+        lines = lines[:lines.index("* read wordline cut after sae")]
+    return measures(lines)
+
+
 def plan(lines):
     """Clock edge and expected word of every read, taken from the generator's own lines."""
     text = "\n".join(lines)
     edges = {int(index): float(time) for index, time
-             in re.findall(r"^\.meas tran acc(\d+) .* targ v\(dout15\) .* td=(\S+) ", text, re.M)}
+             in re.findall(r"^\.meas tran out(\d+) when v\(dout15\)\S* \w+=1 from=(\S+) ", text, re.M)}
     expected = dict.fromkeys(edges, 0)
     for index, bit, sign in re.findall(r"\(q(\d+)_(\d+) ([<>]) vdd/2\)", text):
         expected[int(index)] |= (sign == ">") << int(bit)
@@ -82,17 +89,16 @@ def deck(lines, reads=None, initial=None, sense=True, load=None, stop=None):
         for side in bitlines:
             bitlines[side] += [(crossing[index] + 0.3e-9, getattr(reads[index], side)), (crossing[index] + 3e-9, VDD)]
     enable = [(crossing[index] + 1e-9, VDD) for index in order] + [(crossing[index] + 2.5e-9, 0) for index in order]
-    text += [".subckt slice", pwl("vbl", "sa_bl 0", VDD, bitlines["bl"]), pwl("vblb", "sa_blb 0", VDD, bitlines["blb"]),
-             ".ends", ".subckt array", "xs15 slice", ".ends", ".subckt ilmdice", "xarr array"]
+    text += [pwl("vbl", f"{gen.slice_net(15, 'sa_bl')} 0", VDD, bitlines["bl"]),
+             pwl("vblb", f"{gen.slice_net(15, 'sa_blb')} 0", VDD, bitlines["blb"])]
     if sense:
-        text.append(pwl("vsae", "sae 0", 0, enable))
-    text += [".ends", "xdut ilmdice"]
+        text.append(pwl("vsae", "xdut.sae 0", 0, enable))
 
     # the load draws from vddm, so i(vddm) is negative
     text += ["vddm vddm 0 {vdd}", pwl("iload", "vddm 0", 0, load or [])]
     if stop is None:
         stop = max(edges.values(), default=0) + 8e-9
-    return text + [f".tran 0.1n {stop:.6g}"] + measures(lines) + [".end"]
+    return text + [f".tran 0.1n {stop:.6g}"] + read_measures(lines) + [".end"]
 
 
 def simulate(tmp_path, text):
@@ -133,14 +139,52 @@ def test_access_time_of_rise_and_fall(tmp_path, delay):
     assert figures["acc2"] == pytest.approx(delay, rel=0.02)
 
 
-def test_access_ignores_an_edge_of_the_wrong_direction(tmp_path):
-    # The second read expects a 1 and sees dout15 fall, so the target waits for the
-    # next rise, in the third read, and the figure comes out a period too long.
+def test_access_of_a_read_that_does_not_toggle_fails(tmp_path):
+    # The second read expects a 1 that dout15 already holds, and the third read drives a
+    # rise. Without the toggle check the target would take the third read's edge and give
+    # a period too long (design review R18).
+    lines = reads_of(0x8000, 0x8000, 0x0000, 0x8000)
+    reads = {1: Read(0x8000), 2: Read(0x8000), 3: Read(0x0000), 4: Read(0x8000)}
+    figures, failed, output = simulate(tmp_path, deck(lines, reads))
+    assert "acc2" not in figures
+    assert {"acc1", "acc3", "acc4"} <= figures.keys()
+    assert figures["acc4"] == pytest.approx(1.5e-9, rel=0.02)
+    assert figures["ok2"] == 16
+    assert "failed" in output
+
+
+def test_access_of_an_edge_of_the_wrong_direction_fails(tmp_path):
+    # the second read expects a 1 and sees dout15 fall
     lines = reads_of(0x8000, 0x8000, 0x8000)
     reads = {1: Read(0x8000), 2: Read(0x0000), 3: Read(0x8000)}
     figures, _, _ = simulate(tmp_path, deck(lines, reads))
-    assert figures["acc2"] == pytest.approx(PERIOD + 1.5e-9, rel=0.02)
+    assert "acc2" not in figures
     assert figures["ok2"] == 15
+    assert figures["acc3"] == pytest.approx(1.5e-9, rel=0.02)
+
+
+def test_access_of_a_glitch_back_to_the_old_level_fails(tmp_path):
+    # dout15 already holds the expected 1, dips and comes back within the read
+    lines = reads_of(0x8000, 0x8000)
+    reads = {1: Read(0x8000), 2: Read(0x8000)}
+    text = deck(lines, reads)
+    edges, _ = plan(lines)
+    dip = edges[2] + gen.EDGE / 2 + 1.0e-9
+    text = [pwl("vdout15", "dout15 0", 0, [(edges[1] + gen.EDGE / 2 + 1.5e-9, VDD), (dip, 0), (dip + 0.5e-9, VDD)])
+            if line.startswith("vdout15 ") else line for line in text]
+    figures, _, _ = simulate(tmp_path, text)
+    assert "acc2" not in figures
+    assert figures["acc1"] == pytest.approx(1.5e-9, rel=0.02)
+
+
+def test_access_bench_fails_on_a_priming_read_at_the_powered_up_level(tmp_path):
+    # R18's case: dout15 powers up at the first read's value, so that read gives no figure
+    lines = gen.access()
+    _, expected = plan(lines)
+    figures, failed, _ = simulate(tmp_path, deck(lines, initial=expected[3]))
+    assert "acc3" not in figures
+    assert figures["fast_ns"] == pytest.approx(1.5, rel=0.02)
+    assert figures["bits_ok"] == 80
 
 
 @pytest.mark.parametrize("swapped", [False, True])
@@ -282,3 +326,240 @@ def test_decks_that_start_from_ic_check_their_start():
         assert re.search(r"^\.tran \S+ \S+ uic$", text, re.M)
         assert len(re.findall(r"^\.ic ", text, re.M)) == 256
         assert ".meas tran start_ok " in text
+
+
+# read wordline cut after sae
+
+def cut_deck(lines, cycles, cuts, falls=None, sense=True):
+    """sae rising 1.8 ns after each read's clock edge and the read wordline falling cut later.
+
+    falls maps a read to the address whose wordline falls instead of the addressed one, or
+    to None for a wordline that never falls.
+    """
+    falls = falls or {}
+    steps = {}
+    for index, cycle in enumerate(cycles):
+        if not cycle.get("cs") or cycle.get("we"):
+            continue
+        edge = gen.START + index * PERIOD
+        address = falls.get(index, cycle["addr"])
+        if address is not None:
+            steps.setdefault(gen.rwl_net(address), []).extend(
+                [(edge + 1.2e-9, VDD), (edge + 1.8e-9 + cuts[index], 0)])
+        steps.setdefault("xdut.sae", []).extend([(edge + 1.8e-9, VDD), (edge + 4.5e-9, 0)])
+    nets = dict.fromkeys([gen.rwl_net(address) for address in range(16)] + ["xdut.sae"])
+    text = ["* stand-in wordlines and sense enable", f".param vdd={VDD}"]
+    for number, net in enumerate(nets):
+        if net != "xdut.sae" or sense:
+            text.append(pwl(f"v{number}", f"{net} 0", 0, steps.get(net, [])))
+    stop = gen.START + len(cycles) * PERIOD
+    return text + [f".tran 0.01n {stop:.6g}"] + measures(lines) + [".end"]
+
+
+def read_cycles(*addresses):
+    return [{"reset": True}] + [{"cs": 1, "addr": address, "expect": 0} for address in addresses] + [{}]
+
+
+def test_wordline_cut_known_answer(tmp_path):
+    cycles = read_cycles(3)
+    lines = gen.wordline_cuts(cycles, PERIOD)
+    figures, _, _ = simulate(tmp_path, cut_deck(lines, cycles, {1: 487e-12}))
+    assert figures["cut1"] == pytest.approx(487, abs=2)
+    assert figures["wordline_cut_ps"] == pytest.approx(487, abs=2)
+
+
+def test_wordline_cut_keeps_its_sign(tmp_path):
+    cycles = read_cycles(3)
+    lines = gen.wordline_cuts(cycles, PERIOD)
+    figures, _, _ = simulate(tmp_path, cut_deck(lines, cycles, {1: -60e-12}))
+    assert figures["wordline_cut_ps"] == pytest.approx(-60, abs=2)
+
+
+@pytest.mark.parametrize("order", [(120e-12, 480e-12, 250e-12), (480e-12, 250e-12, 120e-12)])
+def test_wordline_cut_is_the_worst_read(tmp_path, order):
+    cycles = read_cycles(3, 12, 5)
+    lines = gen.wordline_cuts(cycles, PERIOD)
+    figures, _, _ = simulate(tmp_path, cut_deck(lines, cycles, dict(zip((1, 2, 3), order))))
+    assert figures["wordline_cut_ps"] == pytest.approx(480, abs=2)
+
+
+def test_wordline_cut_fails_without_the_addressed_wordline(tmp_path):
+    cycles = read_cycles(3, 5)
+    lines = gen.wordline_cuts(cycles, PERIOD)
+    for falls in ({2: None}, {2: 3}):
+        figures, failed, output = simulate(tmp_path, cut_deck(lines, cycles, {1: 200e-12, 2: 200e-12}, falls))
+        assert figures["cut1"] == pytest.approx(200, abs=2)
+        assert "cut2" not in figures and "wordline_cut_ps" not in figures
+        assert "wordline_cut_ps" in failed
+
+
+def test_wordline_cut_fails_without_sense_enable(tmp_path):
+    cycles = read_cycles(3)
+    lines = gen.wordline_cuts(cycles, PERIOD)
+    figures, failed, _ = simulate(tmp_path, cut_deck(lines, cycles, {1: 200e-12}, sense=False))
+    assert "wordline_cut_ps" not in figures
+
+
+def test_access_bench_cuts_every_read_at_its_own_wordline():
+    lines = gen.access()
+    cuts = {int(index): net for index, net in
+            re.findall(r"^\.meas tran rwl_off(\d+) when v\((\S+)\)='vdd/2' fall=1", "\n".join(lines), re.M)}
+    assert cuts == {3: gen.rwl_net(14), 4: gen.rwl_net(15), 5: gen.rwl_net(14), 6: gen.rwl_net(15), 7: gen.rwl_net(14)}
+    assert ".meas tran wordline_cut_ps param='max(max(max(cut3, cut4), cut5), max(cut6, cut7))'" in lines
+
+
+# precharge against the wordlines
+
+OVERLAP_NETS = gen.WRITE_WORDLINES + gen.READ_WORDLINES + [gen.REPLICA_WORDLINE, gen.PRECHARGE]
+
+
+def crossing(start, end, level, centre):
+    """Where a ramp of gen.EDGE centred on centre from start to end crosses level."""
+    return centre - gen.EDGE / 2 + gen.EDGE * (level - start) / (end - start)
+
+
+def level_deck(lines, nets, steps, stop, high=(), drop=()):
+    """Ideal sources on nets, at VDD for those in high and 0 for the rest, stepping as in steps."""
+    text = ["* stand-in nets", f".param vdd={VDD}"]
+    for number, net in enumerate(nets):
+        if net not in drop:
+            text.append(pwl(f"v{number}", f"{net} 0", VDD if net in high else 0, steps.get(net, [])))
+    elements = [line for line in lines if not line.startswith(".meas")]
+    return text + elements + [f".tran 0.001n {stop:.6g}"] + measures(lines) + [".end"]
+
+
+def overlap_run(tmp_path, steps, drop=()):
+    elements, meas, _ = gen.precharge_overlap(0, 40e-9)
+    return simulate(tmp_path, level_deck(elements + meas, OVERLAP_NETS, steps, 40e-9, drop=drop))
+
+
+# pre_n up at 5 ns, down at 20 ns, up at 30 ns; wordlines as each test sets
+PRECHARGE_STEPS = [(5e-9, VDD), (20e-9, 0), (30e-9, VDD)]
+
+
+def test_overlap_known_answer(tmp_path):
+    # precharge on before write wordline 5 is off, and the replica wordline up before it is off
+    steps = {gen.PRECHARGE: PRECHARGE_STEPS, "xdut.wwl5": [(15e-9, VDD), (20.3e-9, 0)],
+             gen.REPLICA_WORDLINE: [(29.95e-9, VDD), (33e-9, 0)]}
+    figures, _, _ = overlap_run(tmp_path, steps)
+    write = crossing(VDD, 0, 0.4, 20.3e-9) - crossing(VDD, 0, VDD - 0.4, 20e-9)
+    replica = crossing(0, VDD, VDD - 0.4, 30e-9) - crossing(0, VDD, 0.4, 29.95e-9)
+    assert write * 1e12 == pytest.approx(355.6, abs=0.1)
+    assert figures["overlap_write_ps"] == pytest.approx(write * 1e12, abs=3)
+    assert figures["overlap_replica_ps"] == pytest.approx(replica * 1e12, abs=3)
+    assert figures["overlap_read_ps"] == 0
+    assert figures["overlap_ps"] == pytest.approx((write + replica) * 1e12, abs=5)
+
+
+def test_overlap_of_a_wordline_off_before_precharge_is_zero(tmp_path):
+    steps = {gen.PRECHARGE: PRECHARGE_STEPS, "xdut.wwl9": [(15e-9, VDD), (19.7e-9, 0)],
+             gen.rwl_net(9): [(31e-9, VDD), (33e-9, 0)]}
+    figures, _, _ = overlap_run(tmp_path, steps)
+    assert figures["overlap_ps"] == 0
+
+
+def test_overlap_counts_two_open_wordlines_once(tmp_path):
+    steps = {gen.PRECHARGE: PRECHARGE_STEPS, "xdut.wwl5": [(15e-9, VDD), (20.3e-9, 0)],
+             gen.rwl_net(4): [(15e-9, VDD), (20.2e-9, 0)]}
+    figures, _, _ = overlap_run(tmp_path, steps)
+    write = crossing(VDD, 0, 0.4, 20.3e-9) - crossing(VDD, 0, VDD - 0.4, 20e-9)
+    read = crossing(VDD, 0, 0.4, 20.2e-9) - crossing(VDD, 0, VDD - 0.4, 20e-9)
+    assert figures["overlap_read_ps"] == pytest.approx(read * 1e12, abs=3)
+    assert figures["overlap_ps"] == pytest.approx(write * 1e12, abs=3)
+
+
+@pytest.mark.parametrize("precharge, wordline, counted", [
+    (VDD - 0.35, VDD, False), (VDD - 0.45, VDD, True), (0, 0.35, False), (0, 0.45, True)])
+def test_overlap_thresholds(tmp_path, precharge, wordline, counted):
+    # pre_n down for 2 ns from 10 ns, inside a wordline pulse from 9 to 13 ns
+    steps = {gen.PRECHARGE: [(5e-9, VDD), (10e-9, precharge), (12e-9, VDD)],
+             "xdut.wwl0": [(9e-9, wordline), (13e-9, 0)]}
+    figures, _, _ = overlap_run(tmp_path, steps)
+    window = crossing(precharge, VDD, VDD - 0.4, 12e-9) - crossing(VDD, precharge, VDD - 0.4, 10e-9)
+    assert figures["overlap_ps"] == pytest.approx(window * 1e12 if counted else 0, abs=3)
+
+
+def test_overlap_sums_every_event(tmp_path):
+    steps = {gen.PRECHARGE: PRECHARGE_STEPS, "xdut.wwl5": [(15e-9, VDD), (20.3e-9, 0)],
+             "xdut.wwl12": [(21e-9, VDD), (22e-9, 0)]}
+    figures, _, _ = overlap_run(tmp_path, steps)
+    first = crossing(VDD, 0, 0.4, 20.3e-9) - crossing(VDD, 0, VDD - 0.4, 20e-9)
+    second = crossing(VDD, 0, 0.4, 22e-9) - crossing(0, VDD, 0.4, 21e-9)
+    assert figures["overlap_write_ps"] == pytest.approx((first + second) * 1e12, abs=5)
+
+
+@pytest.mark.parametrize("missing", [gen.REPLICA_WORDLINE, gen.PRECHARGE, "xdut.wwl15"])
+def test_overlap_fails_without_a_net(tmp_path, missing):
+    steps = {gen.PRECHARGE: PRECHARGE_STEPS}
+    figures, _, output = overlap_run(tmp_path, steps, drop=(missing,))
+    assert "overlap_ps" not in figures
+
+
+def test_access_bench_measures_the_overlap_over_its_run():
+    lines = gen.access()
+    elements, meas, saves = gen.precharge_overlap(gen.START, 74e-9)
+    assert "\n".join(elements) in "\n".join(lines)
+    assert set(meas) <= set(lines)
+    assert re.search(r"^\.tran \S+ 7\.4e-08 uic$", "\n".join(lines), re.M)
+
+
+# write drivers while idle
+
+DRIVER_NETS = [gen.slice_net(bit, side) for bit in range(gen.BITS) for side in ("wd_bl", "wd_blb")]
+
+
+def write_cycles():
+    return [{"reset": True}, {"cs": 1, "we": 1, "addr": 3, "din": 0x00FF}, {"cs": 1, "we": 1, "addr": 2, "din": 0xFF00},
+            {"cs": 1, "addr": 3, "expect": 0x00FF}, {}]
+
+
+def idle_run(tmp_path, steps, drop=()):
+    cycles = write_cycles()
+    stop = gen.START + len(cycles) * PERIOD
+    elements, meas, _ = gen.driver_idle(cycles, PERIOD, stop)
+    nets = DRIVER_NETS + gen.WRITE_WORDLINES + [gen.WRITE_ENABLE]
+    return simulate(tmp_path, level_deck(elements + meas, nets, steps, stop, high=DRIVER_NETS, drop=drop))
+
+
+def edge(index):
+    return gen.START + index * PERIOD
+
+
+def test_idle_level_known_answer(tmp_path):
+    # a sag between the two writes counts; the low side of a write, with wen up, does not
+    steps = {gen.slice_net(7, "wd_blb"): [(edge(2) - 0.8e-9, 1.05), (edge(2) - 0.3e-9, VDD)],
+             gen.slice_net(3, "wd_bl"): [(edge(1) + 2e-9, 0), (edge(1) + 4.5e-9, VDD)]}
+    figures, _, _ = idle_run(tmp_path, steps)
+    assert figures["wd_idle_low_v"] == pytest.approx(1.05, abs=2e-3)
+    assert figures["wd_idle_drop_mv"] == pytest.approx(750, abs=2)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_idle_level_is_the_lowest_window(tmp_path, swap):
+    # before the first write and during the read, in both orders
+    first, second = (1.3, 1.05) if not swap else (1.05, 1.3)
+    steps = {gen.slice_net(0, "wd_bl"): [(edge(1) - 0.7e-9, first), (edge(1) - 0.2e-9, VDD)],
+             gen.slice_net(15, "wd_blb"): [(edge(3) + 3e-9, second), (edge(3) + 5e-9, VDD)]}
+    figures, _, _ = idle_run(tmp_path, steps)
+    assert figures["wd_idle_low_v"] == pytest.approx(1.05, abs=2e-3)
+
+
+def test_idle_level_of_drivers_at_vdd(tmp_path):
+    figures, _, _ = idle_run(tmp_path, {})
+    assert figures["wd_idle_drop_mv"] == pytest.approx(0, abs=1)
+    assert figures["driver_release_ps"] == 0
+
+
+def test_idle_level_fails_without_a_driver_node(tmp_path):
+    figures, _, _ = idle_run(tmp_path, {}, drop=(gen.slice_net(9, "wd_bl"),))
+    assert "wd_idle_low_v" not in figures and "wd_idle_drop_mv" not in figures
+
+
+def test_driver_release_known_answer(tmp_path):
+    # wen falls 250 ps before write wordline 6 is off
+    steps = {gen.WRITE_ENABLE: [(edge(1) + 1.5e-9, VDD), (edge(1) + 4.3e-9, 0)],
+             "xdut.wwl6": [(edge(1) + 1.7e-9, VDD), (edge(1) + 4.55e-9, 0)]}
+    figures, _, _ = idle_run(tmp_path, steps)
+    release = crossing(VDD, 0, 0.4, edge(1) + 4.55e-9) - crossing(VDD, 0, VDD - 0.4, edge(1) + 4.3e-9)
+    assert figures["driver_release_ps"] == pytest.approx(release * 1e12, abs=3)
+    assert release * 1e12 == pytest.approx(305.6, abs=0.1)
