@@ -102,10 +102,6 @@ vss vss 0 0
 .meas tran q3_14 find v(dout14) at=1.77e-08
 .meas tran q3_15 find v(dout15) at=1.77e-08
 .meas tran ok3 param='(q3_0 < vdd/2) + (q3_1 > vdd/2) + (q3_2 < vdd/2) + (q3_3 > vdd/2) + (q3_4 < vdd/2) + (q3_5 > vdd/2) + (q3_6 < vdd/2) + (q3_7 > vdd/2) + (q3_8 < vdd/2) + (q3_9 > vdd/2) + (q3_10 < vdd/2) + (q3_11 > vdd/2) + (q3_12 < vdd/2) + (q3_13 > vdd/2) + (q3_14 < vdd/2) + (q3_15 > vdd/2)'
-.meas tran clk3 when v(clk)='vdd/2' rise=1 from=1.35e-08 to=1.8e-08
-.meas tran was3 find v(dout15) at=1.4e-08
-.meas tran out3 when v(dout15)='vdd/2' rise=1 from=1.4e-08 to=1.8e-08
-.meas tran acc3 param='(out3 - clk3) / (was3 < vdd/2)'
 .meas tran bl3 find v(xdut.xarr.xs15.sa_bl) when v(xdut.sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran blb3 find v(xdut.xarr.xs15.sa_blb) when v(xdut.sae)='vdd/2' td=1.4e-08 rise=1
 .meas tran split3 param='bl3 - blb3'

@@ -140,11 +140,13 @@ def macro(supply):
 def read_checks(cycles, period):
     """Bit checks at the end of each read, per-read access on dout15 and split on slice 15.
 
-    The access time is taken only from a read that moves dout15 within its own cycle. A read
-    whose dout15 already held the expected level before the edge divides by zero, and one
-    whose edge comes in a later cycle finds none, so either way acc fails instead of passing.
+    Access is measured on every read that follows a read of the opposite dout15, so that the
+    sequence itself makes dout15 toggle; the first read of a deck finds the output latch at
+    its power-up level and gets none. A read that leaves dout15 at the level it held before
+    the edge divides by zero, and one whose edge comes after its cycle finds none, so either
+    way acc fails and voids the run instead of passing.
     """
-    lines, totals = [], []
+    lines, totals, previous = [], [], None
     for index, cycle in enumerate(cycles):
         if not cycle.get("cs") or cycle.get("we"):
             continue
@@ -160,16 +162,22 @@ def read_checks(cycles, period):
         lines.append(f".meas tran ok{index} param='{' + '.join(terms)}'")
         totals.append(f"ok{index}")
         one = (expected >> 15) & 1
-        lines.append(f".meas tran clk{index} when v(clk)='vdd/2' rise=1 from={edge - 0.5e-9:.4g} to={end:.4g}")
-        lines.append(f".meas tran was{index} find v(dout15) at={edge:.4g}")
-        lines.append(f".meas tran out{index} when v(dout15)='vdd/2' {'rise' if one else 'fall'}=1 "
-                     f"from={edge:.4g} to={end:.4g}")
-        lines.append(f".meas tran acc{index} param='(out{index} - clk{index}) / (was{index} {'<' if one else '>'} vdd/2)'")
+        toggles, previous = previous == 1 - one, one
+        if toggles:
+            lines += access_time(index, edge, end, one)
         for side in ("bl", "blb"):
             lines.append(f".meas tran {side}{index} find v({slice_net(15, 'sa_' + side)}) "
                          f"when v(xdut.sae)='vdd/2' td={edge:.4g} rise=1")
         lines.append(f".meas tran split{index} param='{'bl' if one else 'blb'}{index} - {'blb' if one else 'bl'}{index}'")
     return lines, totals
+
+
+def access_time(index, edge, end, one):
+    """clk rising to dout15 at vdd/2 in this read, which must move dout15 to one."""
+    return [f".meas tran clk{index} when v(clk)='vdd/2' rise=1 from={edge - 0.5e-9:.4g} to={end:.4g}",
+            f".meas tran was{index} find v(dout15) at={edge:.4g}",
+            f".meas tran out{index} when v(dout15)='vdd/2' {'rise' if one else 'fall'}=1 from={edge:.4g} to={end:.4g}",
+            f".meas tran acc{index} param='(out{index} - clk{index}) / (was{index} {'<' if one else '>'} vdd/2)'"]
 
 
 def worst(function, names):

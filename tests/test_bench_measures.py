@@ -46,7 +46,7 @@ def plan(lines):
     """Clock edge and expected word of every read, taken from the generator's own lines."""
     text = "\n".join(lines)
     edges = {int(index): float(time) for index, time
-             in re.findall(r"^\.meas tran out(\d+) when v\(dout15\)\S* \w+=1 from=(\S+) ", text, re.M)}
+             in re.findall(r"^\.meas tran bl(\d+) find .* td=(\S+) rise=1$", text, re.M)}
     expected = dict.fromkeys(edges, 0)
     for index, bit, sign in re.findall(r"\(q(\d+)_(\d+) ([<>]) vdd/2\)", text):
         expected[int(index)] |= (sign == ">") << int(bit)
@@ -133,57 +133,55 @@ def test_bits_count_matches_and_flips(tmp_path):
 
 @pytest.mark.parametrize("delay", [1.5e-9, 3.0e-9])
 def test_access_time_of_rise_and_fall(tmp_path, delay):
-    lines = reads_of(0x8000, 0x0000)
-    figures, _, _ = simulate(tmp_path, deck(lines, {1: Read(0x8000, delay), 2: Read(0x0000, delay)}))
-    assert figures["acc1"] == pytest.approx(delay, rel=0.02)
+    lines = reads_of(0x0000, 0x8000, 0x0000)
+    reads = {1: Read(0x0000), 2: Read(0x8000, delay), 3: Read(0x0000, delay)}
+    figures, _, _ = simulate(tmp_path, deck(lines, reads))
     assert figures["acc2"] == pytest.approx(delay, rel=0.02)
+    assert figures["acc3"] == pytest.approx(delay, rel=0.02)
+
+
+def test_access_only_on_reads_that_the_sequence_toggles():
+    # the first read and a read of the same dout15 as the one before get no access figure
+    text = "\n".join(reads_of(0x8000, 0x8000, 0x0000, 0x0000, 0x8000))
+    assert re.findall(r"^\.meas tran acc(\d+) ", text, re.M) == ["3", "5"]
+    text = "\n".join(gen.access())
+    assert re.findall(r"^\.meas tran acc(\d+) ", text, re.M) == ["4", "5", "6", "7"]
 
 
 def test_access_of_a_read_that_does_not_toggle_fails(tmp_path):
-    # The second read expects a 1 that dout15 already holds, and the third read drives a
-    # rise. Without the toggle check the target would take the third read's edge and give
-    # a period too long (design review R18).
-    lines = reads_of(0x8000, 0x8000, 0x0000, 0x8000)
+    # Read 1 leaves dout15 at its power-up 1, so read 2, which expects a 1, does not
+    # toggle it. Without the check the target would take read 4's rise and give a
+    # period too long (design review R18).
+    lines = reads_of(0x0000, 0x8000, 0x0000, 0x8000)
     reads = {1: Read(0x8000), 2: Read(0x8000), 3: Read(0x0000), 4: Read(0x8000)}
-    figures, failed, output = simulate(tmp_path, deck(lines, reads))
+    figures, failed, output = simulate(tmp_path, deck(lines, reads, initial=0x8000))
     assert "acc2" not in figures
-    assert {"acc1", "acc3", "acc4"} <= figures.keys()
+    assert figures["acc3"] == pytest.approx(1.5e-9, rel=0.02)
     assert figures["acc4"] == pytest.approx(1.5e-9, rel=0.02)
-    assert figures["ok2"] == 16
+    assert figures["ok1"] == 15 and figures["ok2"] == 16
     assert "failed" in output
 
 
-def test_access_of_an_edge_of_the_wrong_direction_fails(tmp_path):
-    # the second read expects a 1 and sees dout15 fall
-    lines = reads_of(0x8000, 0x8000, 0x8000)
-    reads = {1: Read(0x8000), 2: Read(0x0000), 3: Read(0x8000)}
-    figures, _, _ = simulate(tmp_path, deck(lines, reads))
-    assert "acc2" not in figures
-    assert figures["ok2"] == 15
-    assert figures["acc3"] == pytest.approx(1.5e-9, rel=0.02)
-
-
 def test_access_of_a_glitch_back_to_the_old_level_fails(tmp_path):
-    # dout15 already holds the expected 1, dips and comes back within the read
-    lines = reads_of(0x8000, 0x8000)
-    reads = {1: Read(0x8000), 2: Read(0x8000)}
-    text = deck(lines, reads)
+    # dout15 already holds the expected 1 before read 2, dips and comes back within it
+    lines = reads_of(0x0000, 0x8000)
     edges, _ = plan(lines)
     dip = edges[2] + gen.EDGE / 2 + 1.0e-9
-    text = [pwl("vdout15", "dout15 0", 0, [(edges[1] + gen.EDGE / 2 + 1.5e-9, VDD), (dip, 0), (dip + 0.5e-9, VDD)])
+    text = deck(lines, {1: Read(0x8000), 2: Read(0x8000)}, initial=0x8000)
+    text = [pwl("vdout15", "dout15 0", VDD, [(dip, 0), (dip + 0.5e-9, VDD)])
             if line.startswith("vdout15 ") else line for line in text]
     figures, _, _ = simulate(tmp_path, text)
+    assert {"out2", "clk2", "was2"} <= figures.keys()
     assert "acc2" not in figures
-    assert figures["acc1"] == pytest.approx(1.5e-9, rel=0.02)
 
 
-def test_access_bench_fails_on_a_priming_read_at_the_powered_up_level(tmp_path):
-    # R18's case: dout15 powers up at the first read's value, so that read gives no figure
+def test_access_bench_ignores_the_powered_up_level(tmp_path):
+    # R18's case: dout15 powers up at the first read's value
     lines = gen.access()
     _, expected = plan(lines)
     figures, failed, _ = simulate(tmp_path, deck(lines, initial=expected[3]))
-    assert "acc3" not in figures
     assert figures["fast_ns"] == pytest.approx(1.5, rel=0.02)
+    assert figures["robust_ns"] == pytest.approx(1.5, rel=0.02)
     assert figures["bits_ok"] == 80
 
 
