@@ -128,16 +128,23 @@ signoff/pending until their fix lands.
        150 mV disturbance of the row. The replica wordline also rises while
        the replica's precharge is partly on.
      - high
-     - Open. Precharge and the write enable are to fall after a dummy copy
-       of the write wordline driver is off.
-     - project row precharge_overlap_ps (pending)
+     - A dummy write wordline in ilm_ctrl copies the decoder's path from wle
+       with the load of a write wordline, and precharge and wen stay on
+       until it is off. Precharge goes off two delay stages ahead of the
+       enable, and sae ends the replica wordline (precharge_overlap.rst).
+       Before the change the access bench at tt gave 1427 ps of overlap.
+     - project row precharge_overlap_ps (at most 0 ps), access bench
    * - R12
      - Between writes the write driver's low side floats at about 1.05 V,
        and before the first write both sides float at about 1.3 V.
+       Pull-ups gated by wen would drive the written bitline high while the
+       wordlines are still on.
      - medium
-     - Open. Idle levels released only after the wordlines are off (the
-       R11 signal).
-     - access bench print of the idle levels (pending)
+     - The driver's idle pull-ups (ilm_wdriver) are gated by wen, which now
+       falls only after the dummy write wordline is off. Before that change
+       wen was low for 589 ps with a write wordline open (access bench, tt).
+     - project rows write_driver_idle (at most 100 mV below vdd while idle)
+       and write_driver_release (at most 0 ps), access bench
    * - R13
      - When sae falls the sense amplifier's inputs rise to 2.19 V at tt
        (vdd + 0.39 V), and firing pulls the high bitline from 1.83 to 1.25 V.
@@ -191,9 +198,12 @@ signoff/pending until their fix lands.
      - At ss, 1.98 V, -40 C the access measure took a later edge (17.76 ns),
        because dout15 had powered up at the first read's value.
      - medium
-     - Open. Every access figure is to come from a read that toggles its
-       output, with a measurement test on a read that does not.
-     - pending row access_toggle_check
+     - Access is measured only on a read that follows a read of the opposite
+       dout15, from the clock edge to a dout15 edge within the same cycle,
+       and the figure fails when dout15 already held the expected level
+       before the edge. A failed figure voids the run.
+     - measurement tests with a read that does not toggle, a glitch back to
+       the old level and a powered-up output (tests/test_bench_measures.py)
    * - R19
      - CI took 97 minutes against the aim of 30, and the sense bench's 150
        runs took 265 of 460 run-minutes.
