@@ -245,8 +245,8 @@ def precharge_overlap(start, stop):
 def driver_idle(cycles, period, stop):
     """Lowest level of the write drivers' two nodes while idle, and their release after a write.
 
-    Idle is every cycle that does not write, and the last nanosecond before each write's
-    clock edge, which for back-to-back writes is the gap between them. The release overlap
+    Idle is every cycle after the reset cycle that does not write, and the last nanosecond
+    before each write's clock edge, which for back-to-back writes is the gap between them. The release overlap
     is the time that wen is below vdd - 0.4 V, with the idle pull-ups on, while a write
     wordline is above 0.4 V.
     """
@@ -342,6 +342,7 @@ def access():
               {}]
     checks, totals = read_checks(cycles, period)
     stop = START + len(cycles) * period
+    # from the first clock edge, since the supplies step on from 0 V under uic before it
     overlap_lines, overlap_measures, overlap_saves = precharge_overlap(START, stop)
     idle_lines, idle_measures, idle_saves = driver_idle(cycles, period, stop)
     wordlines = [f"v({net})" for net in dict.fromkeys(rwl_net(cycle["addr"]) for cycle in cycles[3:8])]
