@@ -79,9 +79,30 @@ vddm vddm 0 pwl(0 0 1.5n {vdd})
 vio vio 0 {vdd}
 vss vss 0 0
 
+* precharge on (pre_n below vdd - 0.4 V) while a wordline is above 0.4 V
+bover_write overlap_write 0 v='u(vdd - 0.4 - v(xdut.pre_n)) * min(1, u(v(xdut.wwl0) - 0.4) +
++ u(v(xdut.wwl1) - 0.4) + u(v(xdut.wwl2) - 0.4) + u(v(xdut.wwl3) - 0.4) + u(v(xdut.wwl4) - 0.4) +
++ u(v(xdut.wwl5) - 0.4) + u(v(xdut.wwl6) - 0.4) + u(v(xdut.wwl7) - 0.4) + u(v(xdut.wwl8) - 0.4) +
++ u(v(xdut.wwl9) - 0.4) + u(v(xdut.wwl10) - 0.4) + u(v(xdut.wwl11) - 0.4) +
++ u(v(xdut.wwl12) - 0.4) + u(v(xdut.wwl13) - 0.4) + u(v(xdut.wwl14) - 0.4) +
++ u(v(xdut.wwl15) - 0.4))'
+bover_read overlap_read 0 v='u(vdd - 0.4 - v(xdut.pre_n)) * min(1, u(v(xdut.rwl0) - 0.4) +
++ u(v(xdut.rwl1) - 0.4) + u(v(xdut.rwl2) - 0.4) + u(v(xdut.rwl3) - 0.4) + u(v(xdut.rwl4) - 0.4) +
++ u(v(xdut.rwl5) - 0.4) + u(v(xdut.rwl6) - 0.4) + u(v(xdut.rwl7) - 0.4))'
+bover_replica overlap_replica 0 v='u(vdd - 0.4 - v(xdut.pre_n)) * min(1,
++ u(v(xdut.xrep.rrwl) - 0.4))'
+bover_any overlap_any 0 v='u(vdd - 0.4 - v(xdut.pre_n)) * min(1, u(v(xdut.wwl0) - 0.4) +
++ u(v(xdut.wwl1) - 0.4) + u(v(xdut.wwl2) - 0.4) + u(v(xdut.wwl3) - 0.4) + u(v(xdut.wwl4) - 0.4) +
++ u(v(xdut.wwl5) - 0.4) + u(v(xdut.wwl6) - 0.4) + u(v(xdut.wwl7) - 0.4) + u(v(xdut.wwl8) - 0.4) +
++ u(v(xdut.wwl9) - 0.4) + u(v(xdut.wwl10) - 0.4) + u(v(xdut.wwl11) - 0.4) +
++ u(v(xdut.wwl12) - 0.4) + u(v(xdut.wwl13) - 0.4) + u(v(xdut.wwl14) - 0.4) +
++ u(v(xdut.wwl15) - 0.4) + u(v(xdut.rwl0) - 0.4) + u(v(xdut.rwl1) - 0.4) +
++ u(v(xdut.rwl2) - 0.4) + u(v(xdut.rwl3) - 0.4) + u(v(xdut.rwl4) - 0.4) + u(v(xdut.rwl5) - 0.4) +
++ u(v(xdut.rwl6) - 0.4) + u(v(xdut.rwl7) - 0.4) + u(v(xdut.xrep.rrwl) - 0.4))'
+
 .options klu bypass=1
 .save v(clk) v(xdut.sae) v(xdut.xarr.xs15.sa_bl) v(xdut.xarr.xs15.sa_blb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
-.save v(dout12) v(dout13) v(dout14) v(dout15) i(vddm)
+.save v(dout12) v(dout13) v(dout14) v(dout15) i(vddm) v(overlap_write) v(overlap_read) v(overlap_replica) v(overlap_any)
 .tran 0.1n 1.42e-07
 
 * results
@@ -468,4 +489,13 @@ vss vss 0 0
 .meas tran bits_ok param='ok3 + ok5 + ok7 + ok9 + ok11 + ok13 + ok15 + ok17 + ok19 + ok21 + ok23 + ok25 + ok27 + ok29 + ok31 + ok33'
 .meas tran idd avg i(vddm) from=4.2e-08 to=1.38e-07
 .meas tran idd_ma param='-idd * 1e3'
+* precharge against the wordlines, with half the access bench's high phase
+.meas tran overlap_write integ v(overlap_write) from=2e-09 to=1.42e-07
+.meas tran overlap_read integ v(overlap_read) from=2e-09 to=1.42e-07
+.meas tran overlap_replica integ v(overlap_replica) from=2e-09 to=1.42e-07
+.meas tran overlap_any integ v(overlap_any) from=2e-09 to=1.42e-07
+.meas tran overlap_write_ps param='overlap_write * 1e12'
+.meas tran overlap_read_ps param='overlap_read * 1e12'
+.meas tran overlap_replica_ps param='overlap_replica * 1e12'
+.meas tran overlap_ps param='overlap_any * 1e12'
 .end

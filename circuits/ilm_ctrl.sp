@@ -103,8 +103,8 @@ xp_re4 ren ren_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xn_re4 ren ren_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy write wordline: the decoder's path from wle to a write wordline, always
-* selected. The enable inverter is weaker for its load than the decoder's 12/6 on
-* 24 gate inputs, so the copy is never early.
+* selected, on reads too. Its enable inverter is weaker for its load than the
+* decoder's 12/6 on 24 gate inputs, so the copy falls later (by 70 ps at tt).
 xp_dw1 dwle_n wle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_dw1 dwle_n wle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_dw2 dw_a dwle_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

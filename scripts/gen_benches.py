@@ -376,14 +376,16 @@ def rw250():
     first = START + (len(cycles) - 1 - 24) * period
     last = START + (len(cycles) - 1) * period
     lines = header("rw250", "16 write and fast read pairs at 250 MHz from a supply ramp") + stimulus(cycles, period)
+    overlap_lines, overlap_measures, overlap_saves = precharge_overlap(START, stop)
     lines += [""] + macro("vddm vddm 0 pwl(0 0 1.5n {vdd})")
-    lines += tail(stop, READ_SAVES + ["i(vddm)"])
+    lines += [""] + overlap_lines
+    lines += tail(stop, READ_SAVES + ["i(vddm)"] + overlap_saves)
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               f".meas tran idd avg i(vddm) from={first:.4g} to={last:.4g}",
-              ".meas tran idd_ma param='-idd * 1e3'",
-              ".end"]
-    return lines
+              ".meas tran idd_ma param='-idd * 1e3'"]
+    lines += ["* precharge against the wordlines, with half the access bench's high phase"] + overlap_measures
+    return lines + [".end"]
 
 
 def main():

@@ -493,12 +493,13 @@ def test_overlap_fails_without_a_net(tmp_path, missing):
     assert "overlap_ps" not in figures
 
 
-def test_access_bench_measures_the_overlap_over_its_run():
-    lines = gen.access()
-    elements, meas, saves = gen.precharge_overlap(gen.START, 74e-9)
+@pytest.mark.parametrize("bench, stop", [("access", 74e-9), ("rw250", 142e-9)])
+def test_benches_measure_the_overlap_over_their_run(bench, stop):
+    lines = getattr(gen, bench)()
+    elements, meas, saves = gen.precharge_overlap(gen.START, stop)
     assert "\n".join(elements) in "\n".join(lines)
     assert set(meas) <= set(lines)
-    assert re.search(r"^\.tran \S+ 7\.4e-08 uic$", "\n".join(lines), re.M)
+    assert re.search(rf"^\.tran \S+ {stop:.4g}( uic)?$", "\n".join(lines), re.M)
 
 
 # write drivers while idle

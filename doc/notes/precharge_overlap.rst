@@ -82,3 +82,83 @@ extra load on clk_b and the third input of the replica launch.
 
 The race bench gives 0.410 ns of margin at fs_cold, the least of the five
 corners, and the enable now rises 1.372 ns after clk at tt.
+
+Figures at the five corners
+---------------------------
+
+Access bench after the change (signoff sim, schematic, nominal, 23 December
+2026), beside the fast access of the clean-clone CI run of 2d183af:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - overlap_ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - driver_release_ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - idle drop below vdd, mV
+     - 34
+     - 30
+     - 38
+     - 32
+     - 36
+   * - fast access, ns (before)
+     - 1.995 (1.98)
+     - 2.915 (2.89)
+     - 1.634 (1.62)
+     - 2.558 (2.54)
+     - 1.537 (1.52)
+   * - fast split, mV
+     - 217
+     - 245
+     - 208
+     - 172
+     - 272
+   * - race margin, ns
+     - 0.62
+     - 0.73
+     - 0.56
+     - 0.92
+     - 0.41
+
+At the crossing ss, 1.98 V, -40 C the access bench gives 0 ps of overlap,
+37 mV of idle drop and 1.789 ns of fast access. The idle drop is the low
+write-driver node's dip when the column select falls at the start of the
+read after a write.
+
+Supply current
+--------------
+
+In the access bench at tt a write now draws 4.13 pC instead of 4.57 pC, and
+a read 6.51 pC instead of 6.28 pC. The dummy wordline also runs on reads,
+where it holds precharge off until wle's wordlines are off, and its load
+(about 100 fF) accounts for most of the rise. rw250 at tt gives 1.294 mA
+(1.297 mA before, clean-clone CI run). Gating the dummy with wr, as the write
+wordlines are gated by wcol, would save about 0.18 pC a read (about 20 uA in
+rw250) by estimate, but was not tried. sae comes 1.80 to 1.85 ns after the
+clock edge at tt (access bench), and at 250 MHz clk falls 2 ns after it, so
+the read wordline, which falls 484 ps after sae until the cut at its driver
+lands, is still up when clk falls. The dummy is then what keeps precharge
+off until it is down.
+
+Cost
+----
+
+The new measures add no simulation work: the access deck with them, on the
+old circuit, took the same 10,009 iterations and 2,586 time points as
+without. After the change the access bench took 187 to 226 s of CPU at the
+five corners and 4.03 GB of memory (3.98 GB before), and rw250 659 s.
