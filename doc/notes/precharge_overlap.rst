@@ -136,7 +136,9 @@ Access bench after the change (signoff sim, schematic, nominal, 23 December
      - 0.41
 
 At the crossing ss, 1.98 V, -40 C the access bench gives 0 ps of overlap,
-37 mV of idle drop and 1.789 ns of fast access. The idle drop is the low
+37 mV of idle drop and 1.789 ns of fast access, and the race bench 0.396 ns
+of margin (0.819 ns at ff, 1.62 V, 125 C). rw250 at tt also prints 0 ps of
+overlap, and pattern_cb at sf_hot reads back all 512 bits. The idle drop is the low
 write-driver node's dip when the column select falls at the start of the
 read after a write.
 
