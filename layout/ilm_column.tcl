@@ -758,15 +758,15 @@ proc draw_sense {} {
         {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q}
         {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n}
         {xn_out 1.5 0.15 q_n vss dout}
-        {xn_sn 0.42 0.15 sae vss sae_n}
+        {xn_sn 1 0.15 sae vss sae_n}
         {xn_d1 0.42 0.5 sae vss sae_d1} {xn_d2 0.42 0.5 sae_d1 vss sae_d2}
-        {xn_c2 1 0.15 sae_d2 vss c_mid} {xn_c1 1 0.15 sae_n c_mid clamp_n}
+        {xn_c2 2 0.15 sae_d2 vss c_mid} {xn_c1 2 0.15 sae_n c_mid clamp_n}
         {tap}
     }
     set pout {
         {tap}
         {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
-        {xp_sn 0.84 0.15 sae vdd sae_n}
+        {xp_sn 2 0.15 sae vdd sae_n}
         {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
         {xp_c1 0.84 0.15 sae_n vdd clamp_n} {xp_c2 0.84 0.15 sae_d2 vdd clamp_n}
         {tap}
