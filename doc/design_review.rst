@@ -118,10 +118,12 @@ signoff/pending until their fix lands.
        after sae, seven stages on through wle, so the low bitline of both
        columns on the wordline reaches ground on every read.
      - high
-     - Open. The cut is to come from a buffer off the replica's detector
-       into the driver's small first stage, not the 10/5 um last stage,
-       whose 0.6 pF on sae would push the fast split past 200 mV.
-     - project row wordline_cut_ps (pending)
+     - cut_n, from three inverters of its own off the replica's detector,
+       drives a NAND2 at each read wordline driver's first stage; the 10/5 um
+       last stage and sae keep their loads (wordline_cut.rst). The access
+       bench on the extracted column measures 33 ps at tt and 36 ps at
+       sf_hot.
+     - project row wordline_cut_ps (at most 200 ps, every corner)
    * - R11
      - End of a write. Precharge comes on 270 to 356 ps before the
        wordlines are off, about 0.6 pC of crowbar a write and a second
@@ -152,7 +154,9 @@ signoff/pending until their fix lands.
      - A 3 um PMOS from each input to vdd, on for 0.3 to 0.6 ns after sae
        falls and off while sae is high (sense_kickback.rst). The offset
        sigma at sf_hot is 6.1 mV over 30 samples (7.3 mV before); the other
-       corners come from the CI run.
+       corners come from the CI run. On the extracted column the clamp came
+       on after the kick (218 mV at fs_cold), so its one-shot's first stage
+       and NAND stack were widened (78 mV, sense_kickback.rst).
      - project row sa_input_peak (at most 200 mV above vdd, every sense
        sample at five corners)
    * - R14
@@ -163,17 +167,22 @@ signoff/pending until their fix lands.
      - The sense bench starts with uic from .ic on every amplifier, output
        latch, bitline and replica node, runs one full read before the two
        it measures, and prints start_ok. The seu, leak and pair-charge
-       decks print start figures too. The replica's load cells still hold
-       state (they get their start from .ic in the sense bench).
+       decks print start figures too. The replica's load cells are replica
+       cells on a grounded wordline and hold no state; the race bench prints
+       a start figure as well.
      - project rows start_state_sense, start_state_seu_hold,
        start_state_seu_read, start_state_seu_bitline, start_state_leak,
        start_state_qcrit_pair
    * - R15
      - rw250 at tt draws 1.206 mA against the specification's 1.2 mA.
      - high
-     - Open. The read wordline is to be decoded by column, with rcol_n in
-       the race bench, after R10 and R11.
-     - supply_current (pending)
+     - The read wordline is decoded by column (16 read wordlines, a NOR3 of
+       wle_n, row select and rcol_n), so no read half-selects a cell. rcol_n
+       races the enable in the race bench, and the sense bench's read
+       wordlines carry 16 cells each. rw250 at tt drew 1.255 mA with R10 and
+       R15 and the schematic column; the breakdown by block is in
+       supply_current.rst.
+     - supply_current (still pending), race_margin, start_state_race
    * - R16
      - A 0.31 pC strike on a bitline during a read flips the read cell in 2
        of 4 cases, and in hold 0.75 pC at ss_cold flips the whole column,

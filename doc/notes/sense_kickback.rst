@@ -36,3 +36,20 @@ falls (a one-shot of a NAND of sae_n and sae delayed by two long inverters).
 It is off while sae is high, so it plays no part in the decision. The
 one-column deck gives 56 to 73 mV at the five corners, and the sense bench
 at tt prints input_peak_mv = 83 mV. Each input gains about 1.5 fF.
+
+Drawn column
+------------
+
+With the extracted column in the sense bench the peak came back: 196 mV at
+tt and 218 mV at fs_cold (nominal, sense bench, 23 December 2026). At
+fs_cold the inputs peaked at 13.0 ns, while clamp_n was still at 1.38 V and
+only reached ground 100 ps later. The one-shot's first inverter (0.84/0.42
+um) and the NAND's 1 um stack now drive the wiring of a 61 um tall
+amplifier, so the clamp came on after the kick instead of with it. A first
+look had blamed the column select, which the bench then switched in the low
+phase of the clock, right on top of sae's fall; the bench now switches it
+0.4 ns after the clock edge, as the sequencer does, and the peak was still
+196 mV at tt. The inverter became 2/1 um and the NAND's stack 2 um, and the
+peak fell to 72 mV at tt and 78 mV at fs_cold. The extracted amplifier also
+shows a systematic offset of -3.5 to -5.5 mV with no mismatch, which the
+margin rows carry.
