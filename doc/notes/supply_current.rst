@@ -33,3 +33,30 @@ broken down by simulation. Driving the 16 clamps from one shared one-shot
 in the replica, rather than one in each amplifier, is the first thing to
 try. The review's R10, R11 and R15 (about 0.23 mA by its estimate) are
 still to come.
+
+With the column-decoded read wordline and the cut from the replica (R15,
+R10), rw250 at tt drew 1.255 mA on the schematic column, whose bitlines then
+carried no wire of their own. The same deck, run by hand with one supply
+source per block, split it as follows (mA, 250 MHz, alternate writes and
+reads):
+
+=====================================  ======
+Block                                  Supply
+=====================================  ======
+sense amplifiers (16)                  0.366
+precharge (bitline restore)            0.249
+control, incl. pre_n and wen drivers   0.172
+replica, sae driver and cut buffer     0.170
+decoder and wordline drivers           0.141
+sequencer                              0.094
+write drivers                          0.045
+cells                                  0.017
+=====================================  ======
+
+The sense amplifiers come first, as the review expected: about 2.9 pC a
+read for the 16 of them, most of it their StrongARM nodes, the one-shot and
+the clamp. The cut buffer's 0.35 pF costs about 80 uA of the replica's
+share, and the wider read NOR3 stacks put about 35 uA more on wle_n. The
+precharge overlap fix (R11) then saved 0.44 pC a write, but its dummy
+wordline switches on reads too. The figure with the drawn column and R11 is
+in the README, from CI.

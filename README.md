@@ -8,10 +8,12 @@ strike on one node is restored by the other three. A pin selects one of two
 read speeds: fast, timed for access, and robust, timed for a larger bitline
 split. The macro works from 1.62 to 1.98 V and from -40 to 125 C.
 
-This is the first cut: every analog block is hand-written SPICE on
-sky130_fd_pr nfet_01v8 and pfet_01v8, and the sequencer is SystemVerilog that
-runs in the transistor benches through ngspice's d_cosim. Nothing is drawn
-yet, so every figure below comes from the schematic, with estimated wire loads.
+Every analog block is hand-written SPICE on sky130_fd_pr nfet_01v8 and
+pfet_01v8, and the sequencer is SystemVerilog that runs in the transistor
+benches through ngspice's d_cosim. One column of each bit slice (its eight
+cells, precharge, both mux legs, write driver and sense amplifier) is drawn,
+and every bench that contains it simulates its extracted netlist; the other
+blocks are simulated from the schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -21,12 +23,13 @@ yet, so every figure below comes from the schematic, with estimated wire loads.
  ilm_sequencer (SystemVerilog in d_cosim, sky130_fd_sc_hd output buffers)
    | ra, ra_n, wcol, rcol_n, rd, wr, rob, w[15:0]
    v
- ilm_ctrl: clk buffer, wordline-enable delay ----> ilm_decoder: rwl[7:0], wwl[15:0]
-   | pre_n, wle, wen, ren                                |
-   v                                                      v
+ ilm_ctrl: clk buffer, wordline-enable delay ----> ilm_decoder: rwl[15:0], wwl[15:0]
+   | pre_n, wle, wen, ren                                ^        |
+   v                                                     | cut_n  v
  ilm_replica (rob switches a second segment) --sae--> ilm_array: 16 x ilm_slice
-                                                    (2 columns of 8 ilm_dice, ilm_precharge,
-                                                     ilm_colmux, ilm_wdriver, ilm_sense)
+                                                    (ilm_column, drawn: 8 ilm_dice, precharge,
+                                                     both mux legs, ilm_wdriver, ilm_sense;
+                                                     and the other column's 8 ilm_dice)
                                                           |
                                                      dout[15:0], 10 fF each
 ```
@@ -34,36 +37,33 @@ yet, so every figure below comes from the schematic, with estimated wire loads.
 The 256 bits sit in 8 rows of 32 columns. addr[3:1] selects the row and
 addr[0] one column of each pair, so bit i of word A is in slice i, column
 A mod 2. Each cell has a read wordline on n0 and n1 and a write wordline on
-n2 and n3, so a read or a half-selected cell never has both nodes of one pair
-on the same bitline.
+n2 and n3, both decoded by row and column (read and write wordline 2r + c
+open row r of column c only), so no access half-selects a cell and no cell
+has both nodes of one pair on the same bitline.
 
 ## How it works
 
 At the rising edge of clk the sequencer's flip-flops take cs, we, robust,
 addr and din, and its outputs settle through kit buffers. ilm_ctrl holds the
 wordline enable back by six long-channel inverters (1.35 ns at tt, 1.96 ns at
-ss_cold), so that the row lines are settled before any wordline rises; the
-race bench shows at least 0.39 ns of margin at every corner. The enable turns
-precharge off, launches the replica wordline and, two gate delays later,
-raises the decoded read wordline. On a write it also raises the write
-wordline of the addressed column and enables the 16 write drivers for the
-rest of the high phase.
+ss_cold), so that the row and column selects are settled before any wordline
+rises; the race bench measures the margin at every corner. Precharge goes off
+two delay stages ahead of the enable. The enable launches the replica
+wordline and raises the decoded read wordline, or on a write the write
+wordline of the addressed column and the 16 write drivers.
 
 On a read, three of the eight replica cells discharge the replica bitline. A
 skewed inverter detects it and a two-stage driver fires sae into the 16
-StrongARM sense amplifiers. sae also ends the wordline, but through wle and
-the decoder, seven stages later (487 ps at tt in the design review's access
-run), so the low bitline still reaches ground on every read. An earlier cut
-at the wordline driver is open (design review R10). In robust mode the replica bitline gets a second segment of
-eight cell loads, so sae comes later and the split is larger. Each sense
-amplifier sets an SR latch that holds dout until the next read. At the
-falling edge of clk the enable falls and precharge returns.
-
-The DICE cell is drawn-size estimated at 5.6 um along the wordline by 2.7 um
-along the bitline, with the two nodes of each pair at opposite ends, so the
-bitline stays short (6.5 fF of wire) and each wordline carries 36 fF of wire.
-These estimated loads are capacitors scaled by the corner parameter wire in
-ilm_slice, ilm_array and the blocks, until the column is drawn.
+StrongARM sense amplifiers. Three inverters of its own off the same detector
+drive cut_n, which ends the read wordline at its driver's first stage, 33 ps
+after sae at tt and 36 ps at sf_hot (wordline_cut_ps, access bench). In robust mode the replica bitline gets
+a second segment of eight cell loads, so sae comes later and the split is
+larger. Each sense amplifier sets an SR latch that holds dout until the next
+read, and a short clamp holds its inputs at vdd while sae falls. At the
+falling edge of clk the enable falls, and precharge and the write enable
+return only after a dummy copy of the write wordline is off, so precharge
+never overlaps an open wordline (precharge_overlap_ps). Between writes the
+write driver's nodes are held at vdd.
 
 The macro has no feedback amplifier and no self-biased block, so the
 specification's stability and start-up rows do not apply. Start from a supply
@@ -85,36 +85,40 @@ ramp with reset asserted is covered by rw250.
 
 ## Drawn core
 
-layout/ilm_column.tcl draws the core in Magic from the kit's device
-generators (`make layout`, which writes build/gds/). So far it draws the DICE
-cell, the column's eight cells, the precharge and a mux leg. The write driver
-and sense amplifier are not drawn and the column is not assembled yet, so the
-read path below still simulates the schematic column with its estimated wire
-loads.
+layout/ilm_column.tcl draws one column of a slice in Magic from the kit's
+device generators (`make layout`, which writes build/gds/): the DICE cell,
+the eight-row stack, precharge, both mux legs, the write driver and the
+sense amplifier, assembled as ilm_column (15.3 x 126.3 um). The sense
+amplifier's input pair (A B B A fingers), latch pairs and clamps are
+interdigitated with a shorted dummy at each end. signoff/column.toml holds
+the six cells to zero DRC errors in KLayout and Magic and an LVS match,
+extracts capacitance only, and judges the column's own read split at sae
+(benches/column.sp) at the five corners. Its planted fault (the via of one
+write access gate left out) fails LVS.
 
 The cell is 7.65 um along the wordline by 4.4 um along the bitline. Its four
 node columns sit in the order n0, n1, n2, n3, each with the node's pull-down,
 access device and pull-up on one metal1 strap, so the two nodes of each pair
-are one column apart. The pull-downs and pull-ups take their gates from the
-next and previous column over metal2. Bitlines run on metal3 and the four
-wordline tracks of a row (rwl and wwl of this column, rwlx and wwlx of the
-other one, which pass over) on metal4. Odd rows are flipped, so neighbours
-share their rails.
+are one column apart. Bitlines run on metal3 and the four wordline tracks of
+a row (rwl and wwl of this column, rwlx and wwlx of the other one, which
+pass over) on metal4. Odd rows are flipped, so neighbours share their rails.
 
 | Figure | Value | Source |
 |---|---|---|
+| column size | 15.3 x 126.3 um | layout |
 | cell size | 7.65 x 4.4 um | layout |
-| least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, layout of the eight cells |
-| bitline wire a cell (bl, blb) | 2.18, 2.06 fF | extracted (capacitance only), ilm_dice alone |
-| wordline wire a cell (rwl, wwl) | 2.28, 2.47 fF | extracted, ilm_dice alone |
-| bitline wire of the eight cells (bl0, blb0) | 17.6, 16.9 fF | extracted, eight-row stack |
+| least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, column layout |
+| bitline wire of the column (bl0, blb0) | 19.4, 18.9 fF | extracted ilm_column |
+| sense amplifier inputs (sa_bl, sa_blb) | 9.0, 10.1 fF | extracted ilm_column |
+| sae inside one column | 19.7 fF | extracted ilm_column |
+| wordline wire a row (rwl, wwl; pass-over rwlx, wwlx) | 2.64, 2.76; 1.35, 1.07 to 1.36 fF | extracted ilm_column |
 
-The wire figures are each net's total extracted capacitance inside the cell,
-coupling included. signoff/column.toml holds the drawn leaf cells (ilm_dice,
-ilm_precharge, ilm_colmux) to zero DRC errors
-in KLayout and Magic and to an LVS match, and its planted fault (the via of
-one write access gate left out) fails LVS. doc/ilm_column_layout.png is made
-from build/gds/ilm_cells.gds by scripts/layout_png.py.
+Wire figures are each net's total extracted capacitance, coupling included.
+In the macro every slice's column 0 is the extracted ilm_column. Column 1's
+bitlines and its share of each wordline track are estimated from these
+figures (18 fF and 38 fF), and the control lines along the array keep their
+estimates. doc/ilm_column_layout.png is made from build/gds/ilm_column.gds
+by scripts/layout_png.py.
 
 ## Results
 
