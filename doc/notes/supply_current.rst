@@ -60,3 +60,18 @@ share, and the wider read NOR3 stacks put about 35 uA more on wle_n. The
 precharge overlap fix (R11) then saved 0.44 pC a write, but its dummy
 wordline switches on reads too. The figure with the drawn column and R11 is
 in the README, from CI.
+
+With the drawn column in the read path rw250 at tt draws 2.03 mA (signoff
+sim of 23 December 2026), against 1.30 mA for the same netlists with the
+schematic column. Split by block by hand, the 16 extracted columns take
+1.09 mA against about 0.55 mA for the same blocks on the schematic. The
+schematic column has no wire at all, since its estimated loads left with the
+layout, so it is the optimistic side of the comparison. The column bench, run
+by hand with the column on a supply of its own, draws 0.96 pC over its two
+reads and their precharge extracted against 0.43 pC on the schematic, and
+4 uA at rest against 0.2 uA. So most of the difference is the drawn column's
+wiring: the sense amplifier is 61 um tall, and its StrongARM and latch
+nodes (set_n, reset_n, q_n) carry about 19 fF each, its inputs 9 to 10 fF and
+the write driver's outputs 19 to 21 fF. A compact amplifier, with its
+internal nodes kept short, is the next thing to try. The rest current was
+not traced.

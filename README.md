@@ -182,24 +182,29 @@ to 1.297 mA (doc/notes/supply_current.rst).
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at ss, 1.98 V, -40 C and at
-ff, 1.62 V, 125 C, outside CI. The figures below are from `signoff sim` runs
-of 23 December 2026 on the schematic, nominal, beside the worst of the five
-corners. The access bench is in the target but was not run at the crossings
-in this round: it was left out while the CI run held the machine's memory.
+`make crossings` runs each block's shortest bench, and the access bench, at
+ss, 1.98 V, -40 C and at ff, 1.62 V, 125 C, outside CI. The figures below
+are from its run of 23 December 2026 on the circuits of commit 79a2012 (the
+extracted column, nominal), beside the worst of the five corners from CI.
 
-| Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C | worst of the five corners |
-|---|---|---|---|
-| race margin, ns | 0.375 | 0.797 | 0.392 (fs_cold) |
-| cells flipped by a node strike in hold | 0 | 0 | 0 |
-| pair strike threshold, fC | 23.8 | 20.7 | 17.4 (ss_cold, sf_hot) |
-| bitline strike threshold in hold, fC | 3,461 | 5,979 | 681 (ss_cold) |
-| sense bench split, read 0 / read 1, mV | 278 / 285 | 160 / 165 | 160 / 170 (sf_hot, mean of 30 samples) |
-| sense-amplifier input above vdd, mV | 86 | 77 | 103 (fs_cold, highest of 30 samples) |
-| sense bench start checks | 8 of 8 | 8 of 8 | 8 of 8 |
+| Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C |
+|---|---|---|
+| race margin, ns | 0.356 | 0.788 |
+| fast access, ns | 2.19 | 2.66 |
+| robust split, mV | 403 | 281 |
+| wordline cut after sae, ps | 13 | 33 |
+| precharge overlap, ps | 0 | 0 |
+| write driver idle drop, mV | 83 | 49 |
+| cells flipped by a node strike in hold | 0 | 0 |
+| pair strike threshold, fC | 23.8 | 20.7 |
+| bitline strike threshold in hold, fC | 3,461 | 5,979 |
+| sense bench split, read 0 / read 1, mV | 410 / 376 | 298 / 253 |
+| sense-amplifier input above vdd, mV | 70 | 61 |
+| start checks (access, race, sense, strike benches) | all | all |
 
 Nothing missed a row at the crossings. The closest is the race margin at ss,
-1.98 V, which is 0.375 ns against the 0.3 ns row.
+1.98 V: 0.356 ns against the 0.3 ns row. The stretch row access_fast_typical
+(2.2 ns, a tt row) is not judged there.
 
 What each bench costs on this machine, one ngspice thread a run. Times are
 ngspice's own analysis time of each run in the CI run of 2d183af; five runs
