@@ -122,11 +122,32 @@ by scripts/layout_png.py.
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads, from the
-clean-clone CI run of commit 2d183af (`signoff run` through .ci/run,
-23 December 2026, SIGNOFF OPEN). Only the cells drawn so far are extracted,
-in signoff/column.toml; the read path still simulates the schematic column.
-Corners are those of signoff/ilmdice.limits.toml.
+### This round, on the extracted column
+
+The whole CI run of this round (clean clone of 83cf20b, started 23 December
+2026) had not finished when these lines were written; its pattern runs alone
+took 27 to 31 minutes each, so it will run past CI's 120-minute limit (see
+bench costs below). signoff/column.toml passed in it (SIGNOFF PASS: DRC,
+LVS, extraction, the column's split at five corners and its fault). The
+figures below are from `signoff sim` runs of the same circuits, nominal,
+with the extracted column:
+
+| Figure | tt | ss_cold | sf_hot | Limit |
+|---|---|---|---|---|
+| fast access, ns | 2.40 | 3.60 | 3.05 | at most 4.0 (2.2 at tt, stretch) |
+| fast split, least read, mV | 226 | - | 190 | - |
+| robust split, mV | 321 | 326 | 274 | at least 200 |
+| wordline cut after sae, ps | 33 | 10 | 36 | at most 200 |
+| precharge overlap, ps | 0 | 0 | 0 | at most 0 |
+| write driver idle drop, mV | 67 | 62 | 60 | at most 100 |
+| supply current at 250 MHz (rw250), mA | 2.03 | - | - | at most 1.2 |
+
+The sense bench (nominal, tt and fs_cold) gives an input peak of 72 and
+78 mV over vdd, and a systematic offset of -3.5 to -5.5 mV from the drawn
+amplifier. The supply current is open: the drawn column's wiring roughly
+doubles what the columns draw (doc/notes/supply_current.rst).
+
+### Previous CI run, schematic column
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -212,6 +233,11 @@ shared the eight cores, so each had a core to itself. Peak memory is the
 resident size of one run: the largest child of that CI run (3.99 GB, a
 whole-macro deck) and, for the sense bench, /usr/bin/time during
 development at ss_cold.
+
+With the extracted column in the read path, each pattern run took 1,615 to
+1,835 s of analysis time (27 to 31 minutes, against 11 to 13) and 4.4 GB in
+this round's CI run, and the sense and access runs grow in the same way, so
+CI no longer fits its limit. The table below is the previous run's.
 
 | Bench | Runs in CI | Time a run | Sum | Peak memory |
 |---|---|---|---|---|
