@@ -129,13 +129,14 @@ The whole CI run of this round (clean clone of 83cf20b, started 23 December
 took 27 to 31 minutes each, so it will run past CI's 120-minute limit (see
 bench costs below). signoff/column.toml passed in it (SIGNOFF PASS: DRC,
 LVS, extraction, the column's split at five corners and its fault). The
-figures below are from `signoff sim` runs of the same circuits, nominal,
-with the extracted column:
+figures below are from `signoff sim` runs, nominal, with the extracted
+column: access at tt and sf_hot on 443eb68, before the sense amplifier's
+clamp stage was widened, and at ss_cold and rw250 on 79a2012, which has it:
 
 | Figure | tt | ss_cold | sf_hot | Limit |
 |---|---|---|---|---|
 | fast access, ns | 2.40 | 3.60 | 3.05 | at most 4.0 (2.2 at tt, stretch) |
-| fast split, least read, mV | 226 | - | 190 | - |
+| fast split, least read, mV | 220 | 243 | 190 | 130 to 200 at sf_hot (design aim) |
 | robust split, mV | 321 | 326 | 274 | at least 200 |
 | wordline cut after sae, ps | 33 | 10 | 36 | at most 200 |
 | precharge overlap, ps | 0 | 0 | 0 | at most 0 |
