@@ -143,6 +143,12 @@ clamp stage was widened, and at ss_cold and rw250 on 79a2012, which has it:
 | write driver idle drop, mV | 67 | 62 | 60 | at most 100 |
 | supply current at 250 MHz (rw250), mA | 2.03 | - | - | at most 1.2 |
 
+In the unfinished CI run, on 83cf20b, the access bench met its rows at every
+corner (fast access 1.88 to 3.60 ns, wordline cut 10 to 24 ps, overlap
+0 ps), but its fast split at sf_hot is 204.8 mV: the widened clamp stage put
+sae later, and the replica still has to be re-trimmed below 200 mV so that
+the planted robust-switch fault fails split_robust again.
+
 The sense bench (nominal, tt and fs_cold) gives an input peak of 72 and
 78 mV over vdd, and a systematic offset of -3.5 to -5.5 mV from the drawn
 amplifier. The supply current is open: the drawn column's wiring roughly
