@@ -241,10 +241,20 @@ resident size of one run: the largest child of that CI run (3.99 GB, a
 whole-macro deck) and, for the sense bench, /usr/bin/time during
 development at ss_cold.
 
-With the extracted column in the read path, each pattern run took 1,615 to
-1,835 s of analysis time (27 to 31 minutes, against 11 to 13) and 4.4 GB in
-this round's CI run, and the sense and access runs grow in the same way, so
-CI no longer fits its limit. The table below is the previous run's.
+With the extracted column in the read path, this round's CI run (83cf20b,
+unfinished) measured, as ngspice's analysis time of each run with a core to
+itself, and resident size of the running decks:
+
+| Bench | Time a run | Peak memory |
+|---|---|---|
+| pattern_cb, pattern_inv | 1,615 to 1,835 s (27 to 31 min) | 4.4 GB |
+| access | 237 to 279 s | 4.4 GB |
+| sense (tt samples) | 119 to 120 s | not read |
+| rw250, race, strike benches | not reached when this was written | - |
+
+The pattern and access runs take 2.2 to 2.5 times as long as on the
+schematic column and the sense runs about 1.5 times, so CI no longer fits
+its limit. The table below is the previous run's.
 
 | Bench | Runs in CI | Time a run | Sum | Peak memory |
 |---|---|---|---|---|
