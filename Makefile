@@ -4,7 +4,7 @@ CONFIG := signoff/ilmdice.toml
 JOBS ?= 5
 SIM := signoff sim $(CONFIG)
 MACRO_BENCHES := pattern_cb pattern_inv access rw250
-BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair spacing sense
+BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spacing sense
 
 include mk/rtl.mk
 

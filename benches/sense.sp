@@ -70,69 +70,25 @@ cl dout vss 10f
 cw_bl1 bl1 vss {18f*wire}
 cw_blb1 blb1 vss {18f*wire}
 
-* the other 15 sense amplifiers on sae, inputs at the precharged level
-xsa_o0 vdd vdd sae dout_o0 vdd vss ilm_sense
+* the other 15 sense amplifiers on sae, inputs at the precharged level. They see the same
+* inputs and the same sae, and reach the measured amplifier only through the current they
+* draw from sae, so one of them stands for all 15: it takes its sae through vsae_o, and
+* fsae_o draws 14 times that current from sae as well (doc/notes/sense_bench_cost.rst).
+vsae_o sae sae_o 0
+xsa_o0 vdd vdd sae_o dout_o0 vdd vss ilm_sense
 cl_o0 dout_o0 vss 10f
-xsa_o1 vdd vdd sae dout_o1 vdd vss ilm_sense
-cl_o1 dout_o1 vss 10f
-xsa_o2 vdd vdd sae dout_o2 vdd vss ilm_sense
-cl_o2 dout_o2 vss 10f
-xsa_o3 vdd vdd sae dout_o3 vdd vss ilm_sense
-cl_o3 dout_o3 vss 10f
-xsa_o4 vdd vdd sae dout_o4 vdd vss ilm_sense
-cl_o4 dout_o4 vss 10f
-xsa_o5 vdd vdd sae dout_o5 vdd vss ilm_sense
-cl_o5 dout_o5 vss 10f
-xsa_o6 vdd vdd sae dout_o6 vdd vss ilm_sense
-cl_o6 dout_o6 vss 10f
-xsa_o7 vdd vdd sae dout_o7 vdd vss ilm_sense
-cl_o7 dout_o7 vss 10f
-xsa_o8 vdd vdd sae dout_o8 vdd vss ilm_sense
-cl_o8 dout_o8 vss 10f
-xsa_o9 vdd vdd sae dout_o9 vdd vss ilm_sense
-cl_o9 dout_o9 vss 10f
-xsa_o10 vdd vdd sae dout_o10 vdd vss ilm_sense
-cl_o10 dout_o10 vss 10f
-xsa_o11 vdd vdd sae dout_o11 vdd vss ilm_sense
-cl_o11 dout_o11 vss 10f
-xsa_o12 vdd vdd sae dout_o12 vdd vss ilm_sense
-cl_o12 dout_o12 vss 10f
-xsa_o13 vdd vdd sae dout_o13 vdd vss ilm_sense
-cl_o13 dout_o13 vss 10f
-xsa_o14 vdd vdd sae dout_o14 vdd vss ilm_sense
-cl_o14 dout_o14 vss 10f
+fsae_o sae 0 vsae_o 14
 
-* the other 15 cells of each read wordline of row 7, on precharged bitline pairs
-xrow0 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow1 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow2 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow3 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow4 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow5 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow6 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow7 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow8 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow9 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow10 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow11 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow12 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow13 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow14 vdd vdd rwl14 vss vdd vss ilm_dice
-xrow15 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow16 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow17 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow18 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow19 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow20 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow21 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow22 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow23 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow24 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow25 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow26 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow27 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow28 vdd vdd rwl15 vss vdd vss ilm_dice
-xrow29 vdd vdd rwl15 vss vdd vss ilm_dice
+* the other 15 cells of each read wordline of row 7, on precharged bitline pairs. A DICE
+* cell's two read access gates see one high and one low storage node whatever it holds, so
+* every one of them loads its wordline alike: one cell a wordline stands for 15, through a
+* 0 V source whose current a current source draws 14 times more from the wordline.
+vrwl14_o rwl14 rwl14_o 0
+xrow0 vdd vdd rwl14_o vss vdd vss ilm_dice
+frwl14_o rwl14 0 vrwl14_o 14
+vrwl15_o rwl15 rwl15_o 0
+xrow15 vdd vdd rwl15_o vss vdd vss ilm_dice
+frwl15_o rwl15 0 vrwl15_o 14
 
 * estimated global wire, as in ilm_array
 cw_rwl0 rwl0 vss {38f*wire}
@@ -195,35 +151,7 @@ cw_sae_cols sae vss {296f*wire}
 .ic v(xc1r6.n0)={vdd} v(xc1r6.n2)={vdd} v(xc1r6.n1)=0 v(xc1r6.n3)=0
 .ic v(xc1r7.n0)=0 v(xc1r7.n2)=0 v(xc1r7.n1)={vdd} v(xc1r7.n3)={vdd}
 .ic v(xrow0.n0)=0 v(xrow0.n2)=0 v(xrow0.n1)={vdd} v(xrow0.n3)={vdd}
-.ic v(xrow1.n0)={vdd} v(xrow1.n2)={vdd} v(xrow1.n1)=0 v(xrow1.n3)=0
-.ic v(xrow2.n0)=0 v(xrow2.n2)=0 v(xrow2.n1)={vdd} v(xrow2.n3)={vdd}
-.ic v(xrow3.n0)={vdd} v(xrow3.n2)={vdd} v(xrow3.n1)=0 v(xrow3.n3)=0
-.ic v(xrow4.n0)=0 v(xrow4.n2)=0 v(xrow4.n1)={vdd} v(xrow4.n3)={vdd}
-.ic v(xrow5.n0)={vdd} v(xrow5.n2)={vdd} v(xrow5.n1)=0 v(xrow5.n3)=0
-.ic v(xrow6.n0)=0 v(xrow6.n2)=0 v(xrow6.n1)={vdd} v(xrow6.n3)={vdd}
-.ic v(xrow7.n0)={vdd} v(xrow7.n2)={vdd} v(xrow7.n1)=0 v(xrow7.n3)=0
-.ic v(xrow8.n0)=0 v(xrow8.n2)=0 v(xrow8.n1)={vdd} v(xrow8.n3)={vdd}
-.ic v(xrow9.n0)={vdd} v(xrow9.n2)={vdd} v(xrow9.n1)=0 v(xrow9.n3)=0
-.ic v(xrow10.n0)=0 v(xrow10.n2)=0 v(xrow10.n1)={vdd} v(xrow10.n3)={vdd}
-.ic v(xrow11.n0)={vdd} v(xrow11.n2)={vdd} v(xrow11.n1)=0 v(xrow11.n3)=0
-.ic v(xrow12.n0)=0 v(xrow12.n2)=0 v(xrow12.n1)={vdd} v(xrow12.n3)={vdd}
-.ic v(xrow13.n0)={vdd} v(xrow13.n2)={vdd} v(xrow13.n1)=0 v(xrow13.n3)=0
-.ic v(xrow14.n0)=0 v(xrow14.n2)=0 v(xrow14.n1)={vdd} v(xrow14.n3)={vdd}
 .ic v(xrow15.n0)={vdd} v(xrow15.n2)={vdd} v(xrow15.n1)=0 v(xrow15.n3)=0
-.ic v(xrow16.n0)=0 v(xrow16.n2)=0 v(xrow16.n1)={vdd} v(xrow16.n3)={vdd}
-.ic v(xrow17.n0)={vdd} v(xrow17.n2)={vdd} v(xrow17.n1)=0 v(xrow17.n3)=0
-.ic v(xrow18.n0)=0 v(xrow18.n2)=0 v(xrow18.n1)={vdd} v(xrow18.n3)={vdd}
-.ic v(xrow19.n0)={vdd} v(xrow19.n2)={vdd} v(xrow19.n1)=0 v(xrow19.n3)=0
-.ic v(xrow20.n0)=0 v(xrow20.n2)=0 v(xrow20.n1)={vdd} v(xrow20.n3)={vdd}
-.ic v(xrow21.n0)={vdd} v(xrow21.n2)={vdd} v(xrow21.n1)=0 v(xrow21.n3)=0
-.ic v(xrow22.n0)=0 v(xrow22.n2)=0 v(xrow22.n1)={vdd} v(xrow22.n3)={vdd}
-.ic v(xrow23.n0)={vdd} v(xrow23.n2)={vdd} v(xrow23.n1)=0 v(xrow23.n3)=0
-.ic v(xrow24.n0)=0 v(xrow24.n2)=0 v(xrow24.n1)={vdd} v(xrow24.n3)={vdd}
-.ic v(xrow25.n0)={vdd} v(xrow25.n2)={vdd} v(xrow25.n1)=0 v(xrow25.n3)=0
-.ic v(xrow26.n0)=0 v(xrow26.n2)=0 v(xrow26.n1)={vdd} v(xrow26.n3)={vdd}
-.ic v(xrow27.n0)={vdd} v(xrow27.n2)={vdd} v(xrow27.n1)=0 v(xrow27.n3)=0
-.ic v(xrow28.n0)=0 v(xrow28.n2)=0 v(xrow28.n1)={vdd} v(xrow28.n3)={vdd}
-.ic v(xrow29.n0)={vdd} v(xrow29.n2)={vdd} v(xrow29.n1)=0 v(xrow29.n3)=0
 
 * Start. The deck starts with uic, because at ss_cold with mismatch the operating point
 * failed and gmin stepping left clk at 0.75 V behind a buffer whose input was 0, which fired a
@@ -231,20 +159,6 @@ cw_sae_cols sae vss {296f*wire}
 * precharged; start_ok counts what must hold just before the first clock edge.
 .ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd} v(xcol.xsa.set_n)={vdd} v(xcol.xsa.reset_n)={vdd} v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0 v(xcol.xsa.drain_bl)={vdd} v(xcol.xsa.drain_blb)={vdd} v(xcol.xsa.sae_n)={vdd} v(xcol.xsa.sae_d1)={vdd} v(xcol.xsa.sae_d2)=0 v(xcol.xsa.clamp_n)={vdd}
 .ic v(xsa_o0.q)=0 v(xsa_o0.q_n)={vdd} v(xsa_o0.set_n)={vdd} v(xsa_o0.reset_n)={vdd} v(xsa_o0.set)=0 v(xsa_o0.reset)=0 v(xsa_o0.drain_bl)={vdd} v(xsa_o0.drain_blb)={vdd} v(xsa_o0.sae_n)={vdd} v(xsa_o0.sae_d1)={vdd} v(xsa_o0.sae_d2)=0 v(xsa_o0.clamp_n)={vdd}
-.ic v(xsa_o1.q)=0 v(xsa_o1.q_n)={vdd} v(xsa_o1.set_n)={vdd} v(xsa_o1.reset_n)={vdd} v(xsa_o1.set)=0 v(xsa_o1.reset)=0 v(xsa_o1.drain_bl)={vdd} v(xsa_o1.drain_blb)={vdd} v(xsa_o1.sae_n)={vdd} v(xsa_o1.sae_d1)={vdd} v(xsa_o1.sae_d2)=0 v(xsa_o1.clamp_n)={vdd}
-.ic v(xsa_o2.q)=0 v(xsa_o2.q_n)={vdd} v(xsa_o2.set_n)={vdd} v(xsa_o2.reset_n)={vdd} v(xsa_o2.set)=0 v(xsa_o2.reset)=0 v(xsa_o2.drain_bl)={vdd} v(xsa_o2.drain_blb)={vdd} v(xsa_o2.sae_n)={vdd} v(xsa_o2.sae_d1)={vdd} v(xsa_o2.sae_d2)=0 v(xsa_o2.clamp_n)={vdd}
-.ic v(xsa_o3.q)=0 v(xsa_o3.q_n)={vdd} v(xsa_o3.set_n)={vdd} v(xsa_o3.reset_n)={vdd} v(xsa_o3.set)=0 v(xsa_o3.reset)=0 v(xsa_o3.drain_bl)={vdd} v(xsa_o3.drain_blb)={vdd} v(xsa_o3.sae_n)={vdd} v(xsa_o3.sae_d1)={vdd} v(xsa_o3.sae_d2)=0 v(xsa_o3.clamp_n)={vdd}
-.ic v(xsa_o4.q)=0 v(xsa_o4.q_n)={vdd} v(xsa_o4.set_n)={vdd} v(xsa_o4.reset_n)={vdd} v(xsa_o4.set)=0 v(xsa_o4.reset)=0 v(xsa_o4.drain_bl)={vdd} v(xsa_o4.drain_blb)={vdd} v(xsa_o4.sae_n)={vdd} v(xsa_o4.sae_d1)={vdd} v(xsa_o4.sae_d2)=0 v(xsa_o4.clamp_n)={vdd}
-.ic v(xsa_o5.q)=0 v(xsa_o5.q_n)={vdd} v(xsa_o5.set_n)={vdd} v(xsa_o5.reset_n)={vdd} v(xsa_o5.set)=0 v(xsa_o5.reset)=0 v(xsa_o5.drain_bl)={vdd} v(xsa_o5.drain_blb)={vdd} v(xsa_o5.sae_n)={vdd} v(xsa_o5.sae_d1)={vdd} v(xsa_o5.sae_d2)=0 v(xsa_o5.clamp_n)={vdd}
-.ic v(xsa_o6.q)=0 v(xsa_o6.q_n)={vdd} v(xsa_o6.set_n)={vdd} v(xsa_o6.reset_n)={vdd} v(xsa_o6.set)=0 v(xsa_o6.reset)=0 v(xsa_o6.drain_bl)={vdd} v(xsa_o6.drain_blb)={vdd} v(xsa_o6.sae_n)={vdd} v(xsa_o6.sae_d1)={vdd} v(xsa_o6.sae_d2)=0 v(xsa_o6.clamp_n)={vdd}
-.ic v(xsa_o7.q)=0 v(xsa_o7.q_n)={vdd} v(xsa_o7.set_n)={vdd} v(xsa_o7.reset_n)={vdd} v(xsa_o7.set)=0 v(xsa_o7.reset)=0 v(xsa_o7.drain_bl)={vdd} v(xsa_o7.drain_blb)={vdd} v(xsa_o7.sae_n)={vdd} v(xsa_o7.sae_d1)={vdd} v(xsa_o7.sae_d2)=0 v(xsa_o7.clamp_n)={vdd}
-.ic v(xsa_o8.q)=0 v(xsa_o8.q_n)={vdd} v(xsa_o8.set_n)={vdd} v(xsa_o8.reset_n)={vdd} v(xsa_o8.set)=0 v(xsa_o8.reset)=0 v(xsa_o8.drain_bl)={vdd} v(xsa_o8.drain_blb)={vdd} v(xsa_o8.sae_n)={vdd} v(xsa_o8.sae_d1)={vdd} v(xsa_o8.sae_d2)=0 v(xsa_o8.clamp_n)={vdd}
-.ic v(xsa_o9.q)=0 v(xsa_o9.q_n)={vdd} v(xsa_o9.set_n)={vdd} v(xsa_o9.reset_n)={vdd} v(xsa_o9.set)=0 v(xsa_o9.reset)=0 v(xsa_o9.drain_bl)={vdd} v(xsa_o9.drain_blb)={vdd} v(xsa_o9.sae_n)={vdd} v(xsa_o9.sae_d1)={vdd} v(xsa_o9.sae_d2)=0 v(xsa_o9.clamp_n)={vdd}
-.ic v(xsa_o10.q)=0 v(xsa_o10.q_n)={vdd} v(xsa_o10.set_n)={vdd} v(xsa_o10.reset_n)={vdd} v(xsa_o10.set)=0 v(xsa_o10.reset)=0 v(xsa_o10.drain_bl)={vdd} v(xsa_o10.drain_blb)={vdd} v(xsa_o10.sae_n)={vdd} v(xsa_o10.sae_d1)={vdd} v(xsa_o10.sae_d2)=0 v(xsa_o10.clamp_n)={vdd}
-.ic v(xsa_o11.q)=0 v(xsa_o11.q_n)={vdd} v(xsa_o11.set_n)={vdd} v(xsa_o11.reset_n)={vdd} v(xsa_o11.set)=0 v(xsa_o11.reset)=0 v(xsa_o11.drain_bl)={vdd} v(xsa_o11.drain_blb)={vdd} v(xsa_o11.sae_n)={vdd} v(xsa_o11.sae_d1)={vdd} v(xsa_o11.sae_d2)=0 v(xsa_o11.clamp_n)={vdd}
-.ic v(xsa_o12.q)=0 v(xsa_o12.q_n)={vdd} v(xsa_o12.set_n)={vdd} v(xsa_o12.reset_n)={vdd} v(xsa_o12.set)=0 v(xsa_o12.reset)=0 v(xsa_o12.drain_bl)={vdd} v(xsa_o12.drain_blb)={vdd} v(xsa_o12.sae_n)={vdd} v(xsa_o12.sae_d1)={vdd} v(xsa_o12.sae_d2)=0 v(xsa_o12.clamp_n)={vdd}
-.ic v(xsa_o13.q)=0 v(xsa_o13.q_n)={vdd} v(xsa_o13.set_n)={vdd} v(xsa_o13.reset_n)={vdd} v(xsa_o13.set)=0 v(xsa_o13.reset)=0 v(xsa_o13.drain_bl)={vdd} v(xsa_o13.drain_blb)={vdd} v(xsa_o13.sae_n)={vdd} v(xsa_o13.sae_d1)={vdd} v(xsa_o13.sae_d2)=0 v(xsa_o13.clamp_n)={vdd}
-.ic v(xsa_o14.q)=0 v(xsa_o14.q_n)={vdd} v(xsa_o14.set_n)={vdd} v(xsa_o14.reset_n)={vdd} v(xsa_o14.set)=0 v(xsa_o14.reset)=0 v(xsa_o14.drain_bl)={vdd} v(xsa_o14.drain_blb)={vdd} v(xsa_o14.sae_n)={vdd} v(xsa_o14.sae_d1)={vdd} v(xsa_o14.sae_d2)=0 v(xsa_o14.clamp_n)={vdd}
 .ic v(xcol.bl0)={vdd} v(xcol.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xcol.sa_bl)={vdd} v(xcol.sa_blb)={vdd}
 .ic v(xrep.rbl)={vdd} v(xrep.rblb)={vdd} v(xrep.rseg)={vdd} v(xrep.rsegb)={vdd} v(xrep.det)=0 v(xrep.sae_n)={vdd} v(sae)=0
 * the replica's load cells, at the levels their wiring gives
@@ -278,12 +192,12 @@ eref_bl ref_bl 0 vol='vdd-max(0,-v(acc))'
 eref_blb ref_blb 0 vol='vdd-max(0,v(acc))'
 xpf_bl bl1 force_n ref_bl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf_blb blb1 force_n ref_blb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
+brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.1e-08)'
 
 .options klu bypass=1 acct
 .save v(xcol.xsa.q_n) v(bl1) v(blb1) v(clk) v(sae) v(xrep.rrwl) v(xrep.rbl) v(cut_n) v(wle) v(xcol.sa_bl) v(xcol.sa_blb) v(dout) v(acc) v(force_n) v(pre_n) v(rwl14) v(rwl15)
 * uic: see the start above
-.tran 0.5n 6.25e-08 uic
+.tran 0.5n 6.15e-08 uic
 
 * start: clock, sense enable and precharge at their rails, dout at its start level, column 1
 * precharged, and the two read cells holding their values, just before the first clock edge
@@ -316,7 +230,7 @@ brange range_ok 0 v='(abs(v(acc)) < 0.06325) * (time > 6.2e-08)'
 
 * offset: the differential sa_bl - sa_blb where the decision changes; positive when the
 * amplifier needs sa_bl above sa_blb to read 1
-.meas tran acc_end find v(acc) at=6.23e-08
+.meas tran acc_end find v(acc) at=6.13e-08
 .meas tran in_range when v(range_ok)=0.5 rise=1
 .meas tran offset_mv param='acc_end * 1e3 + 0 * in_range'
 .meas tran margin0_mv param='split0_mv + 4 / 3 * offset_mv'

@@ -11,8 +11,9 @@ cw_rwl rrwl vss {10f*wire}
 
 * replica column: 3 cells pull rbl down and 5 more only load it, 2.7 cell loads a
 * pulling cell. The loads are replica cells on a grounded wordline, so they hold
-* no state of their own. The count sets the fast split, 174 mV at sf_hot, the weakest corner,
-* with the sense amplifier's input clamp on sae (see doc/notes/replica_length.rst)
+* no state of their own. The count set the fast split, 174 mV at sf_hot, the weakest corner,
+* on the schematic column; the detector below trims it for the drawn one (see
+* doc/notes/replica_length.rst)
 xr0 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr1 rbl rblb rrwl vss vdd vss ilm_replica_cell
 xr2 rbl rblb rrwl vss vdd vss ilm_replica_cell
@@ -40,8 +41,10 @@ xp_sw rbl rob_n rseg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xp_rb rob_n rob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_rb rob_n rob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* detector, skewed high so it trips early on the falling rbl
-xp_det det rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* detector, skewed high so it trips early on the falling rbl; its PMOS width trims the
+* fast split: 3 um brought it from 205 to 179 mV at sf_hot with the drawn column (fourth
+* attempt in doc/notes/replica_length.rst)
+xp_det det rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_det det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wordline cut: its own buffer, so the 32 read wordline drivers' NAND inputs

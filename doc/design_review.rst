@@ -219,5 +219,14 @@ signoff/pending until their fix lands.
      - high
      - The sense bench's uic start removes the failed operating point (110
        down to 48 s of CPU a run at ss_cold), and its offset search keeps
-       0.5 mV steps and voids the margins when it ends at its range.
+       0.5 mV steps and voids the margins when it ends at its range. With
+       the drawn column the runs grew again. One idle sense amplifier and
+       one cell a wordline, with their line current mirrored 14 times, now
+       stand for the 15 that only load sae and the read wordlines, and the
+       deck stops before the clock edge after the search: 47% less time a
+       run at tt, splits within 0.1 mV (doc/notes/sense_bench_cost.rst). A
+       six-decision search was tried and failed at ss_cold, whose offset
+       mean is -15 mV. The planted robust-switch fault is aimed at a new
+       short replica bench (about 10 s a run) instead of the access bench
+       (about 4 minutes). The whole-macro decks were not cut.
      - README, bench costs and CI time

@@ -27,7 +27,7 @@ START = ["clk_start", "sae_start", "pre_start", "dout_start", "bl1_start", "blb1
 PEAK = ["peak0_bl", "peak0_blb", "peak1_bl", "peak1_blb", "input_peak_mv"]
 
 
-def simulate(tmp_path, sources, names, column=(), stop=6.3e-8):
+def simulate(tmp_path, sources, names, column=(), stop=6.2e-8):
     """sources sit at the top level, column inside xcol, where the bench probes the drawn column."""
     text = ["* stand-in for the sense bench's measures", f".param vdd={VDD}",
             ".subckt cell level=0", "vn0 n0 0 {level}", ".ends",

@@ -78,3 +78,28 @@ Replica               fast split  robust split  robust, switch fault
 Three of eight were kept, which leaves the fault 26 mV under the
 specification's 200 mV. The fast split at the other corners is in the
 README.
+
+Fourth attempt, after the drawn column came into the read path. Its
+extracted wiring (the sense amplifier's internal nodes, sae's 20 fF a
+column) made sae later again, and the fast split at sf_hot rose to 204.8 mV
+(access, clean-clone CI run of 83cf20b): over 200 mV, so with the
+robust-segment switch tied off robust mode would pass split_robust. Access
+bench at sf_hot, nominal, extracted column, ngspice on copies of the run
+folder that `signoff sim` wrote, with only ilm_replica changed (23 December
+2026), mV:
+
+==================================  ==========  ============
+Replica                             fast split  robust split
+==================================  ==========  ============
+3 pull, 8 loads, detector 2 um      204.8       289.5
+3 pull, 7 loads, detector 2 um      201.7       286.4
+3 pull, 8 loads, detector 3 um      179.3       255.6
+same, robust switch tied off        179.3       179.3
+==================================  ==========  ============
+
+The detector's PMOS was widened from 2 to 3 um, which raises its trip point
+on the falling replica bitline and fires sae earlier; the load count is left
+as the third attempt set it, because one load less moved the split by only
+3 mV. The planted fault now reads 179 mV in robust mode, 21 mV under the
+specification's 200 mV. The figures of every corner after the change, from
+the CI run, are in the README.
