@@ -55,8 +55,8 @@ wordline of the addressed column and the 16 write drivers.
 On a read, three of the eight replica cells discharge the replica bitline. A
 skewed inverter detects it and a two-stage driver fires sae into the 16
 StrongARM sense amplifiers. Three inverters of its own off the same detector
-drive cut_n, which ends the read wordline at its driver's first stage, 33 ps
-after sae at tt and 36 ps at sf_hot (wordline_cut_ps, access bench). In robust mode the replica bitline gets
+drive cut_n, which ends the read wordline at its driver's first stage, 23 ps
+after sae at tt and at sf_hot (wordline_cut_ps, access bench). In robust mode the replica bitline gets
 a second segment of eight cell loads, so sae comes later and the split is
 larger. Each sense amplifier sets an SR latch that holds dout until the next
 read, and a short clamp holds its inputs at vdd while sae falls. At the
@@ -122,39 +122,112 @@ by scripts/layout_png.py.
 
 ## Results
 
-### This round, on the extracted column
+### CI run of fc7b153, extracted column
 
-The whole CI run of this round (clean clone of 83cf20b, started 23 December
-2026) had not finished when these lines were written; its pattern runs alone
-took 27 to 31 minutes each, so it will run past CI's 120-minute limit (see
-bench costs below). signoff/column.toml passed in it (SIGNOFF PASS: DRC,
-LVS, extraction, the column's split at five corners and its fault). The
-figures below are from `signoff sim` runs, nominal, with the extracted
-column: access at tt and sf_hot on 443eb68, before the sense amplifier's
-clamp stage was widened, and at ss_cold and rw250 on 79a2012, which has it:
+A clean clone of fc7b153 ran .ci/run with an empty HOME on 23 December 2026:
+70.1 minutes (4,207 s) on this 8-core machine, signoff at -j 5, ending in
+SIGNOFF OPEN with every failing row on signoff/pending. signoff/column.toml
+passed (DRC, LVS, extraction, the column's split at five corners and its
+layout fault). In every bench that holds it, column 0 of each slice is the
+extracted ilm_column; the other blocks are schematic. Figures are from that
+run unless a line says otherwise.
 
-| Figure | tt | ss_cold | sf_hot | Limit |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fast access, ns | 2.40 | 3.60 | 3.05 | at most 4.0 (2.2 at tt, stretch) |
-| fast split, least read, mV | 220 | 243 | 190 | 130 to 200 at sf_hot (design aim) |
-| robust split, mV | 321 | 326 | 274 | at least 200 |
-| wordline cut after sae, ps | 33 | 10 | 36 | at most 200 |
-| precharge overlap, ps | 0 | 0 | 0 | at most 0 |
-| write driver idle drop, mV | 67 | 62 | 60 | at most 100 |
-| supply current at 250 MHz (rw250), mA | 2.03 | - | - | at most 1.2 |
+| pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
+| pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
+| rw250_readback (bits) | at least 256 | 256 | tt | met |
+| supply_current | at most 1.2 mA | 2.027 mA | tt | missed, open |
+| access_fast (clock to dout, fast) | at most 4.0 ns | 3.59 ns | ss_cold | met |
+| access_fast_typical (stretch) | at most 2.2 ns | 2.41 ns | tt | missed, open |
+| split_robust | at least 200 mV | 256 mV | sf_hot | met |
+| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 183 mV | sf_hot | met |
+| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 196 mV | sf_hot | met |
+| strike_hold (cells flipped) | 0 | 0 | every corner | met |
+| strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
+| hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
+| pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
+| pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
+| race_margin (project row) | at least 0.3 ns | 0.38 ns | fs_cold | met |
+| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 103 mV | ss_cold | met |
+| wordline_cut_ps (project row) | at most 200 ps | 23 ps | sf_hot | met |
+| precharge_overlap_ps (project row) | at most 0 ps | 0 ps | every corner | met |
+| write_driver_idle (project row) | at most 100 mV | 73 mV | fs_cold | met |
+| write_driver_release (project row) | at most 0 ps | 0 ps | every corner | met |
+| replica_robust_delay (project row) | at least 15 ps | 29.6 ps | ff_hot | met |
+| bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
+| start_state_* (project rows) | every cell or check | all | every corner | met |
 
-In the unfinished CI run, on 83cf20b, the access bench met its rows at every
-corner (fast access 1.88 to 3.60 ns, wordline cut 10 to 24 ps, overlap
-0 ps), but its fast split at sf_hot is 204.8 mV: the widened clamp stage put
-sae later, and the replica still has to be re-trimmed below 200 mV so that
-the planted robust-switch fault fails split_robust again.
+Both planted faults of ilmdice.toml are caught: the DICE pull-down fault
+flips 3 cells in strike_hold, and the robust-switch fault leaves sae -2.0 to
+-0.1 ps later in robust mode than in fast mode (replica_robust_delay). The
+layout fault of column.toml fails LVS. The rows of the model, the logic
+bench and the flow are not built yet (signoff/pending).
 
-The sense bench (nominal, tt and fs_cold) gives an input peak of 72 and
-78 mV over vdd, and a systematic offset of -3.5 to -5.5 mV from the drawn
-amplifier. The supply current is open: the drawn column's wiring roughly
-doubles what the columns draw (doc/notes/supply_current.rst).
+Per corner, from the same run (access, race, replica and bitline-strike
+benches nominal, sense bench 30 samples):
 
-### Previous CI run, schematic column
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| fast access, ns | 2.41 | 3.59 | 1.95 | 3.06 | 1.87 |
+| fast split, access bench, mV | 209 | 217 | 217 | 179 | 237 |
+| robust split, mV | 302 | 305 | 297 | 256 | 346 |
+| wordline cut after sae, ps | 23 | 9 | 17 | 23 | 23 |
+| write driver idle drop, mV | 66 | 61 | 67 | 59 | 73 |
+| margin read 0 / read 1 (3 sigma), mV | 219 / 230 | 204 / 259 | 241 / 220 | 183 / 196 | 251 / 258 |
+| sense split read 0 / read 1, mean, mV | 319 / 282 | 318 / 291 | 328 / 272 | 275 / 243 | 357 / 314 |
+| sense split, sigma, mV | 26 / 17 | 25 / 15 | 22 / 14 | 23 / 15 | 28 / 19 |
+| sense-amplifier offset, mean / sigma, mV | -6 / 7.8 | -13 / 9.1 | -2 / 8.8 | -6 / 8.1 | -6 / 7.8 |
+| sense-amplifier input over vdd, highest sample, mV | 84 | 103 | 75 | 75 | 91 |
+| race margin, ns | 0.59 | 0.67 | 0.54 | 0.88 | 0.38 |
+| replica: sae later in robust mode, ps | 44 | 84 | 30 | 50 | 41 |
+| bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
+
+The replica's detector was widened from 2 to 3 um for the drawn column,
+which brought the fast split at sf_hot from 204.8 to 179 mV, under the
+200 mV at which robust mode timed as fast mode would still pass
+split_robust (doc/notes/replica_length.rst, fourth attempt). The sense
+bench's splits are larger than the access bench's fast split: its read
+follows the replica at the same corner but in a one-column deck, and the
+margin rows are judged there. The offset is wider on the drawn amplifier
+than on the schematic (sigma 7.8 to 9.1 mV against 5.4 to 6.5 mV) and its
+mean at ss_cold is -13 mV.
+
+The supply current is open: the drawn column's wiring roughly doubles what
+the columns draw (doc/notes/supply_current.rst).
+
+### Bench costs
+
+What each bench cost in that CI run, one ngspice thread a run, five runs at
+a time on the eight cores. Time a run is ngspice's analysis time where the
+deck prints it, otherwise the wall time between the first and last 5 s
+sample of the run; peak memory is the largest resident size sampled every
+5 s during the run.
+
+| Bench | Runs in CI | Time a run | Sum | Peak memory |
+|---|---|---|---|---|
+| pattern_cb, pattern_inv | 10 | 1,197 to 1,401 s (20 to 23 min) | 216 min | 4.42 GB |
+| access | 5 | 194 to 230 s | 18 min | 4.37 GB |
+| rw250 | 1 (tt only) | 734 s | 12 min | 4.37 GB |
+| sense | 150 | 24.5 to 56 s | 83 min | 1.04 GB |
+| race | 5 | 22 to 28 s | 2 min | 1.09 GB |
+| replica | 5, and 5 more for the planted fault | 6 to 7 s | 1 min | 0.79 GB |
+| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 2 min | 0.23 GB |
+| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | under 10 s | under 1 min | 0.54 GB |
+
+About 340 run-minutes in all. The specification table took 4,147 s and the
+planted faults 26 s. Against the unfinished CI run of 83cf20b, which ran
+past 120 minutes, the sense bench's idle loads are now one copy each with
+their line current mirrored (doc/notes/sense_bench_cost.rst), and the
+robust-switch fault is aimed at the short replica bench instead of five
+access runs. The whole-macro runs are now two thirds of the cost: the two
+pattern benches alone hold five cores for about 47 minutes. On a 2-core
+machine this CI would take about 175 minutes, over its limit.
+
+### Earlier CI run, schematic column
+
+From the last CI run before the drawn column came into the read path, for
+comparison with the extracted figures above.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -212,68 +285,37 @@ to 1.297 mA (doc/notes/supply_current.rst).
 
 `make crossings` runs each block's shortest bench, and the access bench, at
 ss, 1.98 V, -40 C and at ff, 1.62 V, 125 C, outside CI. The figures below
-are from its run of 23 December 2026 on the circuits of commit 79a2012 (the
-extracted column, nominal), beside the worst of the five corners from CI.
+are from its run of 24 December 2026 on the circuits of commit fc7b153 (the
+extracted column, nominal), beside the worst of the five corners above.
 
 | Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C |
 |---|---|---|
 | race margin, ns | 0.356 | 0.788 |
-| fast access, ns | 2.19 | 2.66 |
-| robust split, mV | 403 | 281 |
-| wordline cut after sae, ps | 13 | 33 |
+| fast access, ns | 2.18 | 2.64 |
+| fast split, access bench, mV | 256 | 175 |
+| robust split, mV | 367 | 246 |
+| wordline cut after sae, ps | 12 | 32 |
 | precharge overlap, ps | 0 | 0 |
 | write driver idle drop, mV | 83 | 49 |
 | cells flipped by a node strike in hold | 0 | 0 |
 | pair strike threshold, fC | 23.8 | 20.7 |
 | bitline strike threshold in hold, fC | 3,461 | 5,979 |
-| sense bench split, read 0 / read 1, mV | 410 / 376 | 298 / 253 |
-| sense-amplifier input above vdd, mV | 70 | 61 |
+| sense bench split, read 0 / read 1, mV | 376 / 347 | 267 / 227 |
+| sense-amplifier input above vdd, mV | 73 | 64 |
 | start checks (access, race, sense, strike benches) | all | all |
 
-Nothing missed a row at the crossings. The closest is the race margin at ss,
-1.98 V: 0.356 ns against the 0.3 ns row. The stretch row access_fast_typical
-(2.2 ns, a tt row) is not judged there.
+Nothing missed a row at the crossings. The closest are the race margin at
+ss, 1.98 V (0.356 ns against the 0.3 ns row) and the robust split at ff,
+1.62 V (246 mV against 200 mV, 281 mV before the replica's detector was
+widened). The stretch row access_fast_typical (2.2 ns, a tt row) is not
+judged there.
 
-What each bench costs on this machine, one ngspice thread a run. Times are
-ngspice's own analysis time of each run in the CI run of 2d183af; five runs
-shared the eight cores, so each had a core to itself. Peak memory is the
-resident size of one run: the largest child of that CI run (3.99 GB, a
-whole-macro deck) and, for the sense bench, /usr/bin/time during
-development at ss_cold.
-
-With the extracted column in the read path, this round's CI run (83cf20b,
-unfinished) measured, as ngspice's analysis time of each run with a core to
-itself, and resident size of the running decks:
-
-| Bench | Time a run | Peak memory |
-|---|---|---|
-| pattern_cb, pattern_inv | 1,615 to 1,835 s (27 to 31 min) | 4.4 GB |
-| access | 237 to 279 s | 4.4 GB |
-| sense (tt samples) | 119 to 120 s | not read |
-| rw250, race, strike benches | not reached when this was written | - |
-
-The pattern and access runs take 2.2 to 2.5 times as long as on the
-schematic column and the sense runs about 1.5 times, so CI no longer fits
-its limit. The table below is the previous run's.
-
-| Bench | Runs in CI | Time a run | Sum | Peak memory |
-|---|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 11.1 to 13.3 min | 123 min | 4.0 GB |
-| access | 5, and 5 more for a planted fault | 1.9 to 2.2 min | 20 min | 4.0 GB |
-| rw250 | 1 (tt only) | 7.7 min | 8 min | 4.0 GB |
-| sense | 150 | 0.7 to 1.1 min | 124 min | 1.6 GB |
-| race | 5 | 0.3 to 0.4 min | 2 min | 0.9 GB |
-| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 0.4 min | under 5 min | 0.5 GB |
-| column.toml (DRC, LVS, extraction of three cells, one fault) | 1 | under 0.2 min | - | - |
-
-Five whole-macro runs fit in memory at once, so CI runs signoff with -j 5 on
-this 8-core machine. In that run the specification table took 3,275 s and
-the planted faults 406 s, and .ci/run took 3,689 s (61 minutes, 97 in the
-run of ba42a6e). The sense bench's runs fell from 0.9 to 6.6 minutes to 0.7
-to 1.1 minutes once it stopped taking an operating point. The aim of 30
-minutes is still far off. The run took 16,810 s of user CPU time, so a
-2-core machine would need about 140 minutes, over CI's limit of 120. The
-pattern runs are now the largest part.
+Earlier costs, for comparison with the bench costs above: the last CI run
+on the schematic column (2d183af) took 61 minutes, with pattern runs of 11
+to 13 minutes and sense runs of 0.7 to 1.1 minutes. Once the extracted
+column came in, the unfinished run of 83cf20b took 27 to 31 minutes a
+pattern run, 237 to 279 s an access run and about 120 s a sense run, and
+went past CI's 120 minutes.
 
 ## Running it
 
