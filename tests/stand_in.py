@@ -16,3 +16,14 @@ def run_deck(folder, text):
         except ValueError:
             failed.add(name)
     return figures, failed, run.stdout + run.stderr
+
+
+def bench_lines(bench, *names):
+    """A bench's own lines that define names: its .meas lines, with their continuation
+    lines, and behavioural sources named b<name>. A name with no such line fails."""
+    found = []
+    for name in names:
+        hit = re.findall(rf"^(?:\.meas tran {name} |b{name} ).*(?:\n\+.*)*", bench, re.M)
+        assert hit, name
+        found += hit
+    return found

@@ -1,11 +1,10 @@
 """Checks of the column bench's start, development-time and split measures, on ideal stand-ins."""
 
 import pathlib
-import re
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import bench_lines, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -18,13 +17,7 @@ DEV = ["dev_time", "dev_ps"]
 
 
 def lines_of(*names):
-    """The bench's own .meas lines, with their continuation lines, that define names."""
-    found = []
-    for name in names:
-        hit = re.findall(rf"^\.meas tran {name} .*(?:\n\+.*)*", BENCH, re.M)
-        assert hit, name
-        found += hit
-    return found
+    return bench_lines(BENCH, *names)
 
 
 # The column stand-in takes its inner nodes from ports driven at the top level.

@@ -1,11 +1,10 @@
 """Checks of the replica bench's start and robust-delay measures, on ideal stand-ins."""
 
 import pathlib
-import re
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import bench_lines, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -16,13 +15,7 @@ DELAY = ["clk_fast", "sae_fast", "clk_robust", "sae_robust", "fast_ps", "robust_
 
 
 def lines_of(*names):
-    """The bench's own .meas lines that define names."""
-    found = []
-    for name in names:
-        hit = re.findall(rf"^\.meas tran {name} .*$", BENCH, re.M)
-        assert hit, name
-        found += hit
-    return found
+    return bench_lines(BENCH, *names)
 
 
 def simulate(tmp_path, sources, names, replica=()):

@@ -1,11 +1,10 @@
 """Checks of the sense bench's start, input-peak and offset-range measures, on ideal stand-ins."""
 
 import pathlib
-import re
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import bench_lines, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -13,13 +12,7 @@ BENCH = (ROOT / "benches" / "sense.sp").read_text()
 
 
 def lines_of(*names):
-    """The bench's own .meas (and search range) lines that define names."""
-    found = []
-    for name in names:
-        hit = re.findall(rf"^(?:\.meas tran {name} .*|b{name} .*)$", BENCH, re.M)
-        assert hit, name
-        found += hit
-    return found
+    return bench_lines(BENCH, *names)
 
 
 START = ["clk_start", "sae_start", "pre_start", "dout_start", "bl1_start", "blb1_start",
