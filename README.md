@@ -130,7 +130,9 @@ SIGNOFF OPEN with every failing row on signoff/pending. signoff/column.toml
 passed (DRC, LVS, extraction, the column's split at five corners and its
 layout fault). In every bench that holds it, column 0 of each slice is the
 extracted ilm_column; the other blocks are schematic. Figures are from that
-run unless a line says otherwise.
+run unless a line says otherwise. The same .ci/run on a clean clone of
+162726b, which changes only this README and the reasons in signoff/pending,
+took 4,226 s (70.4 min) and ended the same way.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
