@@ -61,6 +61,14 @@ xb_sae sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
 * the other 15 sense amplifiers and the sae wire
 cw_sae sae vss 150f
 
+* Input clamp: clamp_n low for 0.35 ns from each fall of sae, as the replica's one-shot
+* gives in the macro, through the same buffer as sae. cw_clamp_n is the other 15 amplifiers'
+* clamp gates (2 x 3 um each) and their wiring in the columns, and the run across the array.
+vclamp clamp_src 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.6e-09 0 4.85e-09 0 4.95e-09 {vdd}
++ 9.5e-09 {vdd} 9.6e-09 0 9.85e-09 0 9.95e-09 {vdd})
+xb_clamp clamp_src vss vss vdd vdd clamp_n sky130_fd_sc_hd__buf_16
+cw_clamp_n clamp_n vss 300f
+
 * column 0 selected for read, no write
 xb_rcol0_n vss vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_4
 xb_rcol1_n vdd vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_4
@@ -73,7 +81,7 @@ xdut rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwlx7 rwlx6 rwlx5 rwlx4 rwlx3 rwlx2 rwlx1 rwlx0
 + wwlx7 wwlx6 wwlx5 wwlx4 wwlx3 wwlx2 wwlx1 wwlx0
-+ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss ilm_column
++ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss ilm_column
 cl dout vss 10f
 
 * column 1, as in ilm_slice

@@ -39,28 +39,33 @@ xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren rob pre_n sae cut_n vdd vss ilm_replica
+xrep ren rob pre_n sae clamp_n cut_n vdd vss ilm_replica
 
 * the 16 sense amplifiers on sae, inputs at the precharged level. They see the same inputs
 * and the same sae, so one stands for all: it takes its sae through vsae_a, and fsae_a draws
 * 15 times that current from sae as well (doc/notes/sense_bench_cost.rst).
 vsae_a sae sae_a 0
-xsa_a vdd vdd sae_a dout_a vdd vss ilm_sense
+vclamp_a clamp_n clamp_a 0
+xsa_a vdd vdd sae_a clamp_a dout_a vdd vss ilm_sense
 cl_a dout_a vss 10f
 fsae_a sae 0 vsae_a 15
+fclamp_a clamp_n 0 vclamp_a 15
 
-* estimated global wire, as in ilm_array, and sae's wiring inside the 16 drawn columns
-* (19.7 fF each in the column's extraction)
+* estimated global wire, as in ilm_array, and sae's and clamp_n's wiring inside the 16
+* drawn columns (11.1 fF and 4.9 fF each in the column's extraction)
 cw_rwl14 rwl14 vss {38f*wire}
 cw_rwl15 rwl15 vss {38f*wire}
 cw_pre_n pre_n vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
-cw_sae_cols sae vss {315f*wire}
+cw_sae_cols sae vss {178f*wire}
+cw_clamp_n clamp_n vss {40f*wire}
+cw_clamp_cols clamp_n vss {78f*wire}
 
 * Start. Every storage circuit is set: the replica's bitlines precharged, its load cells at
 * the levels their wiring gives, sae low and the sense amplifier reset.
 .ic v(xrep.rbl)={vdd} v(xrep.rblb)={vdd} v(xrep.rseg)={vdd} v(xrep.rsegb)={vdd} v(xrep.det)=0 v(xrep.sae_n)={vdd} v(sae)=0
+.ic v(xrep.k1)=0 v(xrep.k2)={vdd} v(xrep.k3)=0 v(xrep.clamp_x)={vdd} v(xrep.clamp_b)=0 v(clamp_n)={vdd}
 .ic v(xrep.xr3.n0)=0 v(xrep.xr3.n2)=0 v(xrep.xr3.n1)={vdd} v(xrep.xr3.n3)={vdd}
 .ic v(xrep.xr4.n0)=0 v(xrep.xr4.n2)=0 v(xrep.xr4.n1)={vdd} v(xrep.xr4.n3)={vdd}
 .ic v(xrep.xr5.n0)=0 v(xrep.xr5.n2)=0 v(xrep.xr5.n1)={vdd} v(xrep.xr5.n3)={vdd}
@@ -74,7 +79,7 @@ cw_sae_cols sae vss {315f*wire}
 .ic v(xrep.xs5.n0)=0 v(xrep.xs5.n2)=0 v(xrep.xs5.n1)={vdd} v(xrep.xs5.n3)={vdd}
 .ic v(xrep.xs6.n0)=0 v(xrep.xs6.n2)=0 v(xrep.xs6.n1)={vdd} v(xrep.xs6.n3)={vdd}
 .ic v(xrep.xs7.n0)=0 v(xrep.xs7.n2)=0 v(xrep.xs7.n1)={vdd} v(xrep.xs7.n3)={vdd}
-.ic v(xsa_a.q)=0 v(xsa_a.q_n)={vdd} v(xsa_a.set_n)={vdd} v(xsa_a.reset_n)={vdd} v(xsa_a.set)=0 v(xsa_a.reset)=0 v(xsa_a.drain_bl)={vdd} v(xsa_a.drain_blb)={vdd} v(xsa_a.sae_n)={vdd} v(xsa_a.sae_d1)={vdd} v(xsa_a.sae_d2)=0 v(xsa_a.clamp_n)={vdd}
+.ic v(xsa_a.q)=0 v(xsa_a.q_n)={vdd} v(xsa_a.set_n)={vdd} v(xsa_a.reset_n)={vdd} v(xsa_a.set)=0 v(xsa_a.reset)=0 v(xsa_a.drain_bl)={vdd} v(xsa_a.drain_blb)={vdd}
 
 .options klu bypass=1
 .save v(clk) v(sae) v(rob) v(pre_n) v(ren) v(xrep.rbl) v(xrep.rseg) v(cut_n)

@@ -49,14 +49,14 @@ xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren rob pre_n sae cut_n vdd vss ilm_replica
+xrep ren rob pre_n sae clamp_n cut_n vdd vss ilm_replica
 
 * slice 15, as in ilm_slice
 xcol rwl14 rwl12 rwl10 rwl8 rwl6 rwl4 rwl2 rwl0
 + wwl14 wwl12 wwl10 wwl8 wwl6 wwl4 wwl2 wwl0
 + rwl15 rwl13 rwl11 rwl9 rwl7 rwl5 rwl3 rwl1
 + wwl15 wwl13 wwl11 wwl9 wwl7 wwl5 wwl3 wwl1
-+ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss ilm_column
++ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss ilm_column
 xc1r0 bl1 blb1 rwl1 wwl1 vdd vss ilm_dice
 xc1r1 bl1 blb1 rwl3 wwl3 vdd vss ilm_dice
 xc1r2 bl1 blb1 rwl5 wwl5 vdd vss ilm_dice
@@ -75,9 +75,11 @@ cw_blb1 blb1 vss {18f*wire}
 * draw from sae, so one of them stands for all 15: it takes its sae through vsae_o, and
 * fsae_o draws 14 times that current from sae as well (doc/notes/sense_bench_cost.rst).
 vsae_o sae sae_o 0
-xsa_o0 vdd vdd sae_o dout_o0 vdd vss ilm_sense
+vclamp_o clamp_n clamp_o 0
+xsa_o0 vdd vdd sae_o clamp_o dout_o0 vdd vss ilm_sense
 cl_o0 dout_o0 vss 10f
 fsae_o sae 0 vsae_o 14
+fclamp_o clamp_n 0 vclamp_o 14
 
 * the other 15 cells of each read wordline of row 7, on precharged bitline pairs. A DICE
 * cell's two read access gates see one high and one low storage node whatever it holds, so
@@ -130,8 +132,11 @@ cw_wcol1 wcol1 vss {40f*wire}
 cw_wcol0 wcol0 vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
-* sae's wiring inside the other 15 columns, 19.7 fF each in the drawn column's extraction
-cw_sae_cols sae vss {296f*wire}
+cw_clamp_n clamp_n vss {40f*wire}
+* sae's and clamp_n's wiring inside the other 15 columns, 11.1 fF and 4.9 fF each in the
+* drawn column's extraction
+cw_sae_cols sae vss {167f*wire}
+cw_clamp_cols clamp_n vss {74f*wire}
 
 * stored: row 7 column 1 holds 0, row 7 column 0 holds 1, the rest a checkerboard
 .ic v(xcol.xc0r0.n0)=0 v(xcol.xc0r0.n2)=0 v(xcol.xc0r0.n1)={vdd} v(xcol.xc0r0.n3)={vdd}
@@ -157,10 +162,11 @@ cw_sae_cols sae vss {296f*wire}
 * failed and gmin stepping left clk at 0.75 V behind a buffer whose input was 0, which fired a
 * false sae. Every storage circuit is set here, and the bitlines and the replica are set
 * precharged; start_ok counts what must hold just before the first clock edge.
-.ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd} v(xcol.xsa.set_n)={vdd} v(xcol.xsa.reset_n)={vdd} v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0 v(xcol.xsa.drain_bl)={vdd} v(xcol.xsa.drain_blb)={vdd} v(xcol.xsa.sae_n)={vdd} v(xcol.xsa.sae_d1)={vdd} v(xcol.xsa.sae_d2)=0 v(xcol.xsa.clamp_n)={vdd}
-.ic v(xsa_o0.q)=0 v(xsa_o0.q_n)={vdd} v(xsa_o0.set_n)={vdd} v(xsa_o0.reset_n)={vdd} v(xsa_o0.set)=0 v(xsa_o0.reset)=0 v(xsa_o0.drain_bl)={vdd} v(xsa_o0.drain_blb)={vdd} v(xsa_o0.sae_n)={vdd} v(xsa_o0.sae_d1)={vdd} v(xsa_o0.sae_d2)=0 v(xsa_o0.clamp_n)={vdd}
+.ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd} v(xcol.xsa.set_n)={vdd} v(xcol.xsa.reset_n)={vdd} v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0 v(xcol.xsa.drain_bl)={vdd} v(xcol.xsa.drain_blb)={vdd}
+.ic v(xsa_o0.q)=0 v(xsa_o0.q_n)={vdd} v(xsa_o0.set_n)={vdd} v(xsa_o0.reset_n)={vdd} v(xsa_o0.set)=0 v(xsa_o0.reset)=0 v(xsa_o0.drain_bl)={vdd} v(xsa_o0.drain_blb)={vdd}
 .ic v(xcol.bl0)={vdd} v(xcol.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xcol.sa_bl)={vdd} v(xcol.sa_blb)={vdd}
 .ic v(xrep.rbl)={vdd} v(xrep.rblb)={vdd} v(xrep.rseg)={vdd} v(xrep.rsegb)={vdd} v(xrep.det)=0 v(xrep.sae_n)={vdd} v(sae)=0
+.ic v(xrep.k1)=0 v(xrep.k2)={vdd} v(xrep.k3)=0 v(xrep.clamp_x)={vdd} v(xrep.clamp_b)=0 v(clamp_n)={vdd}
 * the replica's load cells, at the levels their wiring gives
 .ic v(xrep.xr3.n0)=0 v(xrep.xr3.n2)=0 v(xrep.xr3.n1)={vdd} v(xrep.xr3.n3)={vdd}
 .ic v(xrep.xr4.n0)=0 v(xrep.xr4.n2)=0 v(xrep.xr4.n1)={vdd} v(xrep.xr4.n3)={vdd}

@@ -4,7 +4,7 @@
 
 .subckt ilm_array rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen sae
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen sae clamp_n
 + w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + vdd vss
@@ -12,52 +12,52 @@
 * slices, bit 0 nearest the decoder
 xs0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w0 sae dout0 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w0 sae clamp_n dout0 vdd vss ilm_slice
 xs1 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w1 sae dout1 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w1 sae clamp_n dout1 vdd vss ilm_slice
 xs2 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w2 sae dout2 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w2 sae clamp_n dout2 vdd vss ilm_slice
 xs3 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w3 sae dout3 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w3 sae clamp_n dout3 vdd vss ilm_slice
 xs4 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w4 sae dout4 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w4 sae clamp_n dout4 vdd vss ilm_slice
 xs5 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w5 sae dout5 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w5 sae clamp_n dout5 vdd vss ilm_slice
 xs6 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w6 sae dout6 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w6 sae clamp_n dout6 vdd vss ilm_slice
 xs7 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w7 sae dout7 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w7 sae clamp_n dout7 vdd vss ilm_slice
 xs8 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w8 sae dout8 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w8 sae clamp_n dout8 vdd vss ilm_slice
 xs9 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w9 sae dout9 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w9 sae clamp_n dout9 vdd vss ilm_slice
 xs10 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w10 sae dout10 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w10 sae clamp_n dout10 vdd vss ilm_slice
 xs11 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w11 sae dout11 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w11 sae clamp_n dout11 vdd vss ilm_slice
 xs12 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w12 sae dout12 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w12 sae clamp_n dout12 vdd vss ilm_slice
 xs13 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w13 sae dout13 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w13 sae clamp_n dout13 vdd vss ilm_slice
 xs14 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w14 sae dout14 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w14 sae clamp_n dout14 vdd vss ilm_slice
 xs15 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w15 sae dout15 vdd vss ilm_slice
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen w15 sae clamp_n dout15 vdd vss ilm_slice
 
 * wordlines: the extracted column carries column 0's part of every track; column 1's
 * part is taken as equal, 16 cells at about 2.4 fF a cell
@@ -102,5 +102,6 @@ cw_wcol1 wcol1 vss {40f*wire}
 cw_wcol0 wcol0 vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
+cw_clamp_n clamp_n vss {40f*wire}
 
 .ends ilm_array

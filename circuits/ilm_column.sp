@@ -10,7 +10,7 @@
 + wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwlx7 rwlx6 rwlx5 rwlx4 rwlx3 rwlx2 rwlx1 rwlx0
 + wwlx7 wwlx6 wwlx5 wwlx4 wwlx3 wwlx2 wwlx1 wwlx0
-+ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss
++ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss
 
 * cells, row 0 nearest the periphery
 xc0r0 bl0 blb0 rwl0 wwl0 vdd vss ilm_dice
@@ -31,6 +31,6 @@ xmux1 bl1 blb1 sa_bl sa_blb wd_bl wd_blb rcol1_n wcol1 vdd vss ilm_colmux
 
 * write driver and sense amplifier of the slice
 xwd wd_bl wd_blb din wen vdd vss ilm_wdriver
-xsa sa_bl sa_blb sae dout vdd vss ilm_sense
+xsa sa_bl sa_blb sae clamp_n dout vdd vss ilm_sense
 
 .ends ilm_column

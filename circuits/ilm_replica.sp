@@ -1,6 +1,6 @@
 * ilm_replica: replica bitline, detector and sense-enable driver
 
-.subckt ilm_replica ren rob pre_n sae cut_n vdd vss
+.subckt ilm_replica ren rob pre_n sae clamp_n cut_n vdd vss
 
 * replica wordline driver
 xp_w1 rrwl_n ren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,11 +56,40 @@ xn_c2 cut2 cut1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xp_c3 cut_n cut2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xn_c3 cut_n cut2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* sense-enable driver: 16 sense amplifiers and about 150 fF of wire
+* sense-enable driver: 16 sense amplifiers, their 11 fF each of wiring in the drawn
+* column and about 150 fF across the array. 12/6 um: with the clamp one-shot moved here
+* sae lost about 8 fF a column, and the old 20/10 then fired sae about 45 ps earlier, which
+* cut the fast split at tt from 320 to 201 mV; 12/6 gives 331 mV (sense bench, tt, 24
+* December 2026) and keeps the replica's trim
 xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_s1 sae_n det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Input-clamp one-shot for the 16 sense amplifiers (doc/notes/sense_kickback.rst):
+* clamp_n is low from sae's fall for the delay of k1 to k3, about 0.35 ns at tt, and
+* high while sae is high, so the clamps play no part in a decision. One here instead of
+* one in each amplifier saves the 16 copies' internal nodes (doc/notes/supply_current.rst).
+* k1 is minimum so that sae_n, which drives the 18 um sae stage, hardly sees it; k2 and
+* k3 are long-channel for the pulse's length.
+xp_k1 k1 sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_k1 k1 sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_k2 k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_k2 k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_k3 k3 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_k3 k3 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND of sae_n and the delayed sae, its stack 2 um so that it falls fast
+xp_ka clamp_x sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_kb clamp_x k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_ka clamp_x sae_n kmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_kb kmid k3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* driver of clamp_n: 32 clamp gates of 3 um, their wiring in the columns and the run
+* across the array, about 0.45 pF. The NMOS turns the clamps on with sae's fall; the
+* PMOS only has to turn them off before the next read.
+xp_kc clamp_b clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kc clamp_b clamp_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_kd clamp_n clamp_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn_kd clamp_n clamp_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends ilm_replica
 

@@ -1,6 +1,6 @@
 * ilm_sense: StrongARM sense amplifier with SR output latch
 
-.subckt ilm_sense sa_bl sa_blb sae dout vdd vss
+.subckt ilm_sense sa_bl sa_blb sae clamp_n dout vdd vss
 
 * tail, 4 um: 40 mV resolved in 0.23 ns at ss_cold
 xn_tail tail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,22 +47,11 @@ xn_qn_b q_n q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xp_out dout q_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_out dout q_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Input clamp, on for about 0.35 ns at tt after sae falls. The input pair's channel
-* charge (about 20 fC) leaves through the gates when the tail and drains reset,
-* and lifted the inputs 0.39 V above vdd through the PMOS mux. 3 um holds the
-* kick under 0.1 V in the one-column deck and adds about 1.5 fF to each input.
-* On the drawn column the clamp came on only after the kick, so sae_n (2/1) and the
-* NAND's stack (2 um) are sized to turn it on while sae is still falling.
-xp_sn sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_sn sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_d1 sae_d1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_d1 sae_d1 sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_d2 sae_d2 sae_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_d2 sae_d2 sae_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_c1 clamp_n sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_c2 clamp_n sae_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_c1 clamp_n sae_n c_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_c2 c_mid sae_d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input clamp, on for about 0.35 ns at tt after sae falls, from clamp_n, which the
+* replica's one-shot drives for all 16 amplifiers. The input pair's channel charge
+* (about 20 fC) leaves through the gates when the tail and drains reset, and lifted
+* the inputs 0.39 V above vdd through the PMOS mux. 3 um holds the kick under 0.1 V
+* in the one-column deck and adds about 1.5 fF to each input.
 xp_clamp_bl sa_bl clamp_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp_clamp_blb sa_blb clamp_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

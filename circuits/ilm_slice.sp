@@ -11,14 +11,14 @@
 
 .subckt ilm_slice rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss
++ pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss
 
 * column 0 with the periphery, drawn
 xcol rwl14 rwl12 rwl10 rwl8 rwl6 rwl4 rwl2 rwl0
 + wwl14 wwl12 wwl10 wwl8 wwl6 wwl4 wwl2 wwl0
 + rwl15 rwl13 rwl11 rwl9 rwl7 rwl5 rwl3 rwl1
 + wwl15 wwl13 wwl11 wwl9 wwl7 wwl5 wwl3 wwl1
-+ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss ilm_column
++ bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss ilm_column
 
 * column 1
 xc1r0 bl1 blb1 rwl1 wwl1 vdd vss ilm_dice

@@ -758,17 +758,11 @@ proc draw_sense {} {
         {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q}
         {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n}
         {xn_out 1.5 0.15 q_n vss dout}
-        {xn_sn 1 0.15 sae vss sae_n}
-        {xn_d1 0.42 0.5 sae vss sae_d1} {xn_d2 0.42 0.5 sae_d1 vss sae_d2}
-        {xn_c2 2 0.15 sae_d2 vss c_mid} {xn_c1 2 0.15 sae_n c_mid clamp_n}
         {tap}
     }
     set pout {
         {tap}
         {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
-        {xp_sn 2 0.15 sae vdd sae_n}
-        {xp_d1 0.42 0.5 sae vdd sae_d1} {xp_d2 0.42 0.5 sae_d1 vdd sae_d2}
-        {xp_c1 0.84 0.15 sae_n vdd clamp_n} {xp_c2 0.84 0.15 sae_d2 vdd clamp_n}
         {tap}
     }
 
@@ -777,7 +771,7 @@ proc draw_sense {} {
     # that no other net (sae above all) runs beside one side only.
     draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
                               [list p $platch] [list n $inputs]] \
-        {sa_bl sa_blb sae dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -} {} dout
+        {sa_bl sa_blb sae clamp_n dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -} {} dout
 }
 
 # ---------------------------------------------------------------- ilm_column
@@ -923,7 +917,7 @@ proc draw_column {} {
     label_at rcol0_n m1 [expr {$mux(0) + 1.5}] $ygate
     label_at wcol1 m1 [expr {$mux(1) + 1.5}] $ysel
     label_at wcol0 m1 [expr {$mux(0) + 1.5}] $ysel
-    foreach {cell n} {ilm_wdriver wen ilm_wdriver din ilm_sense sae ilm_sense dout} {
+    foreach {cell n} {ilm_wdriver wen ilm_wdriver din ilm_sense sae ilm_sense clamp_n ilm_sense dout} {
         lassign $origin($cell) ox oy
         lassign $blockport($cell,$n) px py
         label_at $n m3 [expr {$ox + $px}] [expr {$oy + $py}]
@@ -933,7 +927,7 @@ proc draw_column {} {
 
     set ports {}
     foreach p {rwl wwl rwlx wwlx} { for {set r 7} {$r >= 0} {incr r -1} { lappend ports $p$r } }
-    lappend ports bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae dout vdd vss
+    lappend ports bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss
     set i 1
     foreach p $ports {
         select clear
