@@ -369,13 +369,13 @@ proc draw_cells {} {
 }
 
 # ---------------------------------------------------------------- periphery blocks
-# The write driver and the sense amplifier are drawn as rows of devices,
-# NMOS and PMOS in turn. An NMOS row takes its gates up and its sources and
-# drains down, a PMOS row the other way, so each row has a channel of metal2
-# tracks on either side, one track per net. A net that meets more than one
-# channel, and every port, gets its own metal3 column through the block; ports
-# are labelled at the block's top edge. Wide devices are drawn as separate
-# fingers and matched pairs in an interleaved order with a dummy at each end.
+# The write driver is drawn as rows of devices, NMOS and PMOS in turn. An
+# NMOS row takes its gates up and its sources and drains down, a PMOS row the
+# other way, so each row has a channel of metal2 tracks on either side, one
+# track per net. A net that meets more than one channel, and every port, gets
+# its own metal3 column through the block; ports are labelled at the block's
+# top edge. Wide devices are drawn as separate fingers and matched pairs in an
+# interleaved order with a dummy at each end.
 
 set track(pitch) 0.6
 set track(edge) 0.3
@@ -719,59 +719,373 @@ proc draw_wdriver {} {
 }
 
 # ---------------------------------------------------------------- ilm_sense
-# The input pair in 4 um fingers and the NMOS latch pair in 2 um fingers, each
-# A B B A with a dummy at both ends; the PMOS latch pair and the clamps the same
-# way. The tail fingers sit one at each end of the input row. The input pair
-# is the top row, so the inputs, with the clamps right below, stay short, and
-# both input columns sit at the left edge next to the clamps. dout leaves at
-# the bottom, next to its driver.
+# The sense amplifier has a placement of its own. Its rows are drawn as in
+# draw_block, but the channel between two rows is shared by both, each channel's track order is given by hand, and a track runs only
+# over its own net's stretch. Nets in more than one channel take a metal3
+# column in a given slot, only as long as needed. Dummies tie their gate to
+# their source in metal1, so no rail track is needed on the gate side.
+
+# Rows, bottom up: {kind gates items}, gates "up" or "down". Items as in
+# draw_block, plus {space w}. Orders, one per channel bottom up: the slots of
+# that channel, each a list of nets that share it. Columns: net and metal3
+# slot. Ports: net and where it is labelled, at the top or bottom edge or
+# (here) on its highest track. A pair on neighbouring slots gets the same
+# stretch on both.
+proc draw_rows {cell width rows orders columns ports pairs} {
+    global m3 track blockport
+    set rail(n) vss
+    set rail(p) vdd
+    set nrows [llength $rows]
+
+    # x positions
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind gates items
+        set row($r,up) [expr {$gates eq "up"}]
+        set wmax 0.42
+        set x 0.5
+        set xs {}
+        set prev ""
+        foreach item $items {
+            set what [lindex $item 0]
+            if {$what eq "space"} {
+                set x [expr {$x + [lindex $item 1]}]
+                lappend xs {}
+                continue
+            }
+            if {$what eq "tap"} {
+                set hw 0.205
+            } else {
+                set hw [half_width [lindex $item 2]]
+                set wmax [expr {max($wmax, [lindex $item 1])}]
+            }
+            if {$prev ne ""} {
+                set gap [expr {($prev eq "tap" || $what eq "tap") ? 0.5 : 0.3}]
+                set x [expr {$x + $gap + $hw}]
+            } else {
+                set x [expr {$x + $hw}]
+            }
+            lappend xs $x
+            set x [expr {$x + $hw}]
+            set prev $what
+        }
+        if {$x + 0.5 > $width + 0.01} { error "$cell: row $r is [format %.2f [expr {$x + 0.5}]] um wide" }
+        set row($r,xs) $xs
+        set row($r,wmax) $wmax
+    }
+
+    # terminals: channel r is below row r, r + 1 above it; side 0 comes from
+    # the row below the channel, side 1 from the row above
+    for {set c 0} {$c <= $nrows} {incr c} { set term($c) {} }
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind gates items
+        set sdc [expr {$row($r,up) ? $r : $r + 1}]
+        set gc [expr {$row($r,up) ? $r + 1 : $r}]
+        set sds [expr {$sdc == $r}]
+        set gs [expr {$gc == $r}]
+        foreach item $items x $row($r,xs) {
+            switch [lindex $item 0] {
+                space {}
+                tap { lappend term($sdc) [list $rail($kind) $x $sds tap $r $x] }
+                dummy {
+                    set d [sd_offset [lindex $item 2]]
+                    lappend term($sdc) [list $rail($kind) [expr {$x - $d}] $sds sd $r $x]
+                    lappend term($sdc) [list $rail($kind) [expr {$x + $d}] $sds sd $r $x]
+                }
+                default {
+                    lassign $item name w l gnet snet dnet
+                    set d [sd_offset $l]
+                    lappend term($sdc) [list $snet [expr {$x - $d}] $sds sd $r $x]
+                    lappend term($sdc) [list $dnet [expr {$x + $d}] $sds sd $r $x]
+                    lappend term($gc) [list $gnet $x $gs gate $r $x]
+                }
+            }
+        }
+    }
+
+    # slot of each terminal, and each track's stretch
+    set partner [dict create]
+    foreach pair $pairs {
+        lassign $pair a b
+        dict set partner $a $b
+        dict set partner $b $a
+    }
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set order [lindex $orders $c]
+        set nslot($c) [llength $order]
+        set tterm($c) {}
+        foreach t $term($c) {
+            lassign $t n x side
+            set i -1
+            for {set k 0} {$k < $nslot($c)} {incr k} {
+                if {$n in [lindex $order $k]} { set i $k }
+            }
+            if {$i < 0} { error "$cell: channel $c has no slot for $n" }
+            lappend tterm($c) [concat $t $i]
+            lappend reach($c,$i,$n) $x
+        }
+        for {set i 0} {$i < $nslot($c)} {incr i} {
+            foreach n [lindex $order $i] {
+                if {[dict exists $columns $n]} {
+                    lappend reach($c,$i,$n) [expr {0.6 + [dict get $columns $n] * $m3(pitch)}]
+                }
+                if {![info exists reach($c,$i,$n)]} { error "$cell: $n has nothing in channel $c" }
+            }
+        }
+        foreach pair $pairs {
+            lassign $pair a b
+            set ia -1
+            set ib -1
+            for {set i 0} {$i < $nslot($c)} {incr i} {
+                if {$a in [lindex $order $i]} { set ia $i }
+                if {$b in [lindex $order $i]} { set ib $i }
+            }
+            if {$ia < 0 || $ib < 0 || abs($ia - $ib) != 1} continue
+            set xs [concat $reach($c,$ia,$a) $reach($c,$ib,$b)]
+            set reach($c,$ia,$a) $xs
+            set reach($c,$ib,$b) $xs
+        }
+    }
+
+    # checks: nets sharing a slot lie 0.8 um apart, and a strap from below
+    # never crosses one from above at the same place
+    set faults {}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        for {set i 0} {$i < $nslot($c)} {incr i} {
+            set spans {}
+            foreach n [lindex [lindex $orders $c] $i] {
+                lappend spans [list [tcl::mathfunc::min {*}$reach($c,$i,$n)] [tcl::mathfunc::max {*}$reach($c,$i,$n)] $n]
+            }
+            set spans [lsort -real -index 0 $spans]
+            for {set k 1} {$k < [llength $spans]} {incr k} {
+                if {[lindex $spans $k 0] - [lindex $spans [expr {$k - 1}] 1] < 0.8} {
+                    lappend faults "channel $c slot $i, [lindex $spans [expr {$k - 1}] 2] meets [lindex $spans $k 2]"
+                }
+            }
+        }
+        foreach a $tterm($c) {
+            lassign $a na xa sa - - - ia
+            if {$sa} continue
+            foreach b $tterm($c) {
+                lassign $b nb xb sb - - - ib
+                if {!$sb || $na eq $nb} continue
+                if {abs($xa - $xb) < 0.45 && $ia >= $ib} {
+                    lappend faults "channel $c, $na from below at [format %.2f $xa] crosses $nb from above"
+                }
+            }
+        }
+    }
+    if {$faults ne ""} { error "$cell: [join $faults {; }]" }
+
+    # vertical positions
+    set yy 0
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set base [expr {$yy + $track(edge)}]
+        for {set i 0} {$i < $nslot($c)} {incr i} { set yslot($c,$i) [expr {$base + $i * $track(pitch)}] }
+        set yy [expr {$base + max($nslot($c) - 1, 0) * $track(pitch) + $track(edge)}]
+        if {$c == $nrows} break
+        set r $c
+        set wmax $row($r,wmax)
+        set row($r,y0) $yy
+        if {$row($r,up)} {
+            set row($r,edge) [expr {$yy + 0.2 + $wmax}]
+            set yy [expr {$row($r,edge) + 0.55}]
+        } else {
+            set row($r,edge) [expr {$yy + 0.6}]
+            set yy [expr {$row($r,edge) + $wmax + 0.2}]
+        }
+        set row($r,y1) $yy
+    }
+    set height $yy
+
+    # devices; the generator cells come first, since making one changes the edit cell
+    foreach spec $rows {
+        lassign $spec kind gates items
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set side [expr {$gates eq "up" ? "top" : "bottom"}]
+        foreach item $items {
+            if {[lindex $item 0] in {tap space}} continue
+            finger $fet [lindex $item 1] [lindex $item 2] $side
+        }
+    }
+    load $cell -silent
+    box values 0 0 0 0
+    set k 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [lindex $rows $r] kind gates items
+        set up $row($r,up)
+        set side [expr {$up ? "top" : "bottom"}]
+        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+        set e $row($r,edge)
+        foreach item $items x $row($r,xs) {
+            switch [lindex $item 0] {
+                space continue
+                tap {
+                    set yt [expr {$up ? $row($r,y0) + 0.345 : $row($r,y1) - 0.345}]
+                    if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
+                    set tapy($r,$x) $yt
+                    continue
+                }
+                dummy {
+                    lassign $item - w l
+                    set name xdummy$k
+                }
+                default { lassign $item name w l }
+            }
+            incr k
+            place [finger $fet $w $l $side] $x [expr {$up ? $e - $w / 2. : $e + $w / 2.}] $name
+            set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
+            set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
+            if {[lindex $item 0] eq "dummy"} {
+                set xs [expr {$x - [sd_offset $l]}]
+                mcon $x $gate($r,$x)
+                vwire m1 $xs $far($r,$x) $gate($r,$x) 0.23
+                hwire m1 $gate($r,$x) $xs $x 0.29
+            }
+        }
+        if {$kind eq "p"} {
+            rect nwell 0 [expr {$row($r,y0) - 0.2}] $width [expr {$row($r,y1) + 0.2}]
+        }
+    }
+
+    # straps to the tracks
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach t $tterm($c) {
+            lassign $t n x side what r xc i
+            set yt $yslot($c,$i)
+            switch $what {
+                tap { set yd $tapy($r,$x) }
+                sd {
+                    set yd $far($r,$xc)
+                    mcon $x $yd
+                }
+                gate {
+                    set yd $gate($r,$x)
+                    mcon $x $yd
+                }
+            }
+            vwire m1 $x $yd $yt 0.23
+            via1 $x $yt
+        }
+
+        # straps of one net that land side by side on a track are joined,
+        # since their via pads alone would leave a notch
+        foreach a $tterm($c) {
+            foreach b $tterm($c) {
+                if {[lindex $a 0] ne [lindex $b 0] || [lindex $a 6] != [lindex $b 6]} continue
+                set dx [expr {[lindex $b 1] - [lindex $a 1]}]
+                if {$dx > 0 && $dx < 0.45} { hwire m1 $yslot($c,[lindex $a 6]) [lindex $a 1] [lindex $b 1] 0.32 }
+            }
+        }
+    }
+
+    # tracks, and metal3 columns through every track of their net
+    for {set c 0} {$c <= $nrows} {incr c} {
+        for {set i 0} {$i < $nslot($c)} {incr i} {
+            foreach n [lindex [lindex $orders $c] $i] {
+                set xs $reach($c,$i,$n)
+                hwire m2 $yslot($c,$i) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.37
+                if {[dict exists $columns $n]} {
+                    set xm [expr {0.6 + [dict get $columns $n] * $m3(pitch)}]
+                    via2 $xm $yslot($c,$i)
+                    lappend ycol($n) $yslot($c,$i)
+                }
+            }
+        }
+    }
+    set i 1
+    foreach {n edge} $ports {
+        set xm [expr {0.6 + [dict get $columns $n] * $m3(pitch)}]
+        switch $edge {
+            top { set yp [expr {$height + 0.5}] }
+            bottom { set yp -0.5 }
+            default { set yp [tcl::mathfunc::max {*}$ycol($n)] }
+        }
+        lappend ycol($n) $yp
+        set blockport($cell,$n) [list $xm $yp]
+    }
+    foreach n [dict keys $columns] {
+        set xm [expr {0.6 + [dict get $columns $n] * $m3(pitch)}]
+        set lo [tcl::mathfunc::min {*}$ycol($n)]
+        set hi [tcl::mathfunc::max {*}$ycol($n)]
+        if {$hi - $lo < 0.3} { pad m3 $xm $lo 0.5 } else { vwire m3 $xm $lo $hi 0.38 }
+    }
+    foreach {n edge} $ports {
+        label_at $n m3 {*}$blockport($cell,$n)
+        select clear
+        findlabel $n
+        port make $i
+        incr i
+    }
+    set blockport($cell,size) [list $width $height]
+    save $cell
+    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+}
+
+# Rows, bottom up: the PMOS and NMOS of the output latch, the set and reset
+# inverters with the StrongARM's reset devices and PMOS latch, the NMOS latch
+# with the tail, the input pair and the clamps. The NMOS latch lies right
+# under the input pair, finger for finger, so that each latch source meets its
+# input drain in the channel between them, and the PMOS latch right under the
+# NMOS latch, so that their gates meet. The inputs stay in the top channel.
 proc draw_sense {} {
     set in_a {xn_in_bl 4 0.3 sa_bl tail drain_bl}
-    set in_b {xn_in_blb 4 0.3 sa_blb tail drain_blb}
-    set tail {xn_tail 2 0.15 sae vss tail}
-    set inputs [list {tap} $tail {dummy 4 0.3} $in_a $in_b $in_b $in_a {dummy 4 0.3} $tail {tap}]
+    set in_b {xn_in_blb 4 0.3 sa_blb drain_blb tail}
+    set in_b2 {xn_in_blb 4 0.3 sa_blb tail drain_blb}
+    set in_a2 {xn_in_bl 4 0.3 sa_bl drain_bl tail}
+    set inputs [list {space 2.18} {tap} {dummy 4 0.3} $in_a $in_b $in_b2 $in_a2 {dummy 4 0.3} {tap}]
 
-    set lp_a {xp_latch_bl 0.75 0.3 reset_n vdd set_n}
-    set lp_b {xp_latch_blb 0.75 0.3 set_n vdd reset_n}
-    set clamp_a {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl}
-    set clamp_b {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb}
-    set platch [list {tap} $clamp_a $clamp_b $clamp_b $clamp_a \
-        {dummy 0.75 0.3} $lp_a $lp_b $lp_b $lp_a {dummy 0.75 0.3} {tap}]
+    set clamps [list {space 2.63} {tap} {dummy 1.5 0.15} \
+        {xp_clamp_bl 1.5 0.15 clamp_n vdd sa_bl} {xp_clamp_blb 1.5 0.15 clamp_n sa_blb vdd} \
+        {xp_clamp_blb 1.5 0.15 clamp_n vdd sa_blb} {xp_clamp_bl 1.5 0.15 clamp_n sa_bl vdd} \
+        {dummy 1.5 0.15}]
 
-    set ln_a {xn_latch_bl 2 0.3 reset_n drain_bl set_n}
-    set ln_b {xn_latch_blb 2 0.3 set_n drain_blb reset_n}
-    set nlatch [list {tap} {xn_set 1 0.15 set_n vss set} {dummy 2 0.3} $ln_a $ln_b $ln_b $ln_a {dummy 2 0.3} \
-        {xn_reset 1 0.15 reset_n vss reset} {tap}]
+    set nlatch [list {space 1.15} {tap} {xn_tail 2 0.15 sae vss tail} {dummy 2 0.3} \
+        {xn_latch_bl 2 0.3 reset_n set_n drain_bl} {xn_latch_blb 2 0.3 set_n drain_blb reset_n} \
+        {xn_latch_blb 2 0.3 set_n reset_n drain_blb} {xn_latch_bl 2 0.3 reset_n drain_bl set_n} \
+        {dummy 2 0.3} {xn_tail 2 0.15 sae tail vss} {tap}]
 
-    set preset {
-        {tap}
-        {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n}
-        {xp_reset_reset 1 0.15 sae vdd reset_n} {xp_reset_blb 1 0.15 sae vdd drain_blb}
-        {xp_q_a 2 0.15 reset vdd q_mid} {xp_q_b 2 0.15 q_n q_mid q}
-        {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_a 2 0.15 set vdd qn_mid}
-        {xp_qn_b 2 0.15 q qn_mid q_n} {xp_qn_b 2 0.15 q qn_mid q_n}
-        {xp_set 1.5 0.15 set_n vdd set} {xp_reset 1.5 0.15 reset_n vdd reset}
-        {tap}
-    }
+    set platch [list {xp_reset_bl 1 0.15 sae vdd drain_bl} {xp_reset_set 1 0.15 sae vdd set_n} \
+        {xp_set 1.5 0.15 set_n vdd set} {dummy 0.75 0.3} \
+        {xp_latch_bl 0.75 0.3 reset_n vdd set_n} {xp_latch_blb 0.75 0.3 set_n reset_n vdd} \
+        {xp_latch_blb 0.75 0.3 set_n vdd reset_n} {xp_latch_bl 0.75 0.3 reset_n set_n vdd} \
+        {dummy 0.75 0.3} {xp_reset 1.5 0.15 reset_n reset vdd} \
+        {xp_reset_reset 1 0.15 sae reset_n vdd} {xp_reset_blb 1 0.15 sae drain_blb vdd} {tap}]
+
     set nout {
         {tap}
-        {xn_q_a 1.5 0.15 reset vss q} {xn_q_b 1 0.15 q_n vss q}
-        {xn_qn_a 1 0.15 set vss q_n} {xn_qn_b 1 0.15 q vss q_n}
-        {xn_out 1.5 0.15 q_n vss dout}
-        {tap}
+        {xn_set 1 0.15 set_n vss set} {xn_qn_a 1 0.15 set q_n vss} {xn_qn_b 1 0.15 q vss q_n}
+        {xn_out 1.5 0.15 q_n dout vss} {xn_q_b 1 0.15 q_n vss q} {xn_q_a 1.5 0.15 reset q vss}
+        {space 3} {xn_reset 1 0.15 reset_n vss reset}
     }
     set pout {
         {tap}
-        {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n vdd dout}
-        {tap}
+        {xp_q_b 2 0.15 q_n q q_mid} {xp_out 1.5 0.15 q_n vdd dout} {xp_out 1.5 0.15 q_n dout vdd}
+        {xp_qn_a 2 0.15 set vdd qn_mid} {xp_qn_b 2 0.15 q qn_mid q_n}
+        {xp_qn_b 2 0.15 q q_n qn_mid} {xp_qn_a 2 0.15 set qn_mid vdd}
+        {xp_q_a 2 0.15 reset vdd q_mid}
     }
-
-    # The metal3 columns of the inputs, the StrongARM's drains and its latch
-    # nodes come first, each pair mirrored with an empty column at its ends, so
-    # that no other net (sae above all) runs beside one side only.
-    draw_block ilm_sense [list [list p $pout] [list n $nout] [list p $preset] [list n $nlatch] \
-                              [list p $platch] [list n $inputs]] \
-        {sa_bl sa_blb sae clamp_n dout vdd vss} {- drain_bl sa_bl vss sa_blb drain_blb - set_n reset_n -} {} dout
+    # Each pair's slots are mirrored, so that a net beside one side has its
+    # counterpart beside the other (set beside set_n, reset beside reset_n).
+    set orders {
+        {qn_mid q_mid q_n q dout vdd}
+        {q q_n {set reset} dout vss}
+        {q q_n set set_n {drain_bl drain_blb} reset_n reset vdd}
+        {set_n reset_n {} sae}
+        {set_n drain_bl drain_blb reset_n {} tail vss}
+        {sa_bl sa_blb {} vdd}
+        {clamp_n}
+    }
+    set columns {
+        sae 0 clamp_n 5 sa_bl 7 sa_blb 8
+        drain_bl 6 set_n 7 reset_n 8 drain_blb 9
+        set 3 reset 11 q 4 q_n 5 dout 6
+        vss 15 vdd 16
+    }
+    draw_rows ilm_sense 14.88 [list [list p up $pout] [list n up $nout] [list p up $platch] \
+                                   [list n down $nlatch] [list n up $inputs] [list p up $clamps]] \
+        $orders $columns {sa_bl here sa_blb here sae here clamp_n here dout bottom vdd top vss top} \
+        {{sa_bl sa_blb} {drain_bl drain_blb} {set_n reset_n}}
 }
 
 # ---------------------------------------------------------------- ilm_column

@@ -108,3 +108,65 @@ reset_n from 24 to 19 fF, and the fast access from 2.45 to 2.39 ns. Moving the
 clamp's last one-shot stage (xp_c1, xp_c2, xn_c1, xn_c2) beside the clamps
 raised the sense bench's input peak from 193 to 242 mV at tt, so it was
 dropped.
+
+Compact sense amplifier
+-----------------------
+
+The sense amplifier now has a placement of its own (draw_rows and draw_sense
+in layout/ilm_column.tcl), while the write driver keeps draw_block. The
+channel between two rows is shared by both rows, every channel's track order
+is written out by hand, a track runs only over its own net's stretch, and
+nets with stretches far apart share a track. Metal3 columns sit in fixed
+slots and run only between the channels their net meets. The rows, bottom up,
+are the output latch PMOS, the output latch NMOS with the set and reset
+inverters, the StrongARM's reset devices and PMOS latch with the inverters'
+PMOS, the NMOS latch with the tail, the input pair, and the clamps. The NMOS
+latch lies finger for finger under the input pair, so each latch source meets
+its input drain in the channel between them, and the PMOS latch lies under the
+NMOS latch, so their gates share one channel. The clamps now have a dummy at
+both ends like the other matched groups. Dummies tie their gate to their
+source in metal1, so the gate channels carry no rail tracks.
+
+The ports sa_bl and sa_blb are on their track in the top channel, where the
+column's metal4 lands, and sae and clamp_n are labelled on their only track
+(sae at the left edge). dout still leaves at the bottom, vdd and vss at the
+top.
+
+The amplifier went from 14.9 um x 50.75 um to 14.9 um x 38.05 um. Wiring
+capacitance from `signoff extract signoff/column.toml ilm_column`, whole net
+with coupling:
+
+==============  ===========  ==========
+Net             Before (fF)  After (fF)
+==============  ===========  ==========
+set_n           19.5         11.8
+reset_n         18.5         11.7
+q_n             13.6         8.5
+set             11.9         5.7
+sae             11.1         3.9
+drain_bl        11.1         8.4
+reset           10.5         4.6
+drain_blb       10.2         8.0
+sa_blb          10.1         7.6
+q               10.0         6.5
+sa_bl           9.0          7.4
+tail            6.0          6.4
+clamp_n         4.9          1.6
+qn_mid          4.9          3.3
+dout            4.1          4.6
+==============  ===========  ==========
+
+The column bench's split went to 92 mV at tt, 62 mV at ss_cold, 142 mV at
+ff_hot, 79 mV at sf_hot and 108 mV at fs_cold, against 88, 64, 137, 76 and
+104 mV with the old amplifier.
+
+Three DRC failures came up on the way. Columns that meet a single channel
+were drawn as a 0.38 um via2 pad of metal3, under the 0.24 um² of met3.6, so
+they are now 0.5 um square. The dummy's gate tie first used a 0.23 um metal1
+bar beside the 0.29 um pad of the gate's mcon, which left a notch (met1.2).
+The bar is now as tall as the pad. In a shared channel two straps of one net
+can land on one track 0.34 um apart, one from each row, and their via1 pads
+left a 0.08 um gap (met1.2), so such straps are joined by a metal1 bar along
+the track. The script also stops with an error where a strap from one row
+would cross a strap of another net from the other row, which happens when
+the lower row's net has the higher track.
