@@ -52,15 +52,15 @@ fsae_a sae 0 vsae_a 15
 fclamp_a clamp_n 0 vclamp_a 15
 
 * estimated global wire, as in ilm_array, and sae's and clamp_n's wiring inside the 16
-* drawn columns (11.1 fF and 4.9 fF each in the column's extraction)
+* drawn columns (3.9 fF and 1.6 fF each in the column's extraction)
 cw_rwl14 rwl14 vss {38f*wire}
 cw_rwl15 rwl15 vss {38f*wire}
 cw_pre_n pre_n vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
-cw_sae_cols sae vss {178f*wire}
+cw_sae_cols sae vss {63f*wire}
 cw_clamp_n clamp_n vss {40f*wire}
-cw_clamp_cols clamp_n vss {78f*wire}
+cw_clamp_cols clamp_n vss {25f*wire}
 
 * Start. Every storage circuit is set: the replica's bitlines precharged, its load cells at
 * the levels their wiring gives, sae low and the sense amplifier reset.

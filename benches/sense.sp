@@ -133,10 +133,10 @@ cw_wcol0 wcol0 vss {40f*wire}
 cw_wen wen vss {40f*wire}
 cw_sae sae vss {150f*wire}
 cw_clamp_n clamp_n vss {40f*wire}
-* sae's and clamp_n's wiring inside the other 15 columns, 11.1 fF and 4.9 fF each in the
+* sae's and clamp_n's wiring inside the other 15 columns, 3.9 fF and 1.6 fF each in the
 * drawn column's extraction
-cw_sae_cols sae vss {167f*wire}
-cw_clamp_cols clamp_n vss {74f*wire}
+cw_sae_cols sae vss {59f*wire}
+cw_clamp_cols clamp_n vss {23f*wire}
 
 * stored: row 7 column 1 holds 0, row 7 column 0 holds 1, the rest a checkerboard
 .ic v(xcol.xc0r0.n0)=0 v(xcol.xc0r0.n2)=0 v(xcol.xc0r0.n1)={vdd} v(xcol.xc0r0.n3)={vdd}

@@ -56,21 +56,21 @@ xn_c2 cut2 cut1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xp_c3 cut_n cut2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xn_c3 cut_n cut2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* sense-enable driver: 16 sense amplifiers, their 11 fF each of wiring in the drawn
-* column and about 150 fF across the array. 12/6 um: with the clamp one-shot moved here
-* sae lost about 8 fF a column, and the old 20/10 then fired sae about 45 ps earlier, which
-* cut the fast split at tt from 320 to 201 mV; 12/6 gives 331 mV (sense bench, tt, 24
-* December 2026) and keeps the replica's trim
+* sense-enable driver: 16 sense amplifiers, their 4 fF each of wiring in the drawn
+* column and about 150 fF across the array. The last stage sets when sae crosses, so it
+* trims the split with the replica: 10/5 um gives 282/264 mV at tt in the sense bench,
+* about what the 20/10 um stage gave before the clamp one-shot left the amplifiers and
+* the amplifier was redrawn (doc/notes/supply_current.rst)
 xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_s1 sae_n det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Input-clamp one-shot for the 16 sense amplifiers (doc/notes/sense_kickback.rst):
 * clamp_n is low from sae's fall for the delay of k1 to k3, about 0.35 ns at tt, and
 * high while sae is high, so the clamps play no part in a decision. One here instead of
 * one in each amplifier saves the 16 copies' internal nodes (doc/notes/supply_current.rst).
-* k1 is minimum so that sae_n, which drives the 18 um sae stage, hardly sees it; k2 and
+* k1 is minimum so that sae_n, which drives the 15 um sae stage, hardly sees it; k2 and
 * k3 are long-channel for the pulse's length.
 xp_k1 k1 sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_k1 k1 sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
