@@ -58,13 +58,13 @@ xn_c3 cut_n cut2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=
 
 * sense-enable driver: 16 sense amplifiers, their 4 fF each of wiring in the drawn
 * column and about 150 fF across the array. The last stage sets when sae crosses, so it
-* trims the split with the replica: 10/5 um gives 282/264 mV at tt in the sense bench,
+* trims the split with the replica: 9/4.5 um gives 318/298 mV at tt in the sense bench,
 * about what the 20/10 um stage gave before the clamp one-shot left the amplifiers and
-* the amplifier was redrawn (doc/notes/supply_current.rst)
+* the amplifier was redrawn, and a fast split of 191 mV at sf_hot (doc/notes/supply_current.rst)
 xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_s1 sae_n det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Input-clamp one-shot for the 16 sense amplifiers (doc/notes/sense_kickback.rst):
 * clamp_n is low from sae's fall for the delay of k1 to k3, about 0.35 ns at tt, and

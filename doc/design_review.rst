@@ -156,7 +156,9 @@ signoff/pending until their fix lands.
        sigma at sf_hot is 6.1 mV over 30 samples (7.3 mV before); the other
        corners come from the CI run. On the extracted column the clamp came
        on after the kick (218 mV at fs_cold), so its one-shot's first stage
-       and NAND stack were widened (78 mV, sense_kickback.rst).
+       and NAND stack were widened (78 mV, sense_kickback.rst). For the
+       supply current the 16 one-shots later became one in the replica,
+       which drives clamp_n to every clamp (79 mV at fs_cold, nominal).
      - project row sa_input_peak (at most 200 mV above vdd, every sense
        sample at five corners)
    * - R14
@@ -181,7 +183,10 @@ signoff/pending until their fix lands.
        races the enable in the race bench, and the sense bench's read
        wordlines carry 16 cells each. rw250 at tt drew 1.255 mA with R10 and
        R15 and the schematic column; the breakdown by block is in
-       supply_current.rst.
+       supply_current.rst. With the drawn column it rose to 2.03 mA. One
+       clamp one-shot for the 16 amplifiers and a compact amplifier layout
+       brought it to 1.58 mA, still over the limit after three recorded
+       attempts.
      - supply_current (still pending), race_margin, start_state_race
    * - R16
      - A 0.31 pC strike on a bitline during a read flips the read cell in 2

@@ -720,8 +720,9 @@ proc draw_wdriver {} {
 
 # ---------------------------------------------------------------- ilm_sense
 # The sense amplifier has a placement of its own. Its rows are drawn as in
-# draw_block, but the channel between two rows is shared by both, each channel's track order is given by hand, and a track runs only
-# over its own net's stretch. Nets in more than one channel take a metal3
+# draw_block, but the channel between two rows is shared by both, each
+# channel's track order is given by hand, and a track runs only over its own
+# net's stretch. Nets in more than one channel take a metal3
 # column in a given slot, only as long as needed. Dummies tie their gate to
 # their source in metal1, so no rail track is needed on the gate side.
 

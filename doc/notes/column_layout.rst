@@ -132,9 +132,10 @@ column's metal4 lands, and sae and clamp_n are labelled on their only track
 (sae at the left edge). dout still leaves at the bottom, vdd and vss at the
 top.
 
-The amplifier went from 14.9 um x 50.75 um to 14.9 um x 38.05 um. Wiring
-capacitance from `signoff extract signoff/column.toml ilm_column`, whole net
-with coupling:
+The amplifier went from 14.9 um x 50.75 um to 14.9 um x 38.05 um. Both
+figures are without the clamp one-shot, which had moved to the replica just
+before (the old layout with it was 61 um tall). Wiring capacitance from
+`signoff extract signoff/column.toml ilm_column`, whole net with coupling:
 
 ==============  ===========  ==========
 Net             Before (fF)  After (fF)

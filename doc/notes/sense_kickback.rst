@@ -53,3 +53,27 @@ phase of the clock, right on top of sae's fall; the bench now switches it
 peak fell to 72 mV at tt and 78 mV at fs_cold. The extracted amplifier also
 shows a systematic offset of -3.5 to -5.5 mV with no mismatch, which the
 margin rows carry.
+
+One one-shot for all amplifiers
+-------------------------------
+
+Each amplifier's one-shot (the sae_n inverter, two long inverters and the
+NAND) switched four nodes of 10 to 13 fF of wiring on every read, in all 16
+amplifiers, and loaded sae as well. The one-shot now sits in the replica, off
+its own sae_n, and drives clamp_n to the 16 clamps through a 6/8 um inverter
+(circuits/ilm_replica.sp). clamp_n follows sae's fall by one stage, as the
+local one did, so the clamp still comes on with the kick. Nominal sense
+bench figures with the clamp in the replica and the redrawn amplifier (24
+December 2026):
+
+=========  ===============  ===============
+Corner     input over vdd   offset, nominal
+=========  ===============  ===============
+tt         71 mV            -5.5 mV
+ss_cold    52 mV            -3.5 mV
+sf_hot     64 mV            -5.5 mV
+fs_cold    79 mV            -6.5 mV
+=========  ===============  ===============
+
+The mismatch samples of every corner are in the CI run. The supply current
+this saves is in supply_current.rst.

@@ -75,3 +75,100 @@ nodes (set_n, reset_n, q_n) carry about 19 fF each, its inputs 9 to 10 fF and
 the write driver's outputs 19 to 21 fF. A compact amplifier, with its
 internal nodes kept short, is the next thing to try. The rest current was
 not traced.
+
+Where it goes on the drawn column
+---------------------------------
+
+To see where the 2.03 mA goes we gave every block of ilmdice its own 0 V
+source in a copy of the rw250 deck at tt, and inside the extracted column one
+source for each group of devices, sorted by the nets they touch. The figures
+are mean currents over the same window as idd_ma (design of cf0b651):
+
+=====================================  ======
+Block                                  mA
+=====================================  ======
+sense amplifiers (16)                  0.833
+precharge, both columns                0.291
+control, incl. pre_n and wen drivers   0.263
+replica, sae and cut drivers           0.247
+decoder and wordline drivers           0.162
+sequencer                              0.108
+write drivers                          0.100
+cells                                  0.023
+=====================================  ======
+
+The amplifiers draw about 0.42 pC each on every read. Going by the extracted
+capacitance of their nodes, most of it is their own StrongARM nodes (one of
+set_n and reset_n, both drains and the tail), then the one-shot of the input
+clamp, then the output latch and dout, which toggle on every read of this
+pattern and carry the bench's 10 fF load. The first attempt at the current
+was the column-decoded read wordline with its cut and the precharge fix (R10,
+R11 and R15) above.
+
+Second attempt: one clamp one-shot
+----------------------------------
+
+Each amplifier's one-shot switched four nodes of 10 to 13 fF of wiring on
+every read. One one-shot in the replica now drives clamp_n to all 16 clamps
+(sense_kickback.rst). sae lost about 8 fF a column, so it crossed about 45 ps
+earlier and the fast split at tt fell from 320 to 201 mV in the sense bench.
+The sae driver's last stage went from 20/10 to 12/6 um to restore it
+(331 mV). rw250 at tt then drew 1.720 mA (signoff sim, 24 December 2026),
+0.31 mA less, and the amplifiers' share fell to 0.536 mA.
+
+Third attempt: a compact amplifier
+----------------------------------
+
+The amplifier was redrawn with channels shared between rows and tracks only
+as long as their nets (column_layout.rst). It is 38 um tall instead of 51 um,
+set_n and reset_n carry 11.7 fF instead of 19, and sae 3.9 fF a column
+instead of 11. sae then came earlier again. With its last stage at 10/5 um
+the sense bench gave 282/264 mV at tt, and rw250 at tt drew 1.582 mA
+(signoff sim, 24 December 2026). The split by block, before the second
+attempt and after the third, in mA:
+
+=====================================  ======  ======
+Block                                  before  after
+=====================================  ======  ======
+sense amplifiers (16)                  0.833   0.443
+precharge, both columns                0.291   0.271
+control, incl. pre_n and wen drivers   0.263   0.263
+replica, sae, clamp and cut drivers    0.247   0.216
+decoder and wordline drivers           0.162   0.162
+sequencer                              0.108   0.108
+write drivers                          0.100   0.094
+cells                                  0.023   0.030
+=====================================  ======  ======
+
+The figures after are slice 15's parts times 16, from the waveforms of the
+same deck. Per read the amplifiers now draw about 0.22 pC each.
+
+At 10/5 um the access bench gave a robust split of 215 mV at ff, 1.62 V,
+125 C, against 246 mV before, and 161 mV fast at sf_hot. The last stage is
+now 9/4.5 um: 246 mV robust at that crossing, and 191 mV fast and 270 mV
+robust at sf_hot, which keeps the fast split at sf_hot under the 200 mV the
+replica is trimmed to. The supply current of this trim is in the README,
+from the CI run.
+
+What is left
+------------
+
+The specification's 1.2 mA is still 0.38 mA away after these three
+attempts, and no single block holds that much. The output latches and dout
+toggle on every read in rw250, which takes roughly 0.2 mA that no change of
+the read path removes. The next candidates, each estimated from its loads:
+
+- A smaller amplifier. The fast margin rows are met by about 140 mV, so the
+  input pair (8/0.3 um) and the NMOS latch could be halved, about 0.1 mA.
+  The offset sigma would rise by about 1.4 times, so the offset search
+  needs an eighth decision to keep its range, and every sense sample must be
+  rerun.
+- Bitlines held off the amplifier while it fires. The firing amplifier pulls
+  the low bitline to about 1.0 V through the mux at tt, and precharge puts
+  that charge back on every read.
+- The cut line to one column's 16 read wordline drivers instead of 32, about
+  40 uA.
+- The write driver above the amplifier instead of below it, which shortens
+  wd_bl and wd_blb from about 16 fF, about 40 uA.
+
+The row stays open in signoff/pending with the figure of the CI run.
