@@ -59,7 +59,8 @@ drive cut_n, which ends the read wordline at its driver's first stage, 23 ps
 after sae at tt and at sf_hot (wordline_cut_ps, access bench). In robust mode the replica bitline gets
 a second segment of eight cell loads, so sae comes later and the split is
 larger. Each sense amplifier sets an SR latch that holds dout until the next
-read, and a short clamp holds its inputs at vdd while sae falls. At the
+read, and a short clamp holds its inputs at vdd while sae falls. One
+one-shot in the replica times the 16 clamps through clamp_n. At the
 falling edge of clk the enable falls, and precharge and the write enable
 return only after a dummy copy of the write wordline is off, so precharge
 never overlaps an open wordline (precharge_overlap_ps). Between writes the
@@ -88,9 +89,11 @@ ramp with reset asserted is covered by rw250.
 layout/ilm_column.tcl draws one column of a slice in Magic from the kit's
 device generators (`make layout`, which writes build/gds/): the DICE cell,
 the eight-row stack, precharge, both mux legs, the write driver and the
-sense amplifier, assembled as ilm_column (15.3 x 126.3 um). The sense
+sense amplifier, assembled as ilm_column (15.1 x 103.5 um). The sense
 amplifier's input pair (A B B A fingers), latch pairs and clamps are
-interdigitated with a shorted dummy at each end. signoff/column.toml holds
+interdigitated with a shorted dummy at each end. It has a placement of its
+own, with one channel of tracks shared by each two rows, so that its nodes
+stay short (14.9 x 38 um, doc/notes/column_layout.rst). signoff/column.toml holds
 the six cells to zero DRC errors in KLayout and Magic and an LVS match,
 extracts capacitance only, and judges the column's own read split at sae
 (benches/column.sp) at the five corners. Its planted fault (the via of one
@@ -105,12 +108,13 @@ pass over) on metal4. Odd rows are flipped, so neighbours share their rails.
 
 | Figure | Value | Source |
 |---|---|---|
-| column size | 15.3 x 126.3 um | layout |
+| column size | 15.1 x 103.5 um | layout |
 | cell size | 7.65 x 4.4 um | layout |
 | least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, column layout |
 | bitline wire of the column (bl0, blb0) | 19.4, 18.9 fF | extracted ilm_column |
-| sense amplifier inputs (sa_bl, sa_blb) | 9.0, 10.1 fF | extracted ilm_column |
-| sae inside one column | 19.7 fF | extracted ilm_column |
+| sense amplifier inputs (sa_bl, sa_blb) | 7.4, 7.6 fF | extracted ilm_column |
+| sense amplifier latch nodes (set_n, reset_n) | 11.8, 11.7 fF | extracted ilm_column |
+| sae, clamp_n inside one column | 3.9, 1.6 fF | extracted ilm_column |
 | wordline wire a row (rwl, wwl; pass-over rwlx, wwlx) | 2.64, 2.76; 1.35, 1.07 to 1.36 fF | extracted ilm_column |
 
 Wire figures are each net's total extracted capacitance, coupling included.
