@@ -291,29 +291,30 @@ to 1.297 mA (doc/notes/supply_current.rst).
 
 `make crossings` runs each block's shortest bench, and the access bench, at
 ss, 1.98 V, -40 C and at ff, 1.62 V, 125 C, outside CI. The figures below
-are from its run of 24 December 2026 on the circuits of commit fc7b153 (the
-extracted column, nominal), beside the worst of the five corners above.
+are from its run of 24 December 2026 on the circuits of this change (the
+redrawn sense amplifier, the shared clamp one-shot and the 9/4.5 um sae
+driver, extracted column, nominal).
 
 | Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C |
 |---|---|---|
 | race margin, ns | 0.356 | 0.788 |
-| fast access, ns | 2.18 | 2.64 |
-| fast split, access bench, mV | 256 | 175 |
-| robust split, mV | 367 | 246 |
-| wordline cut after sae, ps | 12 | 32 |
+| fast access, ns | 2.07 | 2.50 |
+| fast split, access bench, mV | 285 | 174 |
+| robust split, mV | 398 | 247 |
+| wordline cut after sae, ps | 5 | 41 |
 | precharge overlap, ps | 0 | 0 |
-| write driver idle drop, mV | 83 | 49 |
+| write driver idle drop, mV | 63 | 44 |
 | cells flipped by a node strike in hold | 0 | 0 |
 | pair strike threshold, fC | 23.8 | 20.7 |
 | bitline strike threshold in hold, fC | 3,461 | 5,979 |
-| sense bench split, read 0 / read 1, mV | 376 / 347 | 267 / 227 |
-| sense-amplifier input above vdd, mV | 73 | 64 |
+| sense bench split, read 0 / read 1, mV | 380 / 369 | 262 / 235 |
+| sense-amplifier input above vdd, mV | 75 | 61 |
 | start checks (access, race, sense, strike benches) | all | all |
 
 Nothing missed a row at the crossings. The closest are the race margin at
 ss, 1.98 V (0.356 ns against the 0.3 ns row) and the robust split at ff,
-1.62 V (246 mV against 200 mV, 281 mV before the replica's detector was
-widened). The stretch row access_fast_typical (2.2 ns, a tt row) is not
+1.62 V (247 mV against 200 mV). With the sae driver at 10/5 um that split
+was 215 mV, so the driver went to 9/4.5 um (doc/notes/supply_current.rst). The stretch row access_fast_typical (2.2 ns, a tt row) is not
 judged there.
 
 Earlier costs, for comparison with the bench costs above: the last CI run
