@@ -62,8 +62,9 @@ xb_sae sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
 cw_sae sae vss 150f
 
 * Input clamp: clamp_n low for 0.35 ns from each fall of sae, as the replica's one-shot
-* gives in the macro, through the same buffer as sae. cw_clamp_n is the other 15 amplifiers'
-* clamp gates (2 x 3 um each) and their wiring in the columns, and the run across the array.
+* gives in the macro, through the same buffer as sae. cw_clamp_n stands for the other 15
+* amplifiers' clamp gates (2 x 3 um each), their wiring in the columns and the run across the
+* array, about 0.25 pF, taken high; it only sets how fast the clamp comes on.
 vclamp clamp_src 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.6e-09 0 4.85e-09 0 4.95e-09 {vdd}
 + 9.5e-09 {vdd} 9.6e-09 0 9.85e-09 0 9.95e-09 {vdd})
 xb_clamp clamp_src vss vss vdd vdd clamp_n sky130_fd_sc_hd__buf_16

@@ -70,7 +70,7 @@ xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 p
 * clamp_n is low from sae's fall for the delay of k1 to k3, about 0.35 ns at tt, and
 * high while sae is high, so the clamps play no part in a decision. One here instead of
 * one in each amplifier saves the 16 copies' internal nodes (doc/notes/supply_current.rst).
-* k1 is minimum so that sae_n, which drives the 15 um sae stage, hardly sees it; k2 and
+* k1 is minimum so that sae_n, which drives the sae stage, hardly sees it; k2 and
 * k3 are long-channel for the pulse's length.
 xp_k1 k1 sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_k1 k1 sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,7 +84,7 @@ xp_kb clamp_x k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xn_ka clamp_x sae_n kmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_kb kmid k3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * driver of clamp_n: 32 clamp gates of 3 um, their wiring in the columns and the run
-* across the array, about 0.45 pF. The NMOS turns the clamps on with sae's fall; the
+* across the array, about 0.25 pF. The NMOS turns the clamps on with sae's fall; the
 * PMOS only has to turn them off before the next read.
 xp_kc clamp_b clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kc clamp_b clamp_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -233,5 +233,8 @@ signoff/pending until their fix lands.
        six-decision search was tried and failed at ss_cold, whose offset
        mean is -15 mV. The planted robust-switch fault is aimed at a new
        short replica bench (about 10 s a run) instead of the access bench
-       (about 4 minutes). The whole-macro decks were not cut.
+       (about 4 minutes). The whole-macro decks were not cut. CI took 70
+       minutes on fc7b153. The run of 4d12419 took 85 minutes with decks
+       no larger (the race bench, unchanged, ran 30% slower), so the
+       75-minute bound is not shown by that run.
      - README, bench costs and CI time

@@ -76,6 +76,17 @@ proc label_at {text layer x y} {
     label $text c $layer
 }
 
+# ports numbered in the order given, on labels already drawn
+proc make_ports {names} {
+    set i 1
+    foreach n $names {
+        select clear
+        findlabel $n
+        port make $i
+        incr i
+    }
+}
+
 # ---------------------------------------------------------------- ilm_dice
 # Four node columns n0 n1 n2 n3 along the wordline, so each pair (n0 n2,
 # n1 n3) is one column apart. A column holds the node's pull-down, access
@@ -209,13 +220,7 @@ proc draw_dice {} {
     label_at vss m1 0.2 0
     label_at vdd m1 0.2 $H
 
-    set i 1
-    foreach p {bl blb rwl wwl vdd vss} {
-        select clear
-        findlabel $p
-        port make $i
-        incr i
-    }
+    make_ports {bl blb rwl wwl vdd vss}
     save ilm_dice
     puts "ilm_dice drawn"
 }
@@ -412,6 +417,60 @@ proc ordered {nets first} {
     return $out
 }
 
+# One row of devices and taps at its x positions, gates toward the channel
+# above when up. Fills far (the diffusion contact row away from the gates),
+# gate and tapy for the straps. With tie, a dummy's gate is tied to its source
+# in metal1, so it needs no rail track on the gate side.
+proc place_row {r kind up items xs e y0 y1 width tie} {
+    upvar 1 far far gate gate tapy tapy k k
+    set side [expr {$up ? "top" : "bottom"}]
+    set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
+    set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+    foreach item $items x $xs {
+        switch [lindex $item 0] {
+            space continue
+            tap {
+                set yt [expr {$up ? $y0 + 0.345 : $y1 - 0.345}]
+                if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
+                set tapy($r,$x) $yt
+                continue
+            }
+            dummy {
+                lassign $item - w l
+                set name xdummy$k
+            }
+            default { lassign $item name w l }
+        }
+        incr k
+        place [finger $fet $w $l $side] $x [expr {$up ? $e - $w / 2. : $e + $w / 2.}] $name
+        set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
+        set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
+        if {$tie && [lindex $item 0] eq "dummy"} {
+            set xsource [expr {$x - [sd_offset $l]}]
+            mcon $x $gate($r,$x)
+            vwire m1 $xsource $far($r,$x) $gate($r,$x) 0.23
+            hwire m1 $gate($r,$x) $xsource $x 0.29
+        }
+    }
+    if {$kind eq "p"} {
+        rect nwell 0 [expr {$y0 - 0.2}] $width [expr {$y1 + 0.2}]
+    }
+}
+
+proc finish_block {cell width height} {
+    global blockport
+    set blockport($cell,size) [list $width $height]
+    save $cell
+    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+}
+
+# metal1 strap from a device terminal up or down to its track
+proc strap {x ydevice ytrack contact} {
+    if {$contact} { mcon $x $ydevice }
+    vwire m1 $x $ydevice $ytrack 0.23
+    via1 $x $ytrack
+}
+
 # Row items: {name w l gate source drain}, {dummy w l} or {tap}. A dummy has
 # gate, source and drain on the rail, so LVS drops it.
 proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
@@ -599,34 +658,7 @@ proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
     set k 0
     for {set r 0} {$r < $nrows} {incr r} {
         lassign [lindex $rows $r] kind items
-        set up $row($r,up)
-        set side [expr {$up ? "top" : "bottom"}]
-        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
-        set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
-        set e $row($r,edge)
-        foreach item $items x $row($r,xs) {
-            if {[lindex $item 0] eq "tap"} {
-                set yt [expr {$up ? $row($r,y0) + 0.345 : $row($r,y1) - 0.345}]
-                if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
-                set tapy($r,$x) $yt
-                continue
-            }
-            if {[lindex $item 0] eq "dummy"} {
-                lassign $item - w l
-                set name xdummy$k
-            } else {
-                lassign $item name w l
-            }
-            incr k
-            set dev [finger $fet $w $l $side]
-            set yc [expr {$up ? $e - $w / 2. : $e + $w / 2.}]
-            place $dev $x $yc $name
-            set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
-            set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
-        }
-        if {$kind eq "p"} {
-            rect nwell 0 [expr {$row($r,y0) - 0.2}] $width [expr {$row($r,y1) + 0.2}]
-        }
+        place_row $r $kind $row($r,up) $items $row($r,xs) $row($r,edge) $row($r,y0) $row($r,y1) $width 0
     }
 
     # straps from each terminal to its track
@@ -636,20 +668,10 @@ proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
                 lassign $t n x what xc
                 set yt $ytrack($r,$s,$n)
                 switch $what {
-                    tap {
-                        set yd [lindex [array get tapy "$r,$x"] 1]
-                    }
-                    sd {
-                        set yd $far($r,$xc)
-                        mcon $x $yd
-                    }
-                    gate {
-                        set yd $gate($r,$x)
-                        mcon $x $yd
-                    }
+                    tap { strap $x $tapy($r,$x) $yt 0 }
+                    sd { strap $x $far($r,$xc) $yt 1 }
+                    gate { strap $x $gate($r,$x) $yt 1 }
                 }
-                vwire m1 $x $yd $yt 0.23
-                via1 $x $yt
                 lappend span($r,$s,$n) $x
             }
         }
@@ -679,20 +701,14 @@ proc draw_block {cell rows ports {first {}} {orders {}} {bottom {}}} {
         }
     }
 
-    set i 1
     foreach n $ports {
         set xm [dict get $column $n]
         set yp [expr {$n in $bottom ? -0.5 : $height + 0.5}]
         label_at $n m3 $xm $yp
         set blockport($cell,$n) [list $xm $yp]
-        select clear
-        findlabel $n
-        port make $i
-        incr i
     }
-    set blockport($cell,size) [list $width $height]
-    save $cell
-    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+    make_ports $ports
+    finish_block $cell $width $height
 }
 
 # ---------------------------------------------------------------- ilm_wdriver
@@ -913,40 +929,7 @@ proc draw_rows {cell width rows orders columns ports pairs} {
     set k 0
     for {set r 0} {$r < $nrows} {incr r} {
         lassign [lindex $rows $r] kind gates items
-        set up $row($r,up)
-        set side [expr {$up ? "top" : "bottom"}]
-        set fet [expr {$kind eq "n" ? "nfet" : "pfet"}]
-        set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
-        set e $row($r,edge)
-        foreach item $items x $row($r,xs) {
-            switch [lindex $item 0] {
-                space continue
-                tap {
-                    set yt [expr {$up ? $row($r,y0) + 0.345 : $row($r,y1) - 0.345}]
-                    if {$kind eq "n"} { tap psd psc $x $yt } else { tap nsd nsc $x $yt }
-                    set tapy($r,$x) $yt
-                    continue
-                }
-                dummy {
-                    lassign $item - w l
-                    set name xdummy$k
-                }
-                default { lassign $item name w l }
-            }
-            incr k
-            place [finger $fet $w $l $side] $x [expr {$up ? $e - $w / 2. : $e + $w / 2.}] $name
-            set far($r,$x) [expr {$up ? $e - $w + 0.12 : $e + $w - 0.12}]
-            set gate($r,$x) [expr {$up ? $e + $gpc : $e - $gpc}]
-            if {[lindex $item 0] eq "dummy"} {
-                set xs [expr {$x - [sd_offset $l]}]
-                mcon $x $gate($r,$x)
-                vwire m1 $xs $far($r,$x) $gate($r,$x) 0.23
-                hwire m1 $gate($r,$x) $xs $x 0.29
-            }
-        }
-        if {$kind eq "p"} {
-            rect nwell 0 [expr {$row($r,y0) - 0.2}] $width [expr {$row($r,y1) + 0.2}]
-        }
+        place_row $r $kind $row($r,up) $items $row($r,xs) $row($r,edge) $row($r,y0) $row($r,y1) $width 1
     }
 
     # straps to the tracks
@@ -955,18 +938,10 @@ proc draw_rows {cell width rows orders columns ports pairs} {
             lassign $t n x side what r xc i
             set yt $yslot($c,$i)
             switch $what {
-                tap { set yd $tapy($r,$x) }
-                sd {
-                    set yd $far($r,$xc)
-                    mcon $x $yd
-                }
-                gate {
-                    set yd $gate($r,$x)
-                    mcon $x $yd
-                }
+                tap { strap $x $tapy($r,$x) $yt 0 }
+                sd { strap $x $far($r,$xc) $yt 1 }
+                gate { strap $x $gate($r,$x) $yt 1 }
             }
-            vwire m1 $x $yd $yt 0.23
-            via1 $x $yt
         }
 
         # straps of one net that land side by side on a track are joined,
@@ -994,7 +969,6 @@ proc draw_rows {cell width rows orders columns ports pairs} {
             }
         }
     }
-    set i 1
     foreach {n edge} $ports {
         set xm [expr {0.6 + [dict get $columns $n] * $m3(pitch)}]
         switch $edge {
@@ -1011,16 +985,13 @@ proc draw_rows {cell width rows orders columns ports pairs} {
         set hi [tcl::mathfunc::max {*}$ycol($n)]
         if {$hi - $lo < 0.3} { pad m3 $xm $lo 0.5 } else { vwire m3 $xm $lo $hi 0.38 }
     }
+    set names {}
     foreach {n edge} $ports {
         label_at $n m3 {*}$blockport($cell,$n)
-        select clear
-        findlabel $n
-        port make $i
-        incr i
+        lappend names $n
     }
-    set blockport($cell,size) [list $width $height]
-    save $cell
-    puts "$cell drawn, [format %.2f $width] x [format %.2f $height] um"
+    make_ports $names
+    finish_block $cell $width $height
 }
 
 # Rows, bottom up: the PMOS and NMOS of the output latch, the set and reset
@@ -1243,13 +1214,7 @@ proc draw_column {} {
     set ports {}
     foreach p {rwl wwl rwlx wwlx} { for {set r 7} {$r >= 0} {incr r -1} { lappend ports $p$r } }
     lappend ports bl1 blb1 pre_n rcol1_n rcol0_n wcol1 wcol0 wen din sae clamp_n dout vdd vss
-    set i 1
-    foreach p $ports {
-        select clear
-        findlabel $p
-        port make $i
-        incr i
-    }
+    make_ports $ports
     save ilm_column
     select top cell
     puts "ilm_column drawn, [box width] x [box height] internal units"

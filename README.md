@@ -126,28 +126,29 @@ by scripts/layout_png.py.
 
 ## Results
 
-### CI run of fc7b153, extracted column
+### CI run of 4d12419, extracted column
 
-A clean clone of fc7b153 ran .ci/run with an empty HOME on 23 December 2026:
-70.1 minutes (4,207 s) on this 8-core machine, signoff at -j 5, ending in
+A clean clone of 4d12419 ran .ci/run with an empty HOME on 24 December 2026:
+84.9 minutes (5,095 s) on this 8-core machine, signoff at -j 5, ending in
 SIGNOFF OPEN with every failing row on signoff/pending. signoff/column.toml
 passed (DRC, LVS, extraction, the column's split at five corners and its
 layout fault). In every bench that holds it, column 0 of each slice is the
 extracted ilm_column; the other blocks are schematic. Figures are from that
-run unless a line says otherwise. The same .ci/run on a clean clone of
-162726b, which changes only this README and the reasons in signoff/pending,
-took 4,226 s (70.4 min) and ended the same way.
+run unless a line says otherwise. The later commits change no circuit or
+bench: a refactor of the layout script whose GDS is the same shape for
+shape (KLayout XOR of every layer and label) and whose extraction is the
+same, comments, and this README.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
 | pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
 | rw250_readback (bits) | at least 256 | 256 | tt | met |
-| supply_current | at most 1.2 mA | 2.027 mA | tt | missed, open |
-| access_fast (clock to dout, fast) | at most 4.0 ns | 3.59 ns | ss_cold | met |
-| access_fast_typical (stretch) | at most 2.2 ns | 2.41 ns | tt | missed, open |
-| split_robust | at least 200 mV | 256 mV | sf_hot | met |
-| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 183 mV | sf_hot | met |
+| supply_current | at most 1.2 mA | 1.583 mA | tt | missed, open |
+| access_fast (clock to dout, fast) | at most 4.0 ns | 3.41 ns | ss_cold | met |
+| access_fast_typical (stretch) | at most 2.2 ns | 2.28 ns | tt | missed, open |
+| split_robust | at least 200 mV | 270 mV | sf_hot | met |
+| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 192 mV | sf_hot | met |
 | split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 196 mV | sf_hot | met |
 | strike_hold (cells flipped) | 0 | 0 | every corner | met |
 | strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
@@ -155,18 +156,18 @@ took 4,226 s (70.4 min) and ended the same way.
 | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
 | pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
 | race_margin (project row) | at least 0.3 ns | 0.38 ns | fs_cold | met |
-| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 103 mV | ss_cold | met |
-| wordline_cut_ps (project row) | at most 200 ps | 23 ps | sf_hot | met |
+| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 83 mV | ff_hot | met |
+| wordline_cut_ps (project row) | at most 200 ps | 25 ps | fs_cold | met |
 | precharge_overlap_ps (project row) | at most 0 ps | 0 ps | every corner | met |
-| write_driver_idle (project row) | at most 100 mV | 73 mV | fs_cold | met |
+| write_driver_idle (project row) | at most 100 mV | 58 mV | fs_cold | met |
 | write_driver_release (project row) | at most 0 ps | 0 ps | every corner | met |
-| replica_robust_delay (project row) | at least 15 ps | 29.6 ps | ff_hot | met |
+| replica_robust_delay (project row) | at least 15 ps | 29.3 ps | ff_hot | met |
 | bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
 | start_state_* (project rows) | every cell or check | all | every corner | met |
 
 Both planted faults of ilmdice.toml are caught: the DICE pull-down fault
-flips 3 cells in strike_hold, and the robust-switch fault leaves sae -2.0 to
--0.1 ps later in robust mode than in fast mode (replica_robust_delay). The
+flips 3 cells in strike_hold, and the robust-switch fault leaves sae -2.5 to
+8.4 ps later in robust mode than in fast mode (replica_robust_delay). The
 layout fault of column.toml fails LVS. The rows of the model, the logic
 bench and the flow are not built yet (signoff/pending).
 
@@ -175,32 +176,36 @@ benches nominal, sense bench 30 samples):
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| fast access, ns | 2.41 | 3.59 | 1.95 | 3.06 | 1.87 |
-| fast split, access bench, mV | 209 | 217 | 217 | 179 | 237 |
-| robust split, mV | 302 | 305 | 297 | 256 | 346 |
-| wordline cut after sae, ps | 23 | 9 | 17 | 23 | 23 |
-| write driver idle drop, mV | 66 | 61 | 67 | 59 | 73 |
-| margin read 0 / read 1 (3 sigma), mV | 219 / 230 | 204 / 259 | 241 / 220 | 183 / 196 | 251 / 258 |
-| sense split read 0 / read 1, mean, mV | 319 / 282 | 318 / 291 | 328 / 272 | 275 / 243 | 357 / 314 |
-| sense split, sigma, mV | 26 / 17 | 25 / 15 | 22 / 14 | 23 / 15 | 28 / 19 |
-| sense-amplifier offset, mean / sigma, mV | -6 / 7.8 | -13 / 9.1 | -2 / 8.8 | -6 / 8.1 | -6 / 7.8 |
-| sense-amplifier input over vdd, highest sample, mV | 84 | 103 | 75 | 75 | 91 |
+| fast access, ns | 2.28 | 3.41 | 1.84 | 2.90 | 1.77 |
+| fast split, access bench, mV | 222 | 243 | 223 | 191 | 249 |
+| robust split, mV | 316 | 327 | 304 | 270 | 361 |
+| wordline cut after sae, ps | 23 | -4 | 22 | 24 | 25 |
+| write driver idle drop, mV | 54 | 47 | 56 | 50 | 58 |
+| margin read 0 / read 1 (3 sigma), mV | 225 / 232 | 233 / 260 | 244 / 227 | 192 / 196 | 250 / 261 |
+| sense split read 0 / read 1, mean, mV | 309 / 300 | 316 / 311 | 316 / 293 | 265 / 258 | 344 / 336 |
+| sense split, sigma, mV | 27 / 22 | 25 / 17 | 24 / 19 | 23 / 20 | 30 / 25 |
+| sense-amplifier offset, mean / sigma, mV | -4 / 6.2 | -5 / 5.4 | -2 / 7.3 | -4 / 6.6 | -5 / 6.1 |
+| sense-amplifier input over vdd, highest sample, mV | 72 | 54 | 83 | 65 | 80 |
 | race margin, ns | 0.59 | 0.67 | 0.54 | 0.88 | 0.38 |
-| replica: sae later in robust mode, ps | 44 | 84 | 30 | 50 | 41 |
+| replica: sae later in robust mode, ps | 44 | 75 | 29 | 49 | 40 |
 | bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
 
-The replica's detector was widened from 2 to 3 um for the drawn column,
-which brought the fast split at sf_hot from 204.8 to 179 mV, under the
-200 mV at which robust mode timed as fast mode would still pass
-split_robust (doc/notes/replica_length.rst, fourth attempt). The sense
-bench's splits are larger than the access bench's fast split: its read
-follows the replica at the same corner but in a one-column deck, and the
-margin rows are judged there. The offset is wider on the drawn amplifier
-than on the schematic (sigma 7.8 to 9.1 mV against 5.4 to 6.5 mV) and its
-mean at ss_cold is -13 mV.
+Since the previous landing the 16 sense amplifiers share one clamp one-shot
+in the replica, and the amplifier is redrawn 38 um tall instead of 61 um
+(doc/notes/supply_current.rst, doc/notes/column_layout.rst). sae has less
+load, so its driver's last stage went from 20/10 to 9/4.5 um to keep the
+replica's trim: the fast split at sf_hot is 191 mV, under the 200 mV at
+which robust mode timed as fast mode would still pass split_robust. The
+redrawn amplifier's offset is narrower (sigma 5.4 to 7.3 mV against 7.8 to
+9.1 mV, mean -5 mV at ss_cold against -13 mV), and the fast access at tt
+fell from 2.41 to 2.28 ns. At ss_cold the read wordline now falls 4 ps
+before sae reaches its midpoint, since sae rises more slowly; the split has
+stopped growing by then. The sense bench's splits are larger than the
+access bench's fast split: its read follows the replica at the same corner
+but in a one-column deck, and the margin rows are judged there.
 
-The supply current is open: the drawn column's wiring roughly doubles what
-the columns draw (doc/notes/supply_current.rst).
+The supply current is open at 1.583 mA after three recorded attempts. Its
+split by block and the next candidates are in doc/notes/supply_current.rst.
 
 ### Bench costs
 
@@ -212,23 +217,26 @@ sample of the run; peak memory is the largest resident size sampled every
 
 | Bench | Runs in CI | Time a run | Sum | Peak memory |
 |---|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 1,197 to 1,401 s (20 to 23 min) | 216 min | 4.42 GB |
-| access | 5 | 194 to 230 s | 18 min | 4.37 GB |
-| rw250 | 1 (tt only) | 734 s | 12 min | 4.37 GB |
-| sense | 150 | 24.5 to 56 s | 83 min | 1.04 GB |
-| race | 5 | 22 to 28 s | 2 min | 1.09 GB |
-| replica | 5, and 5 more for the planted fault | 6 to 7 s | 1 min | 0.79 GB |
-| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 2 min | 0.23 GB |
-| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | under 10 s | under 1 min | 0.54 GB |
+| pattern_cb, pattern_inv | 10 | 1,325 to 1,745 s (22 to 29 min) | 252 min | 4.33 GB |
+| access | 5 | 211 to 258 s | 19 min | 4.28 GB |
+| rw250 | 1 (tt only) | 822 s | 14 min | 4.27 GB |
+| sense | 150 | 31.5 to 69 s | 113 min | 1.03 GB |
+| race | 5 | 31 to 38 s | 3 min | 1.09 GB |
+| replica | 5, and 5 more for the planted fault | 7 to 12 s | 1 min | 0.79 GB |
+| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1 min | 0.23 GB |
+| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | under 10 s | under 1 min | 0.56 GB |
 
-About 340 run-minutes in all. The specification table took 4,147 s and the
-planted faults 26 s. Against the unfinished CI run of 83cf20b, which ran
-past 120 minutes, the sense bench's idle loads are now one copy each with
-their line current mirrored (doc/notes/sense_bench_cost.rst), and the
-robust-switch fault is aimed at the short replica bench instead of five
-access runs. The whole-macro runs are now two thirds of the cost: the two
-pattern benches alone hold five cores for about 47 minutes. On a 2-core
-machine this CI would take about 175 minutes, over its limit.
+About 405 run-minutes in all. The specification table took 5,022 s and the
+planted faults 32 s. That is 15 minutes more than the run of fc7b153
+(70.1 min, 340 run-minutes), and over the 75 minutes this machine should
+take. The decks did not grow: the extracted column has 164 devices against
+172, and a nominal sense run at tt takes as many steps as before (3,715
+time points and 14,267 iterations against 3,755 and 14,381). The race bench,
+whose circuits did not change, took 31 to 38 s a run against 22 to 28 s, so
+this run found the machine about 30% slower, which is within the spread of
+wall times seen here. The whole-macro runs are two thirds of the cost: the
+two pattern benches alone hold five cores for about 50 minutes. On a 2-core
+machine this CI would take about 205 minutes, over its limit.
 
 ### Earlier CI run, schematic column
 
