@@ -147,8 +147,8 @@ At 10/5 um the access bench gave a robust split of 215 mV at ff, 1.62 V,
 125 C, against 246 mV before, and 161 mV fast at sf_hot. The last stage is
 now 9/4.5 um: 246 mV robust at that crossing, and 191 mV fast and 270 mV
 robust at sf_hot, which keeps the fast split at sf_hot under the 200 mV the
-replica is trimmed to. The supply current of this trim is in the README,
-from the CI run.
+replica is trimmed to. With it rw250 at tt draws 1.583 mA (CI run of
+4d12419, 24 December 2026).
 
 What is left
 ------------
@@ -158,7 +158,7 @@ attempts, and no single block holds that much. The output latches and dout
 toggle on every read in rw250, which takes roughly 0.2 mA that no change of
 the read path removes. The next candidates, each estimated from its loads:
 
-- A smaller amplifier. The fast margin rows are met by about 140 mV, so the
+- A smaller amplifier. The fast margin rows are met by about 150 mV, so the
   input pair (8/0.3 um) and the NMOS latch could be halved, about 0.1 mA.
   The offset sigma would rise by about 1.4 times, so the offset search
   needs an eighth decision to keep its range, and every sense sample must be
