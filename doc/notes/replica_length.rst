@@ -103,3 +103,24 @@ as the third attempt set it, because one load less moved the split by only
 3 mV. The planted fault now reads 179 mV in robust mode, 21 mV under the
 specification's 200 mV. The figures of every corner after the change, from
 the CI run, are in the README.
+
+The sae stage as part of the trim
+---------------------------------
+
+The split is taken when sae crosses vdd/2, so the sae driver's last stage
+sets it as much as the detector does. When the clamp one-shot moved into the
+replica and the sense amplifier was redrawn, sae lost most of its load
+(supply_current.rst), and with the old 20/10 um stage it crossed about 45 ps
+earlier. The stage went to 9/4.5 um. Access bench, nominal, 24 December
+2026 (mV):
+
+==============================  ============  ==============  ================
+sae stage                       fast, sf_hot  robust, sf_hot  robust, ff 1.62 V
+==============================  ============  ==============  ================
+20/10 um, old amplifier         179           256             246
+10/5 um, redrawn amplifier      161           238             215
+9/4.5 um, redrawn amplifier     191           270             247
+==============================  ============  ==============  ================
+
+9/4.5 um keeps the fast split at sf_hot under 200 mV and gives the robust
+split at the ff 1.62 V crossing back its old margin.
