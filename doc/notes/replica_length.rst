@@ -111,8 +111,9 @@ The split is taken when sae crosses vdd/2, so the sae driver's last stage
 sets it as much as the detector does. When the clamp one-shot moved into the
 replica and the sense amplifier was redrawn, sae lost most of its load
 (supply_current.rst), and with the old 20/10 um stage it crossed about 45 ps
-earlier. The stage went to 9/4.5 um. Access bench, nominal, 24 December
-2026 (mV):
+earlier. The stage went to 9/4.5 um. Access bench, nominal, in mV; the
+first row is from the CI run of fc7b153 and its crossings run, the others
+from signoff sim on 24 December 2026:
 
 ==============================  ============  ==============  ================
 sae stage                       fast, sf_hot  robust, sf_hot  robust, ff 1.62 V
