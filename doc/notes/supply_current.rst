@@ -145,7 +145,7 @@ same deck. Per read the amplifiers now draw about 0.22 pC each.
 
 At 10/5 um the access bench gave a robust split of 215 mV at ff, 1.62 V,
 125 C, against 246 mV before, and 161 mV fast at sf_hot. The last stage is
-now 9/4.5 um: 246 mV robust at that crossing, and 191 mV fast and 270 mV
+now 9/4.5 um: 247 mV robust at that crossing, and 191 mV fast and 270 mV
 robust at sf_hot, which keeps the fast split at sf_hot under the 200 mV the
 replica is trimmed to. With it rw250 at tt draws 1.583 mA (CI run of
 4d12419, 24 December 2026).
@@ -155,14 +155,14 @@ What is left
 
 The specification's 1.2 mA is still 0.38 mA away after these three
 attempts, and no single block holds that much. The output latches and dout
-toggle on every read in rw250, which takes roughly 0.2 mA that no change of
-the read path removes. The next candidates, each estimated from its loads:
+toggle on every read in rw250, which by their loads takes roughly 0.2 mA
+that no change of the read path removes. The next candidates, each estimated from its loads:
 
 - A smaller amplifier. The fast margin rows are met by about 150 mV, so the
   input pair (8/0.3 um) and the NMOS latch could be halved, about 0.1 mA.
-  The offset sigma would rise by about 1.4 times, so the offset search
-  needs an eighth decision to keep its range, and every sense sample must be
-  rerun.
+  The offset sigma would rise by about 1.4 times, to about 10 mV, so the
+  offset search may need an eighth decision to keep its range, and every
+  sense sample must be rerun.
 - Bitlines held off the amplifier while it fires. The firing amplifier pulls
   the low bitline to about 1.0 V through the mux at tt, and precharge puts
   that charge back on every read.
