@@ -234,7 +234,7 @@ signoff/pending until their fix lands.
        mean is -15 mV. The planted robust-switch fault is aimed at a new
        short replica bench (about 10 s a run) instead of the access bench
        (about 4 minutes). The whole-macro decks were not cut. CI took 70
-       minutes on fc7b153. The run of 4d12419 took 85 minutes with decks
-       no larger (the race bench, unchanged, ran 30% slower), so the
-       75-minute bound is not shown by that run.
+       minutes on fc7b153, and 70.1 minutes on 1b8f54c with the redrawn
+       amplifier. A run of 4d12419, with the same decks, took 85 minutes,
+       every bench 15 to 40% slower, the unchanged race bench too.
      - README, bench costs and CI time

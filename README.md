@@ -126,18 +126,20 @@ by scripts/layout_png.py.
 
 ## Results
 
-### CI run of 4d12419, extracted column
+### CI run of 1b8f54c, extracted column
 
-A clean clone of 4d12419 ran .ci/run with an empty HOME on 24 December 2026:
-84.9 minutes (5,095 s) on this 8-core machine, signoff at -j 5, ending in
+A clean clone of 1b8f54c ran .ci/run with an empty HOME on 24 December 2026:
+70.1 minutes (4,205 s) on this 8-core machine, signoff at -j 5, ending in
 SIGNOFF OPEN with every failing row on signoff/pending. signoff/column.toml
 passed (DRC, LVS, extraction, the column's split at five corners and its
 layout fault). In every bench that holds it, column 0 of each slice is the
 extracted ilm_column; the other blocks are schematic. Figures are from that
-run unless a line says otherwise. The later commits change no circuit or
-bench: a refactor of the layout script whose GDS is the same shape for
-shape (KLayout XOR of every layer and label) and whose extraction is the
-same, comments, and this README.
+run unless a line says otherwise. An earlier .ci/run on a clean clone of
+4d12419, whose circuits, benches and GDS are the same (1b8f54c adds a
+refactor of the layout script whose GDS is identical shape for shape by a
+KLayout XOR of every layer and label, comments, this README and the reasons
+in signoff/pending), gave the same figures and took 84.9 minutes. The later
+commits change only the notes in doc/.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -217,26 +219,25 @@ sample of the run; peak memory is the largest resident size sampled every
 
 | Bench | Runs in CI | Time a run | Sum | Peak memory |
 |---|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 1,325 to 1,745 s (22 to 29 min) | 252 min | 4.33 GB |
-| access | 5 | 211 to 258 s | 19 min | 4.28 GB |
-| rw250 | 1 (tt only) | 822 s | 14 min | 4.27 GB |
-| sense | 150 | 31.5 to 69 s | 113 min | 1.03 GB |
-| race | 5 | 31 to 38 s | 3 min | 1.09 GB |
-| replica | 5, and 5 more for the planted fault | 7 to 12 s | 1 min | 0.79 GB |
+| pattern_cb, pattern_inv | 10 | 1,183 to 1,442 s (20 to 24 min) | 220 min | 4.33 GB |
+| access | 5 | 187 to 216 s | 17 min | 4.28 GB |
+| rw250 | 1 (tt only) | 720 s | 12 min | 4.27 GB |
+| sense | 150 | 23 to 45 s | 79 min | 1.03 GB |
+| race | 5 | 30 to 35 s | 3 min | 1.09 GB |
+| replica | 5, and 5 more for the planted fault | 6 to 7 s | 1 min | 0.79 GB |
 | seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1 min | 0.23 GB |
 | column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | under 10 s | under 1 min | 0.56 GB |
 
-About 405 run-minutes in all. The specification table took 5,022 s and the
-planted faults 32 s. That is 15 minutes more than the run of fc7b153
-(70.1 min, 340 run-minutes), and over the 75 minutes this machine should
-take. The decks did not grow: the extracted column has 164 devices against
-172, and a nominal sense run at tt takes as many steps as before (3,715
-time points and 14,267 iterations against 3,755 and 14,381). The race bench,
-whose circuits did not change, took 31 to 38 s a run against 22 to 28 s, so
-this run found the machine about 30% slower, which is within the spread of
-wall times seen here. The whole-macro runs are two thirds of the cost: the
-two pattern benches alone hold five cores for about 50 minutes. On a 2-core
-machine this CI would take about 205 minutes, over its limit.
+About 332 run-minutes in all. The specification table took 4,150 s and the
+planted faults 24 s. The run of 4d12419 took 84.9 minutes and about 405
+run-minutes for the same decks: every bench ran 15 to 40% slower, the race
+bench too, whose circuits did not change, which is within the spread of
+wall times seen here. The decks did not grow against fc7b153 (70.1 min):
+the extracted column has 164 devices against 172, and a nominal sense run at
+tt takes as many steps as before (3,715 time points and 14,267 iterations
+against 3,755 and 14,381). The whole-macro runs are two thirds of the cost:
+the two pattern benches alone hold five cores for about 45 minutes. On a
+2-core machine this CI would take about 170 minutes, over its limit.
 
 ### Earlier CI run, schematic column
 
