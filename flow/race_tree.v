@@ -1,4 +1,4 @@
-// Written by hand from the race bench's clock tree (clkbuf_4, two clkbuf_8, 30 dfrtp_1)
+// The race bench's clock tree and flip-flops (clkbuf_4, two clkbuf_8, 30 dfrtp_1), for OpenSTA
 module race_tree (clk, rst_n, d, ra2, ra1, ra0, ra2_n, ra1_n, ra0_n, rcol1_n, rcol0_n);
     input clk, rst_n, d;
     output ra2, ra1, ra0, ra2_n, ra1_n, ra0_n, rcol1_n, rcol0_n;
