@@ -8,3 +8,6 @@ mkdir -p "$out"
 # self-checking bench around the model
 iverilog -g2012 -Wall -o "$out/logic_tb.vvp" rtl/ilm_sequencer.sv model/ilmdice_model.sv tb/ilmdice_logic_tb.sv
 vvp -n "$out/logic_tb.vvp"
+
+# reset test of the sequencer alone
+RESET_TEST_WORK="$out" tb/reset_test.sh
