@@ -18,7 +18,7 @@ xbuf_ra0_n ra0_n_in vss vss vdd vdd ra0_n_d sky130_fd_sc_hd__buf_1
 
 * address bit 0, the column, changes with it: column 0, then 1, then 0
 xbuf_rc0 ra0_in vss vss vdd vdd rcol0_n_d sky130_fd_sc_hd__buf_1
-xbuf_rc1 ra0_n_in vss vss vdd vdd rcol1_n_d sky130_fd_sc_hd__buf_1
+xbuf_rc1 ra0_in vss vss vdd vdd rcol1_n_d sky130_fd_sc_hd__buf_1
 
 * ilm_ctrl inputs: a read in every cycle, so that the enable alone times wle
 vrd rd_in 0 {vdd}
@@ -52,7 +52,10 @@ xb_ra1_n ra1_n_q vss vss vdd vdd ra1_n sky130_fd_sc_hd__buf_6
 xb_ra0_n ra0_n_q vss vss vdd vdd ra0_n sky130_fd_sc_hd__buf_6
 
 * read column select flops and buffers, as in the sequencer
-xff_rc1 ck_a rcol1_n_d vdd vss vss vdd vdd rcol1_n_q sky130_fd_sc_hd__dfrtp_1
+* rcol_n[1] resets to 1, and the flow builds it as a reset flop and an inverter rather
+* than a set flop, which is 0.4 ns slower at ss_n40C_1v60
+xff_rc1 ck_a rcol1_n_d vdd vss vss vdd vdd rcol1_ff sky130_fd_sc_hd__dfrtp_1
+xinv_rc1 rcol1_ff vss vss vdd vdd rcol1_n_q sky130_fd_sc_hd__inv_2
 xff_rc0 ck_a rcol0_n_d vdd vss vss vdd vdd rcol0_n_q sky130_fd_sc_hd__dfrtp_1
 xb_rcol1_n rcol1_n_q vss vss vdd vdd rcol1_n sky130_fd_sc_hd__buf_8
 xb_rcol0_n rcol0_n_q vss vss vdd vdd rcol0_n sky130_fd_sc_hd__buf_8
