@@ -1,0 +1,151 @@
+// Timed real-number model of the ilmdice macro, for the chip's simulations. The RTL
+// sequencer takes each access at the rising clock edge, a write stores its word when the
+// wordline enable rises, and a read sets dout once the bitline has developed, the sense
+// amplifiers have fired and the output driver has switched. The read split is the cell's
+// read current times the development time over the bitline capacitance, and a split under
+// the sense threshold, a sense enable after the falling clock edge or any unknown input
+// gives X instead of a value.
+`timescale 1ns/1ps
+
+// The parameter delays below are never zero, so the zero-delay lint is off.
+/* verilator lint_off ZERODLY */
+
+module ilmdice_model #(
+    parameter real T_ENABLE_NS         = 1.35,
+    parameter real T_WORDLINE_NS       = 0.12,
+    parameter real T_DEVELOP_FAST_NS   = 0.40,
+    parameter real T_DEVELOP_ROBUST_NS = 0.45,
+    parameter real T_SENSE_NS          = 0.30,
+    parameter real T_OUT_NS            = 0.08,
+    parameter real I_READ_UA           = 45.0,
+    parameter real C_BITLINE_FF        = 60.0,
+    parameter real SENSE_THRESHOLD_MV  = 40.0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic        robust,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout
+);
+
+    logic [2:0]  ra, ra_n;
+    logic [1:0]  wcol, rcol_n;
+    logic        rd, wr, rob;
+    logic [15:0] w;
+
+    ilm_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .robust(robust), .addr(addr), .din(din),
+        .ra(ra), .ra_n(ra_n), .wcol(wcol), .rcol_n(rcol_n), .rd(rd), .wr(wr), .rob(rob), .w(w)
+    );
+
+    // stored words, word 2r + c in row r and column c; unknown until written
+    logic [15:0] word [16];
+
+    // timing of the last read, for the chip's benches and the model bench
+    real t_access_ns;
+    real t_develop_ns;
+    real split_mv;
+
+    real t_rise_ns;
+    real t_fall_ns;
+
+    initial begin
+        for (int i = 0; i < 16; i++)
+            word[i] = 'x;
+        dout = 'x;
+        t_rise_ns = 0.0;
+        t_fall_ns = 0.0;
+        t_access_ns = 0.0;
+        t_develop_ns = 0.0;
+        split_mv = 0.0;
+    end
+
+    // clock edges, and an unknown clock or reset
+    always @(negedge clk)
+        t_fall_ns = $realtime;
+
+    always @(clk, rst_n)
+        if ($isunknown(clk) || $isunknown(rst_n))
+            lose_state();
+
+    task automatic lose_state();
+        dout = 'x;
+        for (int i = 0; i < 16; i++)
+            word[i] = 'x;
+    endtask
+
+    // the selects the sequencer drives can only come in these combinations
+    function automatic logic read_valid();
+        return !$isunknown({ra, ra_n, rcol_n, rob}) && ra_n == ~ra
+            && (rcol_n == 2'b01 || rcol_n == 2'b10);
+    endfunction
+
+    function automatic logic write_valid();
+        return !$isunknown({ra, ra_n, wcol, rcol_n}) && ra_n == ~ra
+            && (rcol_n == 2'b01 || rcol_n == 2'b10) && wcol == ~rcol_n;
+    endfunction
+
+    // one access a rising edge, timed from it
+    always @(posedge clk) begin
+        t_rise_ns = $realtime;
+        if ($isunknown(cs) || (cs && $isunknown(we)) || (cs && we && $isunknown(addr)))
+            lose_state();
+        else if (cs && !we && $isunknown({addr, robust}))
+            dout = 'x;
+        else
+            fork
+                access(t_rise_ns);
+            join_none
+    end
+
+    task automatic access(real start_ns);
+        logic [3:0]  index;
+        logic [15:0] data;
+        real         develop_ns;
+
+        // wordline enable; the sequencer's outputs have settled by now
+        #(T_ENABLE_NS);
+        if ($isunknown({rd, wr}) || (rd && wr)) begin
+            lose_state();
+            return;
+        end
+        index = {ra, rcol_n[1] == 1'b0};
+
+        // write, lost if clk fell before the enable
+        if (wr) begin
+            if (!write_valid())
+                lose_state();
+            else if (t_fall_ns > start_ns)
+                word[index] = 'x;
+            else
+                word[index] = w;
+            return;
+        end
+        if (!rd)
+            return;
+        if (!read_valid()) begin
+            dout = 'x;
+            return;
+        end
+
+        // read: the bitline develops until the sense enable
+        develop_ns = rob ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
+        t_develop_ns = develop_ns;
+        split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
+        #(T_WORDLINE_NS + develop_ns);
+
+        // sense and output. The wordline enable falls with clk, so a sense enable after
+        // that edge has nothing to sense and dout is unknown.
+        if (t_fall_ns > start_ns || split_mv < SENSE_THRESHOLD_MV)
+            data = 'x;
+        else
+            data = word[index];
+        #(T_SENSE_NS + T_OUT_NS);
+        dout = data;
+        t_access_ns = $realtime - start_ns;
+    endtask
+
+endmodule
