@@ -62,8 +62,15 @@ $(LAYOUT_GDS): layout/ilm_column.tcl
 	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
 	test -s $(LAYOUT_GDS)
 
-model logic sheet:
-	@echo "make $@: not built yet; it comes with the model, the logic flow and the datasheet (see signoff/pending)" >&2
+# the timed model's parameters fitted at the five corners, and their table
+model: rtl layout
+	$(SIM) model -j $(JOBS)
+	@mkdir -p build/model
+	python3 scripts/model_table.py build/signoff/ilmdice.sim.model/spec/model > build/model/parameters.md
+	@cat build/model/parameters.md
+
+logic sheet:
+	@echo "make $@: not built yet; it comes with the logic flow and the datasheet (see signoff/pending)" >&2
 	@exit 1
 
 clean:

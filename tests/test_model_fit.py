@@ -136,3 +136,41 @@ def test_harness_takes_the_slower_read_of_each_speed(tmp_path, delay_5, delay_10
 def test_harness_counts_a_read_that_misses_its_cycle(tmp_path):
     found = harness(tmp_path, 2.1, 7.0)
     assert found["read_errors"] > 0
+
+
+# The table of fitted parameters, from the command logs of a run
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_table  # noqa: E402
+
+LOG = (ROOT / "tests" / "cases" / "model_command.log").read_text()
+
+
+def write_logs(folder, logs):
+    for corner, text in logs.items():
+        (folder / corner).mkdir()
+        (folder / corner / "command.log").write_text(text)
+
+
+def test_table_puts_each_corner_in_its_column(tmp_path):
+    logs = {corner: LOG for corner in model_table.CORNERS}
+    logs["sf_hot"] = LOG.replace("i_read_ua = 126.95", "i_read_ua = 104.28")
+    write_logs(tmp_path, logs)
+    lines = model_table.table(tmp_path).splitlines()
+    assert lines[0] == "| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |"
+    assert "| I_READ_UA, uA | 127.0 | 127.0 | 127.0 | 104.3 | 127.0 |" in lines
+    assert "| T_ENABLE_NS, ns | 1.359 | 1.359 | 1.359 | 1.359 | 1.359 |" in lines
+
+
+def test_table_fails_on_a_missing_corner(tmp_path):
+    write_logs(tmp_path, {corner: LOG for corner in model_table.CORNERS[:-1]})
+    with pytest.raises(OSError):
+        model_table.table(tmp_path)
+
+
+def test_table_fails_on_a_garbled_figure(tmp_path):
+    logs = {corner: LOG for corner in model_table.CORNERS}
+    logs["ff_hot"] = LOG.replace("t_out_ns = 0.0662353", "t_out_ns = 0.06.6")
+    write_logs(tmp_path, logs)
+    with pytest.raises(model_fit.BenchError):
+        model_table.table(tmp_path)
