@@ -11,14 +11,15 @@
 /* verilator lint_off ZERODLY */
 
 module ilmdice_model #(
-    parameter real T_ENABLE_NS         = 1.35,
-    parameter real T_WORDLINE_NS       = 0.12,
-    parameter real T_DEVELOP_FAST_NS   = 0.40,
-    parameter real T_DEVELOP_ROBUST_NS = 0.45,
-    parameter real T_SENSE_NS          = 0.30,
-    parameter real T_OUT_NS            = 0.08,
-    parameter real I_READ_UA           = 45.0,
-    parameter real C_BITLINE_FF        = 60.0,
+    parameter real T_ENABLE_NS         = 1.359,
+    parameter real T_WORDLINE_NS       = 0.246,
+    parameter real T_DEVELOP_FAST_NS   = 0.199,
+    parameter real T_DEVELOP_ROBUST_NS = 0.245,
+    parameter real T_SENSE_NS          = 0.420,
+    parameter real T_OUT_NS            = 0.066,
+    parameter real I_READ_UA           = 127.0,
+    parameter real C_BITLINE_FF        = 39.9,
+    // least bitline split that is read, the specification's margin of 40 mV
     parameter real SENSE_THRESHOLD_MV  = 40.0
 ) (
     input  logic        clk,
@@ -67,7 +68,7 @@ module ilmdice_model #(
     always @(negedge clk)
         t_fall_ns = $realtime;
 
-    always @(clk, rst_n)
+    always @(posedge clk or negedge clk or posedge rst_n or negedge rst_n)
         if ($isunknown(clk) || $isunknown(rst_n))
             lose_state();
 
@@ -77,14 +78,17 @@ module ilmdice_model #(
             word[i] = 'x;
     endtask
 
-    // the selects the sequencer drives can only come in these combinations
+    // The selects the sequencer drives can only come in these combinations. Each signal gets
+    // its own $isunknown, because Icarus 13 gives 1 for $isunknown of any concatenation.
     function automatic logic read_valid();
-        return !$isunknown({ra, ra_n, rcol_n, rob}) && ra_n == ~ra
+        return !($isunknown(ra) || $isunknown(ra_n) || $isunknown(rcol_n) || $isunknown(rob))
+            && ra_n == ~ra
             && (rcol_n == 2'b01 || rcol_n == 2'b10);
     endfunction
 
     function automatic logic write_valid();
-        return !$isunknown({ra, ra_n, wcol, rcol_n}) && ra_n == ~ra
+        return !($isunknown(ra) || $isunknown(ra_n) || $isunknown(wcol) || $isunknown(rcol_n))
+            && ra_n == ~ra
             && (rcol_n == 2'b01 || rcol_n == 2'b10) && wcol == ~rcol_n;
     endfunction
 
@@ -93,7 +97,7 @@ module ilmdice_model #(
         t_rise_ns = $realtime;
         if ($isunknown(cs) || (cs && $isunknown(we)) || (cs && we && $isunknown(addr)))
             lose_state();
-        else if (cs && !we && $isunknown({addr, robust}))
+        else if (cs && !we && ($isunknown(addr) || $isunknown(robust)))
             dout = 'x;
         else
             fork
@@ -108,44 +112,36 @@ module ilmdice_model #(
 
         // wordline enable; the sequencer's outputs have settled by now
         #(T_ENABLE_NS);
-        if ($isunknown({rd, wr}) || (rd && wr)) begin
-            lose_state();
-            return;
-        end
         index = {ra, rcol_n[1] == 1'b0};
-
-        // write, lost if clk fell before the enable
-        if (wr) begin
+        if ($isunknown(rd) || $isunknown(wr) || (rd && wr)) begin
+            lose_state();
+        end else if (wr) begin
+            // write, lost if clk fell before the enable; unknown or floating bits are stored as x
             if (!write_valid())
                 lose_state();
             else if (t_fall_ns > start_ns)
                 word[index] = 'x;
             else
-                word[index] = w;
-            return;
-        end
-        if (!rd)
-            return;
-        if (!read_valid()) begin
+                word[index] = w | 16'h0000;
+        end else if (rd && !read_valid()) begin
             dout = 'x;
-            return;
+        end else if (rd) begin
+            // read: the bitline develops until the sense enable
+            develop_ns = rob ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
+            t_develop_ns = develop_ns;
+            split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
+            #(T_WORDLINE_NS + develop_ns);
+
+            // sense and output. The wordline enable falls with clk, so a sense enable after
+            // that edge has nothing to sense and dout is unknown.
+            if (t_fall_ns > start_ns || split_mv < SENSE_THRESHOLD_MV)
+                data = 'x;
+            else
+                data = word[index];
+            #(T_SENSE_NS + T_OUT_NS);
+            dout = data;
+            t_access_ns = $realtime - start_ns;
         end
-
-        // read: the bitline develops until the sense enable
-        develop_ns = rob ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
-        t_develop_ns = develop_ns;
-        split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
-        #(T_WORDLINE_NS + develop_ns);
-
-        // sense and output. The wordline enable falls with clk, so a sense enable after
-        // that edge has nothing to sense and dout is unknown.
-        if (t_fall_ns > start_ns || split_mv < SENSE_THRESHOLD_MV)
-            data = 'x;
-        else
-            data = word[index];
-        #(T_SENSE_NS + T_OUT_NS);
-        dout = data;
-        t_access_ns = $realtime - start_ns;
     endtask
 
 endmodule
