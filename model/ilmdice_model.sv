@@ -1,0 +1,147 @@
+// Timed real-number model of the ilmdice macro, for the chip's simulations. The RTL
+// sequencer takes each access at the rising clock edge, a write stores its word when the
+// wordline enable rises, and a read sets dout once the bitline has developed, the sense
+// amplifiers have fired and the output driver has switched. The read split is the cell's
+// read current times the development time over the bitline capacitance, and a split under
+// the sense threshold, a sense enable after the falling clock edge or any unknown input
+// gives X instead of a value.
+`timescale 1ns/1ps
+
+// The parameter delays below are never zero, so the zero-delay lint is off.
+/* verilator lint_off ZERODLY */
+
+module ilmdice_model #(
+    parameter real T_ENABLE_NS         = 1.359,
+    parameter real T_WORDLINE_NS       = 0.246,
+    parameter real T_DEVELOP_FAST_NS   = 0.199,
+    parameter real T_DEVELOP_ROBUST_NS = 0.245,
+    parameter real T_SENSE_NS          = 0.420,
+    parameter real T_OUT_NS            = 0.066,
+    parameter real I_READ_UA           = 127.0,
+    parameter real C_BITLINE_FF        = 39.9,
+    // least bitline split that is read, the specification's margin of 40 mV
+    parameter real SENSE_THRESHOLD_MV  = 40.0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic        robust,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout
+);
+
+    logic [2:0]  ra, ra_n;
+    logic [1:0]  wcol, rcol_n;
+    logic        rd, wr, rob;
+    logic [15:0] w;
+
+    ilm_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .robust(robust), .addr(addr), .din(din),
+        .ra(ra), .ra_n(ra_n), .wcol(wcol), .rcol_n(rcol_n), .rd(rd), .wr(wr), .rob(rob), .w(w)
+    );
+
+    // stored words, word 2r + c in row r and column c; unknown until written
+    logic [15:0] word [16];
+
+    // timing of the last read, for the chip's benches and the model bench
+    real t_access_ns;
+    real t_develop_ns;
+    real split_mv;
+
+    real t_rise_ns;
+    real t_fall_ns;
+
+    initial begin
+        for (int i = 0; i < 16; i++)
+            word[i] = 'x;
+        dout = 'x;
+        t_rise_ns = 0.0;
+        t_fall_ns = 0.0;
+        t_access_ns = 0.0;
+        t_develop_ns = 0.0;
+        split_mv = 0.0;
+    end
+
+    // clock edges, and an unknown clock or reset
+    always @(negedge clk)
+        t_fall_ns = $realtime;
+
+    always @(posedge clk or negedge clk or posedge rst_n or negedge rst_n)
+        if ($isunknown(clk) || $isunknown(rst_n))
+            lose_state();
+
+    task automatic lose_state();
+        dout = 'x;
+        for (int i = 0; i < 16; i++)
+            word[i] = 'x;
+    endtask
+
+    // The selects the sequencer drives can only come in these combinations. Each signal gets
+    // its own $isunknown, because Icarus 13 gives 1 for $isunknown of any concatenation.
+    function automatic logic read_valid();
+        return !($isunknown(ra) || $isunknown(ra_n) || $isunknown(rcol_n) || $isunknown(rob))
+            && ra_n == ~ra
+            && (rcol_n == 2'b01 || rcol_n == 2'b10);
+    endfunction
+
+    function automatic logic write_valid();
+        return !($isunknown(ra) || $isunknown(ra_n) || $isunknown(wcol) || $isunknown(rcol_n))
+            && ra_n == ~ra
+            && (rcol_n == 2'b01 || rcol_n == 2'b10) && wcol == ~rcol_n;
+    endfunction
+
+    // one access a rising edge, timed from it
+    always @(posedge clk) begin
+        t_rise_ns = $realtime;
+        if ($isunknown(cs) || (cs && $isunknown(we)) || (cs && we && $isunknown(addr)))
+            lose_state();
+        else if (cs && !we && ($isunknown(addr) || $isunknown(robust)))
+            dout = 'x;
+        else
+            fork
+                access(t_rise_ns);
+            join_none
+    end
+
+    task automatic access(real start_ns);
+        logic [3:0]  index;
+        logic [15:0] data;
+        real         develop_ns;
+
+        // wordline enable; the sequencer's outputs have settled by now
+        #(T_ENABLE_NS);
+        index = {ra, rcol_n[1] == 1'b0};
+        if ($isunknown(rd) || $isunknown(wr) || (rd && wr)) begin
+            lose_state();
+        end else if (wr) begin
+            // write, lost if clk fell before the enable; unknown or floating bits are stored as x
+            if (!write_valid())
+                lose_state();
+            else if (t_fall_ns > start_ns)
+                word[index] = 'x;
+            else
+                word[index] = w | 16'h0000;
+        end else if (rd && !read_valid()) begin
+            dout = 'x;
+        end else if (rd) begin
+            // read: the bitline develops until the sense enable
+            develop_ns = rob ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
+            t_develop_ns = develop_ns;
+            split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
+            #(T_WORDLINE_NS + develop_ns);
+
+            // sense and output. The wordline enable falls with clk, so a sense enable after
+            // that edge has nothing to sense and dout is unknown.
+            if (t_fall_ns > start_ns || split_mv < SENSE_THRESHOLD_MV)
+                data = 'x;
+            else
+                data = word[index];
+            #(T_SENSE_NS + T_OUT_NS);
+            dout = data;
+            t_access_ns = $realtime - start_ns;
+        end
+    endtask
+
+endmodule
