@@ -72,10 +72,14 @@ module ilmdice_model #(
         if ($isunknown(clk) || $isunknown(rst_n))
             lose_state();
 
-    task automatic lose_state();
-        dout = 'x;
+    task automatic lose_words();
         for (int i = 0; i < 16; i++)
             word[i] = 'x;
+    endtask
+
+    task automatic lose_state();
+        dout = 'x;
+        lose_words();
     endtask
 
     // The selects the sequencer drives can only come in these combinations. Each signal gets
@@ -92,17 +96,13 @@ module ilmdice_model #(
             && (rcol_n == 2'b01 || rcol_n == 2'b10) && wcol == ~rcol_n;
     endfunction
 
-    // one access a rising edge, timed from it
+    // one access a rising edge, timed from it; the sequencer's flops carry any unknown
+    // input into the selects and enables that the access then finds
     always @(posedge clk) begin
         t_rise_ns = $realtime;
-        if ($isunknown(cs) || (cs && $isunknown(we)) || (cs && we && $isunknown(addr)))
-            lose_state();
-        else if (cs && !we && ($isunknown(addr) || $isunknown(robust)))
-            dout = 'x;
-        else
-            fork
-                access(t_rise_ns);
-            join_none
+        fork
+            access(t_rise_ns);
+        join_none
     end
 
     task automatic access(real start_ns);
@@ -113,28 +113,30 @@ module ilmdice_model #(
         // wordline enable; the sequencer's outputs have settled by now
         #(T_ENABLE_NS);
         index = {ra, rcol_n[1] == 1'b0};
-        if ($isunknown(rd) || $isunknown(wr) || (rd && wr)) begin
-            lose_state();
-        end else if (wr) begin
-            // write, lost if clk fell before the enable; unknown or floating bits are stored as x
-            if (!write_valid())
-                lose_state();
+
+        // write, lost if clk fell before the enable; unknown or floating bits are stored as x.
+        // With an unknown enable or select any word may have been written.
+        if (wr !== 1'b0) begin
+            if (wr !== 1'b1 || !write_valid())
+                lose_words();
             else if (t_fall_ns > start_ns)
                 word[index] = 'x;
             else
                 word[index] = w | 16'h0000;
-        end else if (rd && !read_valid()) begin
-            dout = 'x;
-        end else if (rd) begin
-            // read: the bitline develops until the sense enable
-            develop_ns = rob ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
+        end
+
+        // read: the bitline develops until the sense enable. With an unknown enable, select
+        // or speed, dout is unknown from the earliest moment it could change.
+        if (rd !== 1'b0) begin
+            develop_ns = rob === 1'b1 ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
             t_develop_ns = develop_ns;
             split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
             #(T_WORDLINE_NS + develop_ns);
 
             // sense and output. The wordline enable falls with clk, so a sense enable after
             // that edge has nothing to sense and dout is unknown.
-            if (t_fall_ns > start_ns || split_mv < SENSE_THRESHOLD_MV)
+            if (rd !== 1'b1 || wr !== 1'b0 || !read_valid() || t_fall_ns > start_ns
+                    || split_mv < SENSE_THRESHOLD_MV)
                 data = 'x;
             else
                 data = word[index];
