@@ -100,6 +100,9 @@ istrike_v1n3 vdd xv1n3.n3 pwl(0 0 {first+7*gap} 0 {first+7*gap+edge} {peak} {fir
 .control
 tran 10p 21n
 
+* the first cell of each stored value, for the datasheet's plot
+wrdata seu_hold.txt v(xv0n0.n0) v(xv0n0.n1) v(xv0n0.n2) v(xv0n0.n3) v(xv1n0.n0) v(xv1n0.n1) v(xv1n0.n2) v(xv1n0.n3)
+
 meas tran supply find v(vdd) at=0.5n > /dev/null
 * start: every node at its stored value, precharge on and both bitlines high, just
 * before the first strike
