@@ -8,7 +8,7 @@ BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spac
 
 include mk/rtl.mk
 
-.PHONY: all typ corners crossings mc seu check test benches layout pex model logic sheet clean
+.PHONY: all typ corners crossings mc seu check test benches layout pex model logic sheet fmax clean
 
 all: typ
 
@@ -62,9 +62,29 @@ $(LAYOUT_GDS): layout/ilm_column.tcl
 	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
 	test -s $(LAYOUT_GDS)
 
-model logic sheet:
-	@echo "make $@: not built yet; it comes with the model, the logic flow and the datasheet (see signoff/pending)" >&2
+model logic:
+	@echo "make $@: not built yet; it comes with the model and the logic flow (see signoff/pending)" >&2
 	@exit 1
+
+# Highest clock of each corner and read speed: benches/slice_rw.sp at every corner and a list of
+# periods, outside CI (40 one-slice runs, about 15 minutes at two at a time). Writes doc/fmax.csv.
+fmax: layout
+	python3 scripts/fmax.py run -j 2
+
+# The datasheet, from the values.csv of a signoff run (SHEET_VALUES) and doc/fmax.csv. It first
+# runs slice_rw at tt and 125 MHz and seu_hold at tt and sf_hot for the plots. SHEET_RUN names
+# the run in the tables, for example SHEET_RUN="the CI run of 1b8f54c".
+SHEET_VALUES ?= build/signoff/ilmdice/spec/values.csv
+SHEET_RUN ?=
+
+sheet: layout
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 scripts/fmax.py config
+	signoff sim build/fmax/slice_rw.toml slice_rw --corner tt --at period=8e-9 --samples 0 -j 1 --out build/sheet/timing
+	signoff sim $(CONFIG) seu_hold --corner tt,sf_hot --samples 0 -j 2 --out build/sheet/strike
+	python3 scripts/sheet_plots.py --values $(SHEET_VALUES) --fmax doc/fmax.csv \
+		--timing build/sheet/timing/spec/slice_rw/tt_period_8e-09/slice_rw.txt --strike build/sheet/strike/spec/seu_hold
+	python3 scripts/datasheet.py $(SHEET_VALUES) $(if $(SHEET_RUN),--run "$(SHEET_RUN)")
 
 clean:
 	rm -rf build
