@@ -17,6 +17,8 @@ import fmax  # noqa: E402
 DEFAULT_VALUES = "build/signoff/ilmdice/spec/values.csv"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMN_LEVELS = ("ilm_column.sp", "ilm_slice.sp", "ilm_array.sp", "ilmdice.sp")
+TIMING_RUN = "build/sheet/timing/spec/slice_rw/tt_period_8e-09"
+STRIKE_RUN = "build/sheet/strike/spec/seu_hold"
 PLOTS = {"timing": "doc/timing_rw.png", "corners": "doc/access_split.png", "strike": "doc/strike_hold.png",
          "layout": "doc/ilm_column_layout.png"}
 
@@ -44,7 +46,8 @@ SECTIONS = [
      "These rows hold the sequencing that the access figures rely on.",
      ["race_margin", "precharge_overlap_ps", "write_driver_idle", "write_driver_release"]),
     ("Drawn column",
-     "The column is one of the 16 drawn column-0 blocks of the array.",
+     "Column 0 of every slice is this drawn column. Pair spacing is the least distance between "
+     "the diffusions of the two nodes of one interlocked pair.",
      ["column_area", "pair_spacing"]),
 ]
 OPTIONAL_SECTIONS = [
@@ -174,8 +177,8 @@ def worst(values, spec):
 def number(value):
     if isinstance(value, tuple):
         return f"{number(value[0])} to {number(value[1])}"
-    if value == 0:
-        return "0"
+    if float(value).is_integer():
+        return f"{value:,.0f}"
     magnitude = abs(value)
     if magnitude >= 1000:
         return f"{value:,.0f}"
@@ -255,14 +258,15 @@ def clock_lines(rows, source):
                 note += ", the shortest period tried"
             cells += [f"{1e3 / best:.0f} MHz ({best:g} ns){note}", f"`{runs[(corner, best, speed)]['run']}`"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", f"Every period of the sweep ({source}):", "",
+    lines += ["", f"Every period of the sweep, from {source}:", "",
               "| Corner | Speed | " + " | ".join(f"{period:g} ns" for period in periods) + " |",
               "|---|---|" + "---|" * len(periods)]
     for corner in corners:
         for speed in fmax.SPEEDS:
             cells = [verdict.get((corner, period, speed), "not run") for period in periods]
             lines.append(f"| {corner} | {speed} | " + " | ".join(cells) + " |")
-    lines += ["", "At each corner's 8 ns run, one slice, extracted column:", "",
+    netlists = sorted({row["netlist"] for row in rows})
+    lines += ["", f"At each corner's 8 ns run ({', '.join(netlists)}):", "",
               "| Corner | Fast access, ns | Robust access, ns | Fast sae, ns | Robust sae, ns | "
               "Fast split, mV | Robust split, mV |", "|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -320,7 +324,7 @@ def diagram():
 | vdd, vss | supply | 1.62 to 1.98 V |""".splitlines()
 
 
-def document(entries, config, column, run, fmax_rows, fmax_source, values_path):
+def document(entries, config, column, run, fmax_rows, fmax_source, values_path, commit):
     table = grouped(entries)
     specs = config[0]
     listed = {name for _, _, names in SECTIONS for name in names}
@@ -336,10 +340,13 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path):
               "which also cuts the read wordline, and dout changes shortly after. It holds until "
               "the next read. At the falling edge the wordlines close and precharge returns.", "",
               f"![Write and read cycles]({pathlib.Path(PLOTS['timing']).name})", "",
-              "The plot is from benches/slice_rw.sp at tt and 125 MHz (one slice with the extracted "
-              "column, the control, decoder and replica as schematic, and the other 15 slices as "
-              "mirrored loads). It writes 0 to word 14 and 1 to word 15 of this slice, both of which "
-              "held the opposite value, then reads both in fast and then in robust mode."]
+              "The plot is from benches/slice_rw.sp at tt and 125 MHz "
+              f"(`{TIMING_RUN}`, {commit}). The bench holds one slice with the extracted column, the "
+              "control, decoder and replica as schematic, and one copy of each load of the other 15 "
+              "slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 "
+              "of the slice, both of which held the opposite value, then reads both in fast and then "
+              "in robust mode. The read wordline opens with the write wordline on a write, and on a "
+              "read it is cut shortly after sae rises."]
 
     lines += ["", "## Highest clock", "",
               "A period passes at a corner and speed when the slice's two writes land, both reads of "
@@ -348,13 +355,20 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path):
               f"split keeps {fmax.SPLIT_SHARE:.0%} of its value at 8 ns, in robust mode also "
               f"{fmax.ROBUST_SPLIT_MV:.0f} mV. The clock has a 50% duty cycle. The highest clock is "
               "the shortest period that passes along with every longer one. These are one-slice runs "
-              "without mismatch, so they hold for nominal devices only.", ""]
+              "without mismatch, so they hold for nominal devices only.", "",
+              "Two things set the highest clock. sae must rise within the high phase, 1.4 to 2.7 ns "
+              "after the edge from the fastest to the slowest corner, and at ss_cold and sf_hot a "
+              "write also needs most of a 1.5 to 1.75 ns high phase for the wordline-enable delay "
+              "alone. dout can settle after the clock falls, as long as it is there before the next "
+              "edge.", ""]
     lines += clock_lines(fmax_rows, fmax_source)
 
     lines += ["", "## Figures at each corner", "",
               f"From {run}. Each row names the netlist it was simulated on. Limits are the "
               "specification's and the project's own rows, and the sign-off verdict is signoff's.",
-              "", f"![Access and split against corner]({pathlib.Path(PLOTS['corners']).name})"]
+              "", f"![Access and split against corner]({pathlib.Path(PLOTS['corners']).name})", "",
+              "The plot shows access and split against corner. Circles are slice_rw at 8 ns from the "
+              "highest-clock sweep, squares the whole-macro access bench of this run where it ran."]
     for title, text, names in SECTIONS:
         table_lines, missing = corner_table(names, table, config, column)
         lines += ["", f"### {title}", "", text]
@@ -365,9 +379,10 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path):
             not_run += missing
         if title == "Strikes":
             lines += ["", f"![Strike in hold]({pathlib.Path(PLOTS['strike']).name})", "",
-                      "The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1 "
-                      "(seu_hold at tt and sf_hot). The struck node moves far, and its pair partner "
-                      "restores it within a few hundred picoseconds."]
+                      "The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, "
+                      f"from seu_hold at tt and sf_hot (`{STRIKE_RUN}`, {commit}). The struck node is "
+                      "driven past the rail while the pulse lasts, and the cell's other nodes pull it "
+                      "back within about 0.2 ns after it ends."]
         if title == "Drawn column":
             lines += ["", f"![Drawn column]({pathlib.Path(PLOTS['layout']).name})"]
 
@@ -406,7 +421,9 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path):
               "Noise was not simulated. ngspice's devices are silent in transient, and the read "
               "margin rows take the sense amplifier's offset from mismatch instead.", "",
               "Mismatch covers only the sense amplifier and one bitline pair (the margin rows). The "
-              "highest-clock sweep and the timing plot are nominal.", ""]
+              "highest-clock sweep and the timing plot are nominal.", "",
+              "The crossings of supply and temperature (ss at 1.98 V and -40 C, ff at 1.62 V and "
+              "125 C) are run by `make crossings` and are not in this datasheet.", ""]
     if not_run:
         lines.append("Rows of the specification or the project not in this run: "
                      + ", ".join(about(name, specs) for name in not_run) + ".")
@@ -436,7 +453,8 @@ def main():
         fmax_source = fmax_text.splitlines()[0].removeprefix("# Written by scripts/fmax.py from ").rstrip(".")
         check_plots()
         run = args.run or f"the signoff run in {pathlib.Path(args.values).parent.parent}"
-        text = document(entries, config, column, run, fmax_rows, fmax_source, args.values)
+        text = document(entries, config, column, run, fmax_rows, fmax_source, args.values,
+                        f"commit {fmax.commit_id()}")
     except (SheetError, fmax.FmaxError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet: {error}")
     (ROOT / args.out).write_text(text)

@@ -285,10 +285,17 @@ def tabulate(values, folder):
     missing = [(corner, period) for corner in CORNERS for period in PERIODS_NS if (corner, period) not in runs]
     if missing:
         raise FmaxError(f"no figures for {missing}")
+    # slice_rw holds the drawn column; signoff calls a run that mixes it with schematic blocks
+    # a schematic one, so the netlists it kept tell whether the column was extracted
+    extracted = (ROOT / folder / "netlists" / "ilm_column.spice").is_file()
+    if not extracted and not (ROOT / folder / "netlists" / "ilm_column.schematic.spice").is_file():
+        raise FmaxError(f"{folder} kept no netlist of ilm_column")
     for (corner, period), run in runs.items():
         for name in PASS_FIGURES:
             need(run, name, (corner, period))
         run.update(read_run_log((ROOT / run_folder(folder, corner, period) / "run.log").read_text()))
+        if extracted and run["netlist"] == "schematic":
+            run["netlist"] = "extracted column, rest schematic"
     rows, verdict = result_rows(runs, folder)
     write_result(rows, f"signoff sim of {BENCH} at {', '.join(CORNERS)} and {', '.join(f'{p:g}' for p in PERIODS_NS)} ns",
                  commit_id())

@@ -100,7 +100,7 @@ def timing(waves, deck, out, period_ns=8.0, start_ns=2.0):
 def strike(runs, deck, out):
     names = wrdata_names(deck.read_text(), "seu_hold.txt")
     plt = pyplot()
-    figure, axes = plt.subplots(2, len(runs), sharex="col", figsize=(9, 4.5), squeeze=False)
+    figure, axes = plt.subplots(2, len(runs), figsize=(9, 4.5), squeeze=False)
     for column, (corner, waves) in enumerate(runs):
         times, columns = read_wrdata(waves.read_text(), names)
         time_ns = [time * 1e9 for time in times]
@@ -114,7 +114,7 @@ def strike(runs, deck, out):
             axis.tick_params(labelsize=7)
             axis.set_ylabel("V", fontsize=8)
             axis.legend(fontsize=6, loc="center right")
-        axes[1][column].set_xlabel("time, ns", fontsize=8)
+            axis.set_xlabel("time, ns", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata=STAMP)
     plt.close(figure)
@@ -145,7 +145,7 @@ def corners_plot(fmax_rows, entries, out):
         points = [(positions[corner], value) for corner, value in values.items() if corner in positions]
         points.sort()
         marker = "s" if "macro" in name else "o"
-        axis.plot([p for p, _ in points], [v for _, v in points], marker=marker, linewidth=1,
+        axis.plot([p for p, _ in points], [v for _, v in points], marker=marker, linestyle="none",
                   label=name.split(", ", 1)[1])
     for axis, label in ((access, "clock to dout, ns"), (split, "split at sae, mV")):
         axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)

@@ -93,11 +93,12 @@ def test_duplicate_values_take_the_worst():
 def test_document_lists_what_is_missing():
     rows = fmax.read_result((CASES / "sheet_fmax.csv").read_text())
     text = datasheet.document(entries(), config(), "extracted", "a test run", rows, "a test case",
-                              "tests/cases/sheet_values.csv")
+                              "tests/cases/sheet_values.csv", "commit 0000000")
     assert text.startswith("<!-- Written by scripts/datasheet.py")
     assert "Not in this run: access_fast_typical, split_fast_margin_read0" in text
     assert "model_access_fast (model access time against the transistors, fast mode)" in text
-    assert "| tt | 250 MHz (4 ns) | `build/fmax/run/spec/slice_rw/tt_period_4e-09` |" in text
+    assert ("| tt | 250 MHz (4 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/tt_period_4e-09` |"
+            in text)
     assert "| sf_hot | 125 MHz (8 ns) |" in text
     assert "| sf_hot | fast | sae after the clock fell | pass |" in text
 
