@@ -279,6 +279,24 @@ def clock_lines(rows, source):
     return lines
 
 
+def limits_text(rows):
+    """What set the highest clock in this sweep, in a few sentences."""
+    saes = [float(row["sae_ns"]) for row in rows
+            if float(row["period_ns"]) == fmax.REFERENCE_NS and row["verdict"] == "pass"]
+    text = ("sae must rise within the high phase of the clock. At 8 ns it comes "
+            f"{min(saes):.2f} to {max(saes):.2f} ns after the edge over the corners. " if saes else "")
+    lost = []
+    for row in rows:
+        if row["verdict"] == "write failed" and row["corner"] not in lost:
+            lost.append(row["corner"])
+    if lost:
+        text += (f"At {' and '.join(lost)} the shortest periods lose the write too, because the "
+                 "wordline-enable delay takes all or most of the high phase and the write wordline "
+                 "hardly opens. ")
+    text += "dout may settle after the clock falls, as long as it is there 0.3 ns before the next edge."
+    return [text]
+
+
 # the document
 
 def intro():
@@ -355,12 +373,8 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path, 
               f"split keeps {fmax.SPLIT_SHARE:.0%} of its value at 8 ns, in robust mode also "
               f"{fmax.ROBUST_SPLIT_MV:.0f} mV. The clock has a 50% duty cycle. The highest clock is "
               "the shortest period that passes along with every longer one. These are one-slice runs "
-              "without mismatch, so they hold for nominal devices only.", "",
-              "Two things set the highest clock. sae must rise within the high phase, 1.4 to 2.7 ns "
-              "after the edge from the fastest to the slowest corner, and at ss_cold and sf_hot a "
-              "write also needs most of a 1.5 to 1.75 ns high phase for the wordline-enable delay "
-              "alone. dout can settle after the clock falls, as long as it is there before the next "
-              "edge.", ""]
+              "without mismatch, so they hold for nominal devices only.", ""]
+    lines += limits_text(fmax_rows) + [""]
     lines += clock_lines(fmax_rows, fmax_source)
 
     lines += ["", "## Figures at each corner", "",

@@ -126,3 +126,12 @@ def test_garbled_wrdata_fails(text):
         sheet_plots.read_wrdata(text, ["v(a)", "v(b)"])
     with pytest.raises(sheet_plots.PlotError):
         sheet_plots.wrdata_names("wrdata other.txt v(a)\n", "two.txt")
+
+
+def test_what_limits_the_clock():
+    rows = fmax.read_result((CASES / "sheet_fmax.csv").read_text())
+    text = datasheet.limits_text(rows)[0]
+    assert "At 8 ns it comes 1.80 to 2.37 ns after the edge" in text
+    assert "lose the write" not in text
+    rows[4]["verdict"] = "write failed"
+    assert "At sf_hot the shortest periods lose the write too" in datasheet.limits_text(rows)[0]
