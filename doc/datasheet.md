@@ -1,0 +1,196 @@
+<!-- Written by scripts/datasheet.py from build/signoff/ilmdice.sim.sense+seu_hold+leak+qcrit_pair+spacing+race+replica+seu_read+seu_bitline/spec/values.csv and doc/fmax.csv. Run `make sheet` again rather than editing it. -->
+
+# ilmdice datasheet
+
+ilmdice is a 16-word by 16-bit static RAM macro in SKY130 for the configuration and lane
+tables of a radiation-tolerant optical-link transceiver. Every bit is a Dual Interlocked Storage
+Cell (DICE) whose four storage nodes hold the state in two interlocked pairs, so a strike on one
+node is restored by the other three. A pin selects one of two read speeds: fast, timed for
+access, and robust, timed by a longer replica bitline for a larger split. The macro works from
+1.62 to 1.98 V and from -40 to 125 C.
+
+The array is 8 rows of 32 columns. Each of the 16 bit slices holds two columns, a write driver
+and a StrongARM sense amplifier timed by the replica. A SystemVerilog sequencer on
+sky130_fd_sc_hd registers the request at the rising clock edge and drives the analog blocks
+through kit buffers. The access happens in the high phase of the clock and precharge in the low
+phase.
+
+## Block diagram and pins
+
+```
+ clk rst_n cs we robust addr[3:0] din[15:0]
+   |
+ ilm_sequencer (flip-flops and kit buffers)
+   | ra, ra_n, wcol, rcol_n, rd, wr, rob, w[15:0]
+   v
+ ilm_ctrl: clock buffer, wordline-enable delay --> ilm_decoder: rwl[15:0], wwl[15:0]
+   | pre_n, wle, wen, ren                               ^        |
+   v                                                    | cut_n  v
+ ilm_replica (rob adds a segment) ----- sae -----> ilm_array: 16 bit slices
+                                                          |
+                                                     dout[15:0]
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | a rising edge starts a cycle, the access is in the high phase and precharge in the low phase |
+| rst_n | in | sequencer reset, active low, the macro idles with precharge on |
+| cs | in | access in this cycle |
+| we | in | 1 write, 0 read |
+| robust | in | read speed, 0 fast and 1 robust |
+| addr[3:0] | in | word address |
+| din[15:0] | in | write data |
+| dout[15:0] | out | read data, held until the next read, 10 fF load in every bench |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Write and read cycles
+
+The sequencer takes cs, we, robust, addr and din at the rising edge of clk. After the wordline-enable delay the addressed write wordline and the write drivers, or the replica and the addressed read wordline, turn on. On a read the replica fires sae, which also cuts the read wordline, and dout changes shortly after. It holds until the next read. At the falling edge the wordlines close and precharge returns.
+
+![Write and read cycles](timing_rw.png)
+
+The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit dc3cda2). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
+
+## Highest clock
+
+A period passes at a corner and speed when the slice's two writes land, both reads of that speed return their data 0.3 ns before the next edge and toggle dout, sae rises before the clock falls (so the replica and not the clock ends the read), and the split keeps 90% of its value at 8 ns, in robust mode also 200 mV. The clock has a 50% duty cycle. The highest clock is the shortest period that passes along with every longer one. These are one-slice runs without mismatch, so they hold for nominal devices only.
+
+sae must rise within the high phase of the clock. At 8 ns it comes 1.38 to 2.73 ns after the edge over the corners. At ss_cold and sf_hot the shortest periods lose the write too, because the wordline-enable delay takes all or most of the high phase and the write wordline hardly opens. dout may settle after the clock falls, as long as it is there 0.3 ns before the next edge.
+
+| Corner | Fast mode | Run | Robust mode | Run |
+|---|---|---|---|---|
+| tt | 250 MHz (4 ns) | `build/fmax/run/spec/slice_rw/tt_period_4e-09` | 250 MHz (4 ns) | `build/fmax/run/spec/slice_rw/tt_period_4e-09` |
+| ss_cold | 182 MHz (5.5 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_5.5e-09` | 182 MHz (5.5 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_5.5e-09` |
+| ff_hot | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/ff_hot_period_3e-09` | 286 MHz (3.5 ns) | `build/fmax/run/spec/slice_rw/ff_hot_period_3.5e-09` |
+| sf_hot | 200 MHz (5 ns) | `build/fmax/run/spec/slice_rw/sf_hot_period_5e-09` | 200 MHz (5 ns) | `build/fmax/run/spec/slice_rw/sf_hot_period_5e-09` |
+| fs_cold | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/fs_cold_period_3e-09` | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/fs_cold_period_3e-09` |
+
+Every period of the sweep, from signoff sim of slice_rw at tt, ss_cold, ff_hot, sf_hot, fs_cold and 3, 3.5, 4, 4.5, 5, 5.5, 6, 8 ns (commit dc3cda2, 2026-12-24):
+
+| Corner | Speed | 3 ns | 3.5 ns | 4 ns | 4.5 ns | 5 ns | 5.5 ns | 6 ns | 8 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass | pass | pass |
+| tt | robust | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass | pass | pass |
+| ss_cold | fast | write failed | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass |
+| ss_cold | robust | write failed | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass |
+| ff_hot | fast | pass | pass | pass | pass | pass | pass | pass | pass |
+| ff_hot | robust | sae after the clock fell | pass | pass | pass | pass | pass | pass | pass |
+| sf_hot | fast | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass |
+| sf_hot | robust | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass |
+| fs_cold | fast | pass | pass | pass | pass | pass | pass | pass | pass |
+| fs_cold | robust | pass | pass | pass | pass | pass | pass | pass | pass |
+
+At each corner's 8 ns run (extracted column, rest schematic):
+
+| Corner | Fast access, ns | Robust access, ns | Fast sae, ns | Robust sae, ns | Fast split, mV | Robust split, mV |
+|---|---|---|---|---|---|---|
+| tt | 2.276 | 2.316 | 1.802 | 1.85 | 300.6 | 392.1 |
+| ss_cold | 3.401 | 3.477 | 2.651 | 2.734 | 313 | 370.9 |
+| ff_hot | 1.838 | 1.864 | 1.478 | 1.509 | 291.5 | 374.3 |
+| sf_hot | 2.898 | 2.937 | 2.317 | 2.366 | 260.7 | 332.5 |
+| fs_cold | 1.764 | 1.799 | 1.383 | 1.423 | 338.3 | 443 |
+
+## Figures at each corner
+
+From signoff sim of the block benches (sense, seu_hold, seu_read, seu_bitline, leak, qcrit_pair, race, replica, spacing) at the five corners with no mismatch samples, on the circuits of commit 60bf312. Each row names the netlist it was simulated on. Limits are the specification's and the project's own rows, and the sign-off verdict is signoff's.
+
+![Access and split against corner](access_split.png)
+
+The plot shows access and split against corner. Circles are slice_rw at 8 ns from the highest-clock sweep, squares the whole-macro access bench of this run where it ran.
+
+### Read access and bitline split
+
+Access is from the rising clock edge to dout at vdd/2 with 10 fF on dout. The split is the differential at the sense-amplifier inputs when sae crosses vdd/2. The margin rows take the fast-mode split less four sigma of the amplifier's offset over 30 fixed-seed mismatch samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| replica_robust_delay | at least 15 | 44.5 | 75.3 | 29.3 | 49.5 | 40.3 | ps | schematic |
+
+Not in this run: access_fast, access_fast_typical, split_robust, split_fast_margin_read0, split_fast_margin_read1, sa_input_peak, wordline_cut_ps.
+
+### Main function
+
+The pattern benches write a checkerboard and its inverse through all 16 words of the whole macro and read them back in both speeds at 125 MHz. rw250 alternates writes and fast reads at 250 MHz from a supply ramp.
+
+Not in this run: pattern_checkerboard, pattern_inverse, rw250_readback.
+
+### Supply current and leakage
+
+The supply current is the mean over the alternating writes and fast reads of rw250 at 250 MHz, typical corner only. Hold leakage is per bit at 125 C at every process and supply.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| hold_leakage (temp=125) | recorded | 5.78 | 0.971 | 31.4 | 0.858 | 44.3 | nA | schematic |
+
+Not in this run: supply_current.
+
+### Strikes
+
+A strike is a triangular current of 0.31 pC with 100 ps rise and fall at one storage node. The pair and bitline rows are the least charge that flips a cell.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| strike_hold | at most 0 | 0 | 0 | 0 | 0 | 0 | cells | schematic |
+| strike_read | at most 0, stretch | 4 | 3 | 4 | 4 | 0 | cells | schematic |
+| pair_strike_charge | recorded | 22.3 | 17.4 | 28.6 | 17.4 | 28.0 | fC | schematic |
+| bitline_strike_charge | recorded | 2,681 | 681 | 12,027 | 1,521 | 8,013 | fC | schematic |
+
+![Strike in hold](strike_hold.png)
+
+The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit dc3cda2). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
+
+### Timing inside the macro
+
+These rows hold the sequencing that the access figures rely on.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| race_margin | at least 0.3 | 0.588 | 0.666 | 0.539 | 0.877 | 0.381 | ns | schematic |
+
+Not in this run: precharge_overlap_ps, write_driver_idle, write_driver_release.
+
+### Drawn column
+
+Column 0 of every slice is this drawn column. Pair spacing is the least distance between the diffusions of the two nodes of one interlocked pair.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| pair_spacing | recorded | 3.61 |  |  |  |  | um | script |
+
+Not in this run: column_area.
+
+![Drawn column](ilm_column_layout.png)
+
+### Start states
+
+Every bench that starts from set node voltages counts what holds just before its first edge or strike.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| start_state_leak | at least 33 | 33 | 33 | 33 | 33 | 33 | checks | schematic |
+| start_state_qcrit_pair | at least 4 | 4 | 4 | 4 | 4 | 4 | checks | schematic |
+| start_state_race | at least 5 | 5 | 5 | 5 | 5 | 5 | checks | schematic |
+| start_state_replica | at least 5 | 5 | 5 | 5 | 5 | 5 | checks | schematic |
+| start_state_seu_bitline | at least 34 | 34 | 34 | 34 | 34 | 34 | checks | schematic |
+| start_state_seu_hold | at least 35 | 35 | 35 | 35 | 35 | 35 | checks | schematic |
+| start_state_seu_read | at least 35 | 35 | 35 | 35 | 35 | 35 | checks | schematic |
+
+### Model against transistors
+
+Not in this run: model_access_fast, model_access_robust.
+
+### Sequencer logic and flow
+
+Not in this run: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset.
+
+## What was not run
+
+The macro has no feedback amplifier and no self-biased block, so stability and start-up do not apply. Start from a supply ramp with reset asserted is covered by rw250.
+
+Noise was not simulated. ngspice's devices are silent in transient, and the read margin rows take the sense amplifier's offset from mismatch instead.
+
+Mismatch covers only the sense amplifier and one bitline pair (the margin rows). The highest-clock sweep and the timing plot are nominal.
+
+The crossings of supply and temperature (ss at 1.98 V and -40 C, ff at 1.62 V and 125 C) are run by `make crossings` and are not in this datasheet.
+
+Rows of the specification or the project not in this run: access_fast (clock to data output, fast mode, 10 fF load; the drawn column is simulated extracted), access_fast_typical (clock to data output, fast mode, extracted column, typical), split_robust (bitline split at the sense amplifier inputs when sense enable rises, robust mode), split_fast_margin_read0 (fast-mode split at sense enable less four sigma of sense-amplifier offset, reading 0), split_fast_margin_read1 (fast-mode split at sense enable less four sigma of sense-amplifier offset, reading 1), sa_input_peak (highest sense-amplifier input above vdd after sae falls), wordline_cut_ps (sae rising to the addressed read wordline falling, both at vdd/2, worst read), pattern_checkerboard (checkerboard written to all 16 words and read back in fast and robust mode at 125 MHz), pattern_inverse (inverse checkerboard written to all 16 words and read back in fast and robust mode at 125 MHz), rw250_readback (16 alternating write and fast read pairs at 250 MHz), supply_current (mean supply current, alternating writes and fast reads at 250 MHz), precharge_overlap_ps (time from the first clock edge that pre_n is below vdd - 0.4 V while a write, read or replica wordline is above 0.4 V), write_driver_idle (lowest level of the 32 write-driver nodes below vdd while idle: before the first write, between writes and through the reads), write_driver_release (time that wen is below vdd - 0.4 V, with the idle pull-ups on, while a write wordline is above 0.4 V), column_area, model_access_fast (model access time against the transistors, fast mode), model_access_robust (model access time against the transistors, robust mode), flow_hold (worst hold slack at the slow and fast corners, 5% derate), flow_setup (worst setup slack at the slow and fast corners, 5% derate, 4 ns clock), flow_violations (routing, DRC and antenna violations of the routed sequencer), logic_bench (failed checks of the self-checking bench around the model), logic_reset (output bits unknown after reset).
