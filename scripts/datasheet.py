@@ -81,11 +81,25 @@ def read_values(text):
             raise SheetError(f"values.csv line {number}: value {value!r} is no number") from None
         if not math.isfinite(number_value):
             raise SheetError(f"values.csv line {number}: value {value!r}")
-        corner, _, qualifier = where.partition(" ")
-        entries.append((row, corner, qualifier.strip(), number_value, unit, netlist))
+        corner, qualifier = split_where(where)
+        entries.append((row, corner, qualifier, number_value, unit, netlist))
     if not entries:
         raise SheetError("values.csv holds no row")
     return entries
+
+
+def split_where(where):
+    """Corner and the rest of a 'where'. Mismatch samples of one corner ('tt sample 3') fold into
+    one entry, 'every sample', whose worst the table shows; a statistic ('tt, 3sigma of 30
+    samples') stays as it is."""
+    match = re.fullmatch(r"(\w+),?\s*(.*)", where)
+    if not match:
+        raise SheetError(f"where {where!r} names no corner")
+    corner, rest = match.groups()
+    folded = re.sub(r"\bsample \d+\b", "", rest)
+    if folded != rest:
+        rest = " ".join(folded.split() + ["every sample"])
+    return corner, rest.strip()
 
 
 # rows and limits of the configuration

@@ -135,3 +135,21 @@ def test_what_limits_the_clock():
     assert "lose the write" not in text
     rows[4]["verdict"] = "write failed"
     assert "At sf_hot the shortest periods lose the write too" in datasheet.limits_text(rows)[0]
+
+
+def test_where_forms():
+    assert datasheet.split_where("tt") == ("tt", "")
+    assert datasheet.split_where("fs_cold temp=125") == ("fs_cold", "temp=125")
+    assert datasheet.split_where("tt, 3sigma of 30 samples") == ("tt", "3sigma of 30 samples")
+    assert datasheet.split_where("sf_hot sample 12") == ("sf_hot", "every sample")
+    assert datasheet.split_where("tt temp=125 sample 2") == ("tt", "temp=125 every sample")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.split_where(" tt")
+
+
+def test_samples_and_statistics():
+    table = datasheet.grouped(entries())
+    lines, missing = datasheet.corner_table(["split_fast_margin_read1", "sa_input_peak"], table, config(), "extracted")
+    assert missing == []
+    assert lines[2].startswith("| split_fast_margin_read1 (3sigma of 2 samples) | at least 40 | 244 |")
+    assert lines[3].startswith("| sa_input_peak (every sample) | at most 200 | 70.5 |  |  | 61.2 |")
