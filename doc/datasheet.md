@@ -49,7 +49,7 @@ The sequencer takes cs, we, robust, addr and din at the rising edge of clk. Afte
 
 ![Write and read cycles](timing_rw.png)
 
-The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit de70f29). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
+The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit e749e7c). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
 
 ## Highest clock
 
@@ -137,7 +137,7 @@ A strike is a triangular current of 0.31 pC with 100 ps rise and fall at one sto
 
 ![Strike in hold](strike_hold.png)
 
-The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit de70f29). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
+The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit e749e7c). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
 
 ### Timing inside the macro
 
