@@ -1,10 +1,11 @@
 // Timed real-number model of the ilmdice macro, for the chip's simulations. The RTL
 // sequencer takes each access at the rising clock edge, a write stores its word when the
 // wordline enable rises, and a read sets dout once the bitline has developed, the sense
-// amplifiers have fired and the output driver has switched. The read split is the cell's
-// read current times the development time over the bitline capacitance, and a split under
-// the sense threshold, a sense enable after the falling clock edge or any unknown input
-// gives X instead of a value.
+// amplifiers have fired and the output driver has switched. The bitline falls at the cell's
+// read current over the bitline capacitance, and the amplifier inputs follow it through the
+// column mux with a first-order lag, so the split they see at the sense enable is
+// I/C (t - T_MUX (1 - exp(-t / T_MUX))). A split under the sense threshold, a sense enable
+// after the falling clock edge or any unknown input gives X instead of a value.
 `timescale 1ns/1ps
 
 // The parameter delays below are never zero, so the zero-delay lint is off.
@@ -19,7 +20,8 @@ module ilmdice_model #(
     parameter real T_OUT_NS            = 0.066,
     parameter real I_READ_UA           = 127.0,
     parameter real C_BITLINE_FF        = 39.9,
-    // least bitline split that is read, the specification's margin of 40 mV
+    parameter real T_MUX_NS            = 0.176,
+    // least split at the amplifier inputs that is read, the specification's margin of 40 mV
     parameter real SENSE_THRESHOLD_MV  = 40.0
 ) (
     input  logic        clk,
@@ -130,7 +132,8 @@ module ilmdice_model #(
         if (rd !== 1'b0) begin
             develop_ns = rob === 1'b1 ? T_DEVELOP_ROBUST_NS : T_DEVELOP_FAST_NS;
             t_develop_ns = develop_ns;
-            split_mv = 1.0e3 * I_READ_UA * develop_ns / C_BITLINE_FF;
+            split_mv = 1.0e3 * I_READ_UA / C_BITLINE_FF
+                * (develop_ns - T_MUX_NS * (1.0 - $exp(-develop_ns / T_MUX_NS)));
             #(T_WORDLINE_NS + develop_ns);
 
             // sense and output. The wordline enable falls with clk, so a sense enable after

@@ -105,8 +105,9 @@ def main():
     if icarus["read_errors"] != 0:
         raise BenchError(f"the model read {icarus['read_errors']:g} words wrong")
 
-    split_fast = model_fit.split_mv(params["I_READ_UA"], params["T_DEVELOP_FAST_NS"], params["C_BITLINE_FF"])
-    split_robust = model_fit.split_mv(params["I_READ_UA"], params["T_DEVELOP_ROBUST_NS"], params["C_BITLINE_FF"])
+    split_fast, split_robust = (
+        model_fit.split_mv(params["I_READ_UA"], params[develop], params["C_BITLINE_FF"], params["T_MUX_NS"])
+        for develop in ("T_DEVELOP_FAST_NS", "T_DEVELOP_ROBUST_NS"))
     for own, printed in ((split_fast, icarus["model_split_fast_mv"]),
                          (split_robust, icarus["model_split_robust_mv"])):
         if abs(own - printed) > 0.01:

@@ -5,7 +5,7 @@ import re
 
 # the timed model's parameters, in the order of its parameter list
 PARAMETERS = ["T_ENABLE_NS", "T_WORDLINE_NS", "T_DEVELOP_FAST_NS", "T_DEVELOP_ROBUST_NS",
-              "T_SENSE_NS", "T_OUT_NS", "I_READ_UA", "C_BITLINE_FF"]
+              "T_SENSE_NS", "T_OUT_NS", "I_READ_UA", "C_BITLINE_FF", "T_MUX_NS"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -38,11 +38,32 @@ def figures(text, names):
     return found
 
 
-def split_mv(current_ua, time_ns, capacitance_ff):
-    """Bitline split of a read current over a development time; uA ns / fF is volts."""
+def split_mv(current_ua, time_ns, capacitance_ff, lag_ns=0.0):
+    """Split at the amplifier inputs after a development time. The bitline falls at the read
+    current over its capacitance (uA ns / fF is volts), and the amplifier inputs follow it
+    through the column mux with a first-order lag; lag_ns = 0 gives the bitline's own split."""
     if capacitance_ff <= 0:
         raise BenchError(f"bitline capacitance {capacitance_ff} fF")
-    return 1e3 * current_ua * time_ns / capacitance_ff
+    if lag_ns < 0 or time_ns < 0:
+        raise BenchError(f"development {time_ns} ns, mux lag {lag_ns} ns")
+    behind = lag_ns * -math.expm1(-time_ns / lag_ns) if lag_ns > 0 else 0.0
+    return 1e3 * current_ua * (time_ns - behind) / capacitance_ff
+
+
+def mux_lag(current_ua, time_ns, capacitance_ff, measured_mv):
+    """The mux lag that gives the split measured at the amplifier inputs after time_ns, by
+    bisection. A measured split at or above the bitline's own, or at or below zero, has none."""
+    bitline_mv = split_mv(current_ua, time_ns, capacitance_ff)
+    if not 0 < measured_mv < bitline_mv:
+        raise BenchError(f"amplifier split {measured_mv:.1f} mV against the bitline's {bitline_mv:.1f} mV")
+    low, high = 0.0, 100 * time_ns
+    for _ in range(60):
+        middle = (low + high) / 2
+        if split_mv(current_ua, time_ns, capacitance_ff, middle) > measured_mv:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def development(enable, wordline, replica, speed):
@@ -68,6 +89,8 @@ def fit(enable, wordline, replica, column):
     for name, value in params.items():
         if value <= 0:
             raise BenchError(f"{name} = {value:.4g} is not positive")
+    params["T_MUX_NS"] = mux_lag(params["I_READ_UA"], (column["develop0_ns"] + column["develop1_ns"]) / 2,
+                                 params["C_BITLINE_FF"], (column["split0_mv"] + column["split1_mv"]) / 2)
     return params
 
 

@@ -19,6 +19,7 @@ ROWS = [
     ("t_out_ns", "T_OUT_NS, ns", 3),
     ("i_read_ua", "I_READ_UA, uA", 1),
     ("c_bitline_ff", "C_BITLINE_FF, fF", 1),
+    ("t_mux_ns", "T_MUX_NS, ns", 3),
     ("model_fast_ns", "model access, fast, ns", 3),
     ("transistor_fast_ns", "read-path access, fast, ns", 3),
     ("fast_error_pct", "error, fast, %", 2),

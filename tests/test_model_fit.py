@@ -15,8 +15,11 @@ from model_fit import BenchError  # noqa: E402
 ENABLE = {"enable_ns": 1.36, "launch_ns": 1.32}
 WORDLINE = {"wordline_ns": 0.25}
 REPLICA = {"replica_fast_ns": 0.48, "replica_robust_ns": 0.53}
+# 125 uA into 40 fF for 0.2 ns is 625 mV on the bitline; a 0.1 ns mux lag leaves
+# 3.125 V/ns x (0.2 - 0.1 (1 - exp(-2))) ns = 354.79 mV at the amplifier
 COLUMN = {"sense0_ns": 0.42, "sense1_ns": 0.40, "out0_ns": 0.06, "out1_ns": 0.08,
-          "i_read0_ua": 120.0, "i_read1_ua": 130.0, "c_bl_ff": 39.0, "c_blb_ff": 41.0}
+          "i_read0_ua": 120.0, "i_read1_ua": 130.0, "c_bl_ff": 39.0, "c_blb_ff": 41.0,
+          "develop0_ns": 0.19, "develop1_ns": 0.21, "split0_mv": 350.0, "split1_mv": 359.58}
 
 
 def test_figures_reads_meas_and_harness_lines():
@@ -47,6 +50,26 @@ def test_split_is_current_times_time_over_capacitance():
         model_fit.split_mv(100.0, 0.2, 0.0)
 
 
+def test_mux_lag_takes_its_share_of_the_split():
+    assert model_fit.split_mv(125.0, 0.2, 40.0, 0.1) == pytest.approx(354.79, abs=0.01)
+    assert model_fit.split_mv(125.0, 0.2, 40.0, 0.2) == pytest.approx(230.0, abs=0.1)
+    assert model_fit.split_mv(125.0, 0.2, 40.0, 0.0) == pytest.approx(625.0)
+    with pytest.raises(BenchError):
+        model_fit.split_mv(125.0, 0.2, 40.0, -0.1)
+
+
+@pytest.mark.parametrize("lag", [0.05, 0.1, 0.3])
+def test_mux_lag_inverts_the_split(lag):
+    measured = model_fit.split_mv(125.0, 0.2, 40.0, lag)
+    assert model_fit.mux_lag(125.0, 0.2, 40.0, measured) == pytest.approx(lag, rel=1e-6)
+
+
+@pytest.mark.parametrize("measured", [625.0, 700.0, 0.0, -20.0])
+def test_mux_lag_fails_without_a_lag_that_fits(measured):
+    with pytest.raises(BenchError):
+        model_fit.mux_lag(125.0, 0.2, 40.0, measured)
+
+
 def test_fit_known_answer():
     params = model_fit.fit(ENABLE, WORDLINE, REPLICA, COLUMN)
     assert params["T_ENABLE_NS"] == pytest.approx(1.36)
@@ -57,6 +80,7 @@ def test_fit_known_answer():
     assert params["T_OUT_NS"] == pytest.approx(0.07)
     assert params["I_READ_UA"] == pytest.approx(125.0)
     assert params["C_BITLINE_FF"] == pytest.approx(40.0)
+    assert params["T_MUX_NS"] == pytest.approx(0.1, abs=1e-4)
     # the model's access telescopes to the launch, the replica and the sense amplifier
     assert model_fit.access_ns(params, robust=False) == pytest.approx(1.32 + 0.48 + 0.41 + 0.07)
     assert model_fit.access_ns(params, robust=True) == pytest.approx(1.32 + 0.53 + 0.41 + 0.07)
