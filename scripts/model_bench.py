@@ -120,6 +120,7 @@ def main():
         "transistor_fast_ns": path["transistor_fast_ns"],
         "model_robust_ns": icarus["model_robust_ns"],
         "transistor_robust_ns": path["transistor_robust_ns"],
+        "robust_extra_ps": (icarus["model_robust_ns"] - icarus["model_fast_ns"]) * 1e3,
         "split_fast_mv": split_fast,
         "split_robust_mv": split_robust,
         "transistor_split_fast_mv": path["split_fast_mv"],

@@ -26,6 +26,7 @@ ROWS = [
     ("model_robust_ns", "model access, robust, ns", 3),
     ("transistor_robust_ns", "read-path access, robust, ns", 3),
     ("robust_error_pct", "error, robust, %", 2),
+    ("robust_extra_ps", "model robust access less fast access, ps", 1),
     ("split_fast_mv", "model split, fast, mV", 0),
     ("split_robust_mv", "model split, robust, mV", 0),
     ("transistor_split_fast_mv", "read-path split at the amplifier, fast, mV", 0),
