@@ -4,7 +4,8 @@ CONFIG := signoff/ilmdice.toml
 JOBS ?= 5
 SIM := signoff sim $(CONFIG)
 MACRO_BENCHES := pattern_cb pattern_inv access rw250
-BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spacing sense
+BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spacing sense model
+LOGIC_BENCHES := logic flow
 
 include mk/rtl.mk
 
@@ -17,11 +18,11 @@ benches: rtl
 
 # every bench at the typical corner, mismatch rows left out
 typ: rtl layout
-	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --corner tt --samples 0 -j $(JOBS)
+	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # every bench at the five corners of the specification
 corners: rtl layout
-	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) --samples 0 -j $(JOBS)
+	$(SIM) $(MACRO_BENCHES) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --samples 0 -j $(JOBS)
 
 # each block's shortest bench at the crossings the ranges allow, outside CI
 CROSSING_BENCHES := race seu_hold seu_bitline qcrit_pair sense access
@@ -71,7 +72,7 @@ model: rtl layout
 
 # the logic bench and reset test in Icarus, then the sequencer's flow
 logic: rtl
-	$(SIM) logic flow
+	$(SIM) $(LOGIC_BENCHES)
 
 # Highest clock of each corner and read speed: benches/slice_rw.sp at every corner and a list of
 # periods, outside CI (40 one-slice runs, about 15 minutes at two at a time). Writes doc/fmax.csv.
