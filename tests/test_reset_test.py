@@ -1,4 +1,4 @@
-"""Checks of the reset test (tb/reset_test.sh) on the RTL and on stand-in sequencers in tests/cases/logic."""
+"""Checks of the reset test (tb/reset_test.sh) on the RTL and on variants of it made here."""
 
 import os
 import pathlib
@@ -6,12 +6,21 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tb" / "reset_test.sh"
-CASES = ROOT / "tests" / "cases" / "logic"
+RTL = ROOT / "rtl" / "ilm_sequencer.sv"
 
 
 def run(tmp_path, rtl):
     env = dict(os.environ, RESET_TEST_WORK=str(tmp_path))
     return subprocess.run([str(SCRIPT), str(rtl)], capture_output=True, text=True, env=env, timeout=120)
+
+
+def variant(tmp_path, old, new):
+    """A copy of the RTL with one edit; an edit that no longer applies fails."""
+    text = RTL.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "variant.sv"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def unknowns(result):
@@ -22,20 +31,24 @@ def unknowns(result):
 
 
 def test_clean_rtl(tmp_path):
-    assert unknowns(run(tmp_path, ROOT / "rtl" / "ilm_sequencer.sv")) == 0
+    assert unknowns(run(tmp_path, RTL)) == 0
 
 
 def test_two_bits_left_out(tmp_path):
-    assert unknowns(run(tmp_path, CASES / "sequencer_two_unreset.sv")) == 2
+    rtl = variant(tmp_path, "            rd  <= 1'b0;\n            wr  <= 1'b0;\n            rob <= 1'b0;\n",
+                  "            wr  <= 1'b0;\n")
+    assert unknowns(run(tmp_path, rtl)) == 2
 
 
 def test_no_check_fails(tmp_path):
-    assert run(tmp_path, CASES / "sequencer_stops_early.sv").returncode != 0
+    rtl = variant(tmp_path, "    assign write = cs & we;\n", "    assign write = cs & we;\n    initial #1 $finish;\n")
+    assert run(tmp_path, rtl).returncode != 0
 
 
 def test_garbled_rtl_fails(tmp_path):
-    assert run(tmp_path, CASES / "sequencer_garbled.sv").returncode != 0
+    rtl = variant(tmp_path, "assign write = cs & we;", "assign write = cs & ;")
+    assert run(tmp_path, rtl).returncode != 0
 
 
 def test_missing_rtl_fails(tmp_path):
-    assert run(tmp_path, CASES / "none.sv").returncode != 0
+    assert run(tmp_path, tmp_path / "none.sv").returncode != 0

@@ -124,6 +124,133 @@ figures (18 fF and 38 fF), and the control lines along the array keep their
 estimates. doc/ilm_column_layout.png is made from build/gds/ilm_column.gds
 by scripts/layout_png.py.
 
+## Timed model
+
+model/ilmdice_model.sv is a timed real-number model with the macro's pins, for
+the chip's simulations. It holds the RTL sequencer itself and models the
+analog part from its outputs. A write stores its word when the wordline
+enable rises. A read sets dout at
+
+```
+t_access = t_enable + t_wordline + t_develop(speed) + t_sense + t_out
+```
+
+after the rising clock edge, and dout holds until the next read. The bitline
+falls at the read current over the bitline capacitance, and the amplifier
+inputs follow it through the column mux with a first-order lag, so the split
+at sae is I/C (t - T_MUX (1 - exp(-t / T_MUX))) with t the development time.
+An unknown input or stored bit, a split under 40 mV, or a sae that would come
+after the falling clock edge gives X on dout, never a value; a write with an
+unknown address or enable makes every word unknown.
+
+The model bench (scripts/model_bench.py, decks in benches/model/) fits the
+parameters at each corner from block runs through signoff's header and
+netlist: ilm_ctrl (clk pin to wle), the decoder with a 16-cell read wordline
+(wle to rwl), the replica with its sae load in both speeds, and the extracted
+column twice, for the bitline capacitance, the read current, the mux lag and
+sae to dout into 10 fF. It then runs the model in Icarus and in Verilator,
+fails if they differ, and holds the model's access against a one-slice
+transistor read path (the sense bench's path, clk pin to dout). The
+parameters and errors of `make model` (24 December 2026, blocks schematic
+with the extracted column):
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| T_ENABLE_NS, ns | 1.359 | 1.944 | 1.128 | 1.796 | 1.012 |
+| T_WORDLINE_NS, ns | 0.246 | 0.363 | 0.200 | 0.300 | 0.198 |
+| T_DEVELOP_FAST_NS, ns | 0.199 | 0.339 | 0.152 | 0.222 | 0.173 |
+| T_DEVELOP_ROBUST_NS, ns | 0.245 | 0.421 | 0.183 | 0.272 | 0.213 |
+| T_SENSE_NS, ns | 0.420 | 0.713 | 0.313 | 0.513 | 0.338 |
+| T_OUT_NS, ns | 0.066 | 0.104 | 0.050 | 0.080 | 0.054 |
+| I_READ_UA, uA | 127.0 | 69.5 | 176.6 | 104.3 | 157.1 |
+| C_BITLINE_FF, fF | 39.9 | 39.3 | 40.0 | 39.8 | 39.7 |
+| T_MUX_NS, ns | 0.176 | 0.229 | 0.150 | 0.216 | 0.143 |
+| model access, fast, ns | 2.289 | 3.462 | 1.843 | 2.911 | 1.775 |
+| read-path access, fast, ns | 2.273 | 3.396 | 1.835 | 2.892 | 1.761 |
+| error, fast, % | 0.71 | 1.94 | 0.44 | 0.67 | 0.78 |
+| model access, robust, ns | 2.335 | 3.545 | 1.874 | 2.961 | 1.816 |
+| read-path access, robust, ns | 2.299 | 3.427 | 1.857 | 2.918 | 1.788 |
+| error, robust, % | 1.59 | 3.45 | 0.89 | 1.48 | 1.54 |
+| model robust access less fast access, ps | 46.0 | 83.0 | 31.0 | 50.0 | 41.0 |
+| model split, fast, mV | 253 | 286 | 247 | 218 | 287 |
+| model split, robust, mV | 359 | 404 | 340 | 307 | 406 |
+| read-path split at the amplifier, fast, mV | 319 | 327 | 326 | 275 | 356 |
+| read-path split at the amplifier, robust, mV | 387 | 370 | 371 | 329 | 439 |
+
+The robust-switch fault moves the model as it moves the circuit: robust mode
+times as fast mode. At sf_hot the model's robust access goes from 2.961 to
+2.911 ns and its robust split from 307 to 218 mV; at tt from 2.335 to 2.289 ns
+and from 359 to 253 mV (signoff sim on a patched copy, 24 December 2026). The
+project row model_robust_delay (the model's robust access less its fast
+access, at least 15 ps) fails with the fault at every corner. The row
+model_split_robust (the model's robust split, at least the specification's
+200 mV) does not: the model's fast split is above 200 mV at every corner, so
+that fault entry stays on signoff/pending as a listed miss
+(doc/notes/model_split.rst). The model's split follows the one-slice decks,
+which give 218 mV at sf_hot where the whole macro gives 191 mV.
+
+Verilator is two-state, so the model's X behaviour is exercised in Icarus
+only. Icarus 13 returns 1 for $isunknown of a concatenation even when every
+bit is known, so the model tests one signal a call.
+
+## Sequencer logic and flow
+
+The logic bench (tb/ilmdice_logic_tb.sv) drives the model's pins, and so the
+RTL sequencer inside it, from a 125 MHz clock with the inputs changing in the
+low phase. It keeps the expected contents and compares dout at every rising
+edge: every word written and read in both speeds, speed changes on
+consecutive reads, cs low with we high, a read right after a write to the same
+and to the neighbouring words, reset asserted in the middle of a sequence
+(accesses asked for during reset are not taken, and the stored words and
+dout survive it) and an unknown address. It prints logic.failures and stops
+with an error if it ran no check. The reset test
+(tb/ilm_sequencer_reset_tb.sv) counts every output bit of the sequencer
+that is unknown from the assertion of reset, with unknown and then known
+inputs, to five cycles after its release (logic.reset_unknowns). Its planted
+fault leaves the write enable out of the reset.
+
+flow/run.sh takes the RTL through the OpenROAD flow scripts on sky130hd at a
+4 ns clock, with ss_n40C_1v60 and ff_n40C_1v95 as the flow's slow and fast
+corners, a 5% derate and the timing repair after the clock tree, then times
+the routed block at the four Liberty corners one at a time and counts the
+router's DRC markers, antenna nets and KLayout DRC markers. The set
+flip-flops are left out (dfstp_1 is 1.28 ns from clock to Q at ss_n40C_1v60
+against 0.77 to 0.86 ns for dfrtp_1), so rcol_n[1], which resets to 1, is a
+reset flip-flop and an inverter; the race bench models it that way. The
+clock tree is built from clkbuf_4 and clkbuf_8, two levels as in the race
+bench, and the flow times the race bench's own tree at ss_n40C_1v60 beside
+it.
+
+Figures of `signoff sim signoff/ilmdice.toml flow` (24 December 2026), the
+same in two runs:
+
+| Figure | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|
+| setup slack, 5% derate, ns | 0.017 | 0.083 | 1.085 | 1.057 |
+| hold slack, 5% derate, ns | 0.051 | 0.165 | 0.253 | 0.265 |
+
+| Figure | Value |
+|---|---|
+| routing DRC markers, antenna nets, KLayout DRC markers | 0, 0, 0 |
+| slew and capacitance violations at the four corners | 0, 0 |
+| clock buffer levels from clk to any flip-flop | 2 |
+| clock insertion delay at ss_n40C_1v60, routed / race bench's tree | 0.682 / 0.672 ns |
+| clock to output at ss_n40C_1v60 (rcol_n[1]), routed / race bench's tree | 1.626 / 1.565 ns |
+| wordline-enable delay at ss_cold (race bench, schematic) | 1.99 ns |
+
+The flow's clock to output is Liberty's at 1.60 V, up to the sequencer's
+output pin; the race bench times the same path on transistors, through the
+macro's output buffers to the decoder, against the enable at every corner
+(race_margin, at least 0.3 ns; the row lines settle 1.32 ns after clk at
+ss_cold). One flow run takes about 100 CPU seconds and
+0.6 GB.
+
+## Datasheet
+
+doc/datasheet.md is written by scripts/datasheet.py (`make sheet`) from the
+figures of a signoff run, with the highest clock of each corner and speed
+from doc/fmax.csv and its plots from committed scripts.
+
 ## Results
 
 ### CI run of 1b8f54c, extracted column
@@ -349,13 +476,28 @@ make typ      # every bench at the typical corner, mismatch rows left out (the m
 make check    # the measurement tests, then signoff run on signoff/column.toml and signoff/ilmdice.toml
 ```
 
+`make typ` ends in make's "Error 1" while a row it judges is missed
+(supply_current and the two stretch rows today): `signoff sim` exits non-zero
+after printing every figure. signoff/pending lists those rows.
+
 `make corners` runs every bench at the five corners, `make mc` the mismatch
 runs of the sense bench, and `make seu` the strike, leakage and pair-charge
 benches. `make layout` draws the core cells in Magic and `make pex` runs
-their DRC, LVS and extraction (signoff/column.toml). `make model`, `make
-logic` and `make sheet` stop with a message: the model, the logic flow and
-the datasheet are not built yet. `make benches` writes the whole-macro decks again from
+their DRC, LVS and extraction (signoff/column.toml). `make model` runs the
+model bench at the five corners and writes build/model/parameters.md, the
+fitted parameters with the model's errors. `make logic` runs the logic bench,
+the reset test and the sequencer's flow. `make fmax` runs benches/slice_rw.sp
+at every corner and at clock periods from 3 to 8 ns, outside CI (40 one-slice
+runs, about 13 minutes at two at a time), and records each corner's highest
+clock in doc/fmax.csv. `make sheet` writes doc/datasheet.md and its plots from
+the values.csv of a signoff run (SHEET_VALUES, by default that of `make
+check`, and SHEET_RUN to name it) and doc/fmax.csv; it first runs slice_rw at
+tt and seu_hold at tt and sf_hot for the plots, and installs matplotlib if it
+is missing. `make benches` writes the whole-macro decks again from
 scripts/gen_benches.py.
+
+The flow needs OpenROAD, Yosys and the OpenROAD flow scripts ($FLOW_HOME,
+/opt/orfs/flow on the project's machines), and the model bench Verilator 5.
 
 ## Simulator settings
 
@@ -383,7 +525,10 @@ rw250 starts from a supply ramp.
 |---|---|
 | circuits/ | one SPICE file a block; ilm_slice, ilm_array and ilmdice are the levels above |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks; access, pattern_cb, pattern_inv and rw250 are written by scripts/gen_benches.py |
+| model/ | the timed real-number model of the macro |
+| tb/ | the logic bench around the model and the sequencer's reset test, in Icarus |
+| flow/ | the sequencer's OpenROAD flow (flow/run.sh), its SDC and its timing scripts |
+| benches/ | ngspice decks; access, pattern_cb, pattern_inv and rw250 are written by scripts/gen_benches.py; benches/model/ holds the model bench's decks and harness |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | tests/ | tests of the benches' measurements, and the planted faults |
-| doc/ | design review and notes on design failures |
+| doc/ | the datasheet, design review and notes on design failures |
