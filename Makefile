@@ -4,7 +4,7 @@ CONFIG := signoff/ilmdice.toml
 JOBS ?= 5
 SIM := signoff sim $(CONFIG)
 MACRO_BENCHES := pattern_cb pattern_inv access rw250
-BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spacing sense model
+BLOCK_BENCHES := race seu_hold seu_read seu_bitline leak qcrit_pair replica spacing area sense model
 LOGIC_BENCHES := logic flow
 
 include mk/rtl.mk
@@ -63,12 +63,10 @@ $(LAYOUT_GDS): layout/ilm_column.tcl
 	cd build/layout && LAYOUT_OUT=../gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ilm_column.tcl </dev/null >magic.log 2>&1
 	test -s $(LAYOUT_GDS)
 
-# the timed model's parameters fitted at the five corners, and their table
+# the timed model's parameters fitted at the five corners, and their table in the README
 model: rtl layout
 	$(SIM) model -j $(JOBS)
-	@mkdir -p build/model
-	python3 scripts/model_table.py build/signoff/ilmdice.sim.model/spec/model > build/model/parameters.md
-	@cat build/model/parameters.md
+	python3 scripts/model_table.py build/signoff/ilmdice.sim.model/spec/model --readme README.md
 
 # the logic bench and reset test in Icarus, then the sequencer's flow
 logic: rtl

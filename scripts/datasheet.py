@@ -46,8 +46,9 @@ SECTIONS = [
      "These rows hold the sequencing that the access figures rely on.",
      ["race_margin", "precharge_overlap_ps", "write_driver_idle", "write_driver_release"]),
     ("Drawn column",
-     "Column 0 of every slice is this drawn column. Pair spacing is the least distance between "
-     "the diffusions of the two nodes of one interlocked pair.",
+     "Column 0 of every slice is this drawn column. Its area is the bounding box of ilm_column "
+     "in the GDS. Pair spacing is the least distance between the diffusions of the two nodes of "
+     "one interlocked pair.",
      ["column_area", "pair_spacing"]),
 ]
 OPTIONAL_SECTIONS = [

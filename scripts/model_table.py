@@ -50,10 +50,39 @@ def table(folder):
     return "\n".join(lines) + "\n"
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: model_table.py FOLDER (signoff's spec/model of the run)")
+BEGIN = "<!-- model table: written by scripts/model_table.py (make model); do not edit -->"
+END = "<!-- end of model table -->"
+
+
+def replace_in(text, new_table):
+    """text with what stands between the BEGIN and END markers replaced by new_table; a
+    text without exactly one of each marker, BEGIN first, fails."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise ValueError("the README needs one model-table begin marker and one end marker")
+    first, last = text.index(BEGIN), text.index(END)
+    if last < first:
+        raise ValueError("the model table's end marker comes before its begin marker")
+    return text[:first] + BEGIN + "\n\n" + new_table + "\n" + text[last:]
+
+
+def main(argv):
+    readme = None
+    if len(argv) == 3 and argv[1] == "--readme":
+        readme = pathlib.Path(argv[2])
+        argv = argv[:1]
+    if len(argv) != 1:
+        sys.exit("usage: model_table.py FOLDER [--readme README.md] (FOLDER is signoff's "
+                 "spec/model of the run)")
     try:
-        print(table(sys.argv[1]), end="")
-    except (OSError, model_fit.BenchError) as error:
+        text = table(argv[0])
+        if readme is None:
+            print(text, end="")
+        else:
+            readme.write_text(replace_in(readme.read_text(), text))
+            print(f"model_table.py: wrote the table into {readme}")
+    except (OSError, ValueError, model_fit.BenchError) as error:
         sys.exit(f"model_table.py: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

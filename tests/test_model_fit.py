@@ -198,3 +198,19 @@ def test_table_fails_on_a_garbled_figure(tmp_path):
     write_logs(tmp_path, logs)
     with pytest.raises(model_fit.BenchError):
         model_table.table(tmp_path)
+
+
+def test_readme_table_replaced_between_markers(tmp_path):
+    readme = ("# x\n\n" + model_table.BEGIN + "\n\n| old |\n\n" + model_table.END
+              + "\n\nafter\n")
+    out = model_table.replace_in(readme, "| new |\n")
+    assert "| old |" not in out
+    assert out == ("# x\n\n" + model_table.BEGIN + "\n\n| new |\n\n" + model_table.END
+                   + "\n\nafter\n")
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(ValueError):
+        model_table.replace_in("# x\n| old |\n", "| new |\n")
+    with pytest.raises(ValueError):
+        model_table.replace_in(model_table.END + "\n" + model_table.BEGIN + "\n", "| new |\n")

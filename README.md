@@ -109,6 +109,7 @@ pass over) on metal4. Odd rows are flipped, so neighbours share their rails.
 | Figure | Value | Source |
 |---|---|---|
 | column size | 15.1 x 103.5 um | layout |
+| column area (bounding box of ilm_column) | 1,566 um2 | area bench, column layout |
 | cell size | 7.65 x 4.4 um | layout |
 | least spacing of a pair's diffusions (n0 to n2, n1 to n3) | 3.61 um | spacing bench, column layout |
 | bitline wire of the column (bl0, blb0) | 19.4, 18.9 fF | extracted ilm_column |
@@ -154,6 +155,8 @@ transistor read path (the sense bench's path, clk pin to dout). The
 parameters and errors of `make model` (24 December 2026, blocks schematic
 with the extracted column):
 
+<!-- model table: written by scripts/model_table.py (make model); do not edit -->
+
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | T_ENABLE_NS, ns | 1.359 | 1.944 | 1.128 | 1.796 | 1.012 |
@@ -176,6 +179,8 @@ with the extracted column):
 | model split, robust, mV | 359 | 404 | 340 | 307 | 406 |
 | read-path split at the amplifier, fast, mV | 319 | 327 | 326 | 275 | 356 |
 | read-path split at the amplifier, robust, mV | 387 | 370 | 371 | 329 | 439 |
+
+<!-- end of model table -->
 
 The robust-switch fault moves the model as it moves the circuit: robust mode
 times as fast mode. At sf_hot the model's robust access goes from 2.961 to
