@@ -83,8 +83,12 @@ came from a second reading of the plan and were checked here by simulation.
      - The race bench has a two-level tree (clkbuf_4, two clkbuf_8) ahead of
        30 dfrtp_1, the reset flip-flop that the asynchronous reset
        synthesises to. The enable delay was lengthened until the least
-       margin, at fs_cold, was above 0.3 ns.
-     - race bench at every corner
+       margin, at fs_cold, was above 0.3 ns. The routed sequencer's tree
+       is held to the same two levels and to within 0.05 ns of the race
+       bench's insertion delay at ss_n40C_1v60, and the race bench builds
+       rcol_n[1] from a reset flip-flop and an inverter as the flow does.
+     - race bench at every corner; flow_clock_levels and
+       flow_tree_over_race on the flow
    * - R9
      - Both pattern runs started from a supply ramp, so a cell that powers up
        at 0 is only ever written from 0 to 1, and a cell that can't be
@@ -236,5 +240,7 @@ signoff/pending until their fix lands.
        (about 4 minutes). The whole-macro decks were not cut. CI took 70
        minutes on fc7b153, and 70.1 minutes on 1b8f54c with the redrawn
        amplifier. A run of 4d12419, with the same decks, took 85 minutes,
-       every bench 15 to 40% slower, the unchanged race bench too.
+       every bench 15 to 40% slower, the unchanged race bench too. With
+       the model, logic and flow benches and their faults, CI took 89.3
+       minutes on 6233aa6 (about 415 CPU-minutes).
      - README, bench costs and CI time

@@ -149,6 +149,12 @@ def source(name, netlists, specs, benches, column):
         return "script" if bench is None or "command" in bench else "configured"
     if kinds != {"schematic"}:
         return ", ".join(sorted(kinds))
+    if bench is not None and bench.get("name") == "model":
+        # the model bench fits the model to block runs and compares it with a one-slice read path
+        if column is None:
+            raise SheetError(f"{name}: the run kept no netlist of ilm_column, so its source is unknown")
+        return ("model against extracted column, rest schematic" if column == "extracted"
+                else "model against schematic")
     if bench is None or "deck" not in bench:
         return "schematic"
     if not holds_column((ROOT / bench["deck"]).read_text()):
@@ -452,7 +458,18 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path, 
               "Mismatch covers only the sense amplifier and one bitline pair (the margin rows). The "
               "highest-clock sweep and the timing plot are nominal.", "",
               "The crossings of supply and temperature (ss at 1.98 V and -40 C, ff at 1.62 V and "
-              "125 C) are run by `make crossings` and are not in this datasheet.", ""]
+              "125 C) are run by `make crossings` and are not in this datasheet.", "",
+              "Only one column is drawn. The other column of each slice, the decoder, control "
+              "and replica are schematic, with estimated wire loads along the array. The flow "
+              "routes the sequencer, but no layout of the whole macro exists, so the only "
+              "extracted figures are those of ilm_column. The strike benches hold schematic "
+              "cells only.", "",
+              "The whole-macro decks were not run with the column as schematic for a comparison "
+              "in signoff: signoff/pending gives the reason and a run by hand.", "",
+              "Total dose, aging, electromigration and supply drop along the rails were not "
+              "analysed. Strikes are single-node and single-bitline currents; a strike that "
+              "reaches two nodes of a cell at once is bounded only by the pair's threshold charge.",
+              ""]
     if not_run:
         lines.append("Rows of the specification or the project not in this run: "
                      + ", ".join(about(name, specs) for name in not_run) + ".")
@@ -482,7 +499,10 @@ def main():
         fmax_source = fmax_text.splitlines()[0].removeprefix("# Written by scripts/fmax.py from ").rstrip(".")
         check_plots()
         run = args.run or f"the signoff run in {pathlib.Path(args.values).parent.parent}"
-        text = document(entries, config, column, run, fmax_rows, fmax_source, args.values,
+        # a values.csv outside the repository (a clean clone's CI run) is named by its run
+        shown = args.values if not pathlib.Path(args.values).is_absolute() \
+            else f"the values.csv of {run}"
+        text = document(entries, config, column, run, fmax_rows, fmax_source, shown,
                         f"commit {fmax.commit_id()}")
     except (SheetError, fmax.FmaxError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet: {error}")

@@ -153,3 +153,14 @@ def test_samples_and_statistics():
     assert missing == []
     assert lines[2].startswith("| split_fast_margin_read1 (3sigma of 2 samples) | at least 40 | 244 |")
     assert lines[3].startswith("| sa_input_peak (every sample) | at most 200 | 70.5 |  |  | 61.2 |")
+
+
+def test_model_rows_name_the_model():
+    text = "row,where,value,unit,netlist\nmodel_access_fast,tt,0.71,%,schematic\n"
+    table = datasheet.grouped(datasheet.read_values(text))
+    lines, _ = datasheet.corner_table(["model_access_fast"], table, config(), "extracted")
+    assert lines[2].endswith("| % | model against extracted column, rest schematic |")
+    lines, _ = datasheet.corner_table(["model_access_fast"], table, config(), "schematic")
+    assert lines[2].endswith("| % | model against schematic |")
+    with pytest.raises(datasheet.SheetError, match="source is unknown"):
+        datasheet.corner_table(["model_access_fast"], table, config(), None)

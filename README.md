@@ -254,24 +254,23 @@ ss_cold). One flow run takes about 100 CPU seconds and
 
 doc/datasheet.md is written by scripts/datasheet.py (`make sheet`) from the
 figures of a signoff run, with the highest clock of each corner and speed
-from doc/fmax.csv and its plots from committed scripts.
+from doc/fmax.csv and its plots from committed scripts. The committed
+datasheet is from the values of the CI run of 6233aa6 below.
 
 ## Results
 
-### CI run of 1b8f54c, extracted column
+### CI run of 6233aa6, extracted column
 
-A clean clone of 1b8f54c ran .ci/run with an empty HOME on 24 December 2026:
-70.1 minutes (4,205 s) on this 8-core machine, signoff at -j 5, ending in
-SIGNOFF OPEN with every failing row on signoff/pending. signoff/column.toml
-passed (DRC, LVS, extraction, the column's split at five corners and its
-layout fault). In every bench that holds it, column 0 of each slice is the
-extracted ilm_column; the other blocks are schematic. Figures are from that
-run unless a line says otherwise. An earlier .ci/run on a clean clone of
-4d12419, whose circuits, benches and GDS are the same (1b8f54c adds a
-refactor of the layout script whose GDS is identical shape for shape by a
-KLayout XOR of every layer and label, comments, this README and the reasons
-in signoff/pending), gave the same figures and took 84.9 minutes. The later
-commits change only the notes in doc/.
+A clean clone of 6233aa6 ran .ci/run with an empty HOME on 24 December 2026:
+89.3 minutes (5,357 s) on this 8-core machine, signoff at -j 5, ending in
+SIGNOFF OPEN with every failing row and fault on signoff/pending.
+signoff/column.toml passed (DRC, LVS, extraction, the column's split at five
+corners and its layout fault). In every bench that holds it, column 0 of
+each slice is the extracted ilm_column; the other blocks are schematic. The
+model rows compare the model with a one-slice transistor read path of the
+same netlists. Figures are from that run unless a line says otherwise;
+doc/datasheet.md is written from the same run and gives every row at every
+corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -289,6 +288,13 @@ commits change only the notes in doc/.
 | hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
 | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
 | pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
+| model_access_fast (model against transistors) | within 10% | 1.94% | ss_cold | met |
+| model_access_robust (model against transistors) | within 10% | 3.45% | ss_cold | met |
+| logic_bench (failed checks) | at most 0 | 0 of 251 | Icarus | met |
+| logic_reset (unknown output bits) | at most 0 | 0 (82 checks) | Icarus | met |
+| flow_setup (5% derate, 4 ns clock) | at least 0 ns | 0.017 ns | ss_n40C_1v60 | met |
+| flow_hold (5% derate) | at least 0 ns | 0.051 ns | ss_n40C_1v60 | met |
+| flow_violations (routing, DRC, antenna) | at most 0 | 0 | routed sequencer | met |
 | race_margin (project row) | at least 0.3 ns | 0.38 ns | fs_cold | met |
 | sa_input_peak (project row, every sample) | at most 200 mV over vdd | 83 mV | ff_hot | met |
 | wordline_cut_ps (project row) | at most 200 ps | 25 ps | fs_cold | met |
@@ -296,14 +302,24 @@ commits change only the notes in doc/.
 | write_driver_idle (project row) | at most 100 mV | 58 mV | fs_cold | met |
 | write_driver_release (project row) | at most 0 ps | 0 ps | every corner | met |
 | replica_robust_delay (project row) | at least 15 ps | 29.3 ps | ff_hot | met |
+| model_split_robust (project row) | at least 200 mV | 307 mV | sf_hot | met |
+| model_robust_delay (project row) | at least 15 ps | 31 ps | ff_hot | met |
+| flow_clock_levels (project row) | at most 2 | 2 | routed sequencer | met |
+| flow_tree_over_race (project row) | at most 0.05 ns | 0.011 ns | ss_n40C_1v60 | met |
 | bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
+| column_area (project row, recorded) | none | 1,566 um2 | layout of ilm_column | recorded |
 | start_state_* (project rows) | every cell or check | all | every corner | met |
 
-Both planted faults of ilmdice.toml are caught: the DICE pull-down fault
-flips 3 cells in strike_hold, and the robust-switch fault leaves sae -2.5 to
-8.4 ps later in robust mode than in fast mode (replica_robust_delay). The
-layout fault of column.toml fails LVS. The rows of the model, the logic
-bench and the flow are not built yet (signoff/pending).
+Four of the five planted faults of ilmdice.toml are caught: the DICE
+pull-down fault flips 3 cells in strike_hold; the robust-switch fault leaves
+sae -2.5 to 8.4 ps later in robust mode than in fast mode
+(replica_robust_delay) and the model's robust access 0 to 1 ps longer than
+its fast access (model_robust_delay); the sequencer fault leaves one output
+bit unknown after reset (logic_reset). The fifth, the robust-switch fault
+aimed at model_split_robust, is not caught: it moves the model's robust
+split from 307 to 218 mV at sf_hot, above the 200 mV of the row, and stays
+on signoff/pending as a listed miss (doc/notes/model_split.rst). The layout
+fault of column.toml fails LVS.
 
 Per corner, from the same run (access, race, replica and bitline-strike
 benches nominal, sense bench 30 samples):
@@ -316,27 +332,19 @@ benches nominal, sense bench 30 samples):
 | wordline cut after sae, ps | 23 | -4 | 22 | 24 | 25 |
 | write driver idle drop, mV | 54 | 47 | 56 | 50 | 58 |
 | margin read 0 / read 1 (3 sigma), mV | 225 / 232 | 233 / 260 | 244 / 227 | 192 / 196 | 250 / 261 |
-| sense split read 0 / read 1, mean, mV | 309 / 300 | 316 / 311 | 316 / 293 | 265 / 258 | 344 / 336 |
-| sense split, sigma, mV | 27 / 22 | 25 / 17 | 24 / 19 | 23 / 20 | 30 / 25 |
-| sense-amplifier offset, mean / sigma, mV | -4 / 6.2 | -5 / 5.4 | -2 / 7.3 | -4 / 6.6 | -5 / 6.1 |
 | sense-amplifier input over vdd, highest sample, mV | 72 | 54 | 83 | 65 | 80 |
-| race margin, ns | 0.59 | 0.67 | 0.54 | 0.88 | 0.38 |
+| race margin, ns | 0.59 | 0.65 | 0.53 | 0.88 | 0.38 |
 | replica: sae later in robust mode, ps | 44 | 75 | 29 | 49 | 40 |
+| model access error, fast / robust, % | 0.71 / 1.59 | 1.94 / 3.45 | 0.44 / 0.89 | 0.67 / 1.48 | 0.78 / 1.54 |
+| model split, fast / robust, mV | 253 / 359 | 286 / 404 | 247 / 340 | 218 / 307 | 287 / 406 |
 | bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
 
-Since the previous landing the 16 sense amplifiers share one clamp one-shot
-in the replica, and the amplifier is redrawn 38 um tall instead of 61 um
-(doc/notes/supply_current.rst, doc/notes/column_layout.rst). sae has less
-load, so its driver's last stage went from 20/10 to 9/4.5 um to keep the
-replica's trim: the fast split at sf_hot is 191 mV, under the 200 mV at
-which robust mode timed as fast mode would still pass split_robust. The
-redrawn amplifier's offset is narrower (sigma 5.4 to 7.3 mV against 7.8 to
-9.1 mV, mean -5 mV at ss_cold against -13 mV), and the fast access at tt
-fell from 2.41 to 2.28 ns. At ss_cold the read wordline now falls 4 ps
-before sae reaches its midpoint, since sae rises more slowly; the split has
-stopped growing by then. The sense bench's splits are larger than the
-access bench's fast split: its read follows the replica at the same corner
-but in a one-column deck, and the margin rows are judged there.
+Every figure of this table that the previous CI run (1b8f54c, 70.1
+minutes, the same circuits) also gave is the same to its last digit here,
+except the race margin at ss_cold and ff_hot (0.67 and 0.54 ns before): the race bench now
+builds rcol_n[1], which resets to 1, from a reset flip-flop and an inverter,
+as the flow does. The model's split is larger than the access bench's
+because the model is fitted to one-slice decks (doc/notes/model_split.rst).
 
 The supply current is open at 1.583 mA after three recorded attempts. Its
 split by block and the next candidates are in doc/notes/supply_current.rst.
@@ -344,32 +352,35 @@ split by block and the next candidates are in doc/notes/supply_current.rst.
 ### Bench costs
 
 What each bench cost in that CI run, one ngspice thread a run, five runs at
-a time on the eight cores. Time a run is ngspice's analysis time where the
-deck prints it, otherwise the wall time between the first and last 5 s
-sample of the run; peak memory is the largest resident size sampled every
-5 s during the run.
+a time on the eight cores. CPU time is that of the ngspice process (user and
+system) and peak memory its largest resident size, both sampled every 5 s
+during the run, so a run under 5 s may be missed and a figure may be up to
+5 s short. These decks do not print ngspice's iteration counts, so CPU
+time is the comparison here.
 
-| Bench | Runs in CI | Time a run | Sum | Peak memory |
+| Bench | Runs in CI | CPU a run | Sum | Peak memory |
 |---|---|---|---|---|
-| pattern_cb, pattern_inv | 10 | 1,183 to 1,442 s (20 to 24 min) | 220 min | 4.33 GB |
-| access | 5 | 187 to 216 s | 17 min | 4.28 GB |
-| rw250 | 1 (tt only) | 720 s | 12 min | 4.27 GB |
-| sense | 150 | 23 to 45 s | 79 min | 1.03 GB |
-| race | 5 | 30 to 35 s | 3 min | 1.09 GB |
-| replica | 5, and 5 more for the planted fault | 6 to 7 s | 1 min | 0.79 GB |
-| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1 min | 0.23 GB |
-| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | under 10 s | under 1 min | 0.56 GB |
+| pattern_cb | 5 | 1,362 to 1,580 s | 122 min | 4.33 GB |
+| pattern_inv | 5 | 1,249 to 1,492 s | 115 min | 4.33 GB |
+| access | 5 | 229 to 273 s | 21 min | 4.28 GB |
+| rw250 | 1 (tt only) | 900 s | 15 min | 4.27 GB |
+| sense | 150 | 30 to 73 s | 126 min | 1.03 GB |
+| race | 5 | 47 to 59 s | 4 min | 1.10 GB |
+| model (block decks, read path, Verilator build), and 10 more for two planted faults | 15 | about 35 s | 8 min | 1.02 GB |
+| replica | 5, and 5 more for a planted fault | 6 to 13 s | 1.4 min | 0.79 GB |
+| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1.5 min | 0.23 GB |
+| logic and flow (Icarus, Yosys, OpenROAD) | 1 each, and 1 logic run for a fault | about 90 s (make logic) | 1.5 min | 0.6 GB |
+| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | 4 to 6 s | under 1 min | 0.56 GB |
 
-About 332 run-minutes in all. The specification table took 4,150 s and the
-planted faults 24 s. The run of 4d12419 took 84.9 minutes and about 405
-run-minutes for the same decks: every bench ran 15 to 40% slower, the race
-bench too, whose circuits did not change, which is within the spread of
-wall times seen here. The decks did not grow against fc7b153 (70.1 min):
-the extracted column has 164 devices against 172, and a nominal sense run at
-tt takes as many steps as before (3,715 time points and 14,267 iterations
-against 3,755 and 14,381). The whole-macro runs are two thirds of the cost:
-the two pattern benches alone hold five cores for about 45 minutes. On a
-2-core machine this CI would take about 170 minutes, over its limit.
+About 415 CPU-minutes in all. The specification table took 5,051 s and the
+planted faults 261 s. The model, logic and flow benches and their three
+faults add about 10 CPU-minutes to the previous CI run; the rest of the
+19 minutes more than 1b8f54c's 70.1 is the spread of run times seen here
+(the pattern runs took 1,183 to 1,442 s of wall time each there, 1,249 to
+1,580 s of CPU here, on the same decks). The whole-macro runs are two thirds
+of the cost: the two pattern benches alone hold five cores for about 50
+minutes. On a 2-core machine this CI would take about 210 minutes, over its
+limit of 120.
 
 ### Earlier CI run, schematic column
 
@@ -489,8 +500,8 @@ after printing every figure. signoff/pending lists those rows.
 runs of the sense bench, and `make seu` the strike, leakage and pair-charge
 benches. `make layout` draws the core cells in Magic and `make pex` runs
 their DRC, LVS and extraction (signoff/column.toml). `make model` runs the
-model bench at the five corners and writes build/model/parameters.md, the
-fitted parameters with the model's errors. `make logic` runs the logic bench,
+model bench at the five corners and writes the fitted parameters with the
+model's errors into the table of the Timed model section above. `make logic` runs the logic bench,
 the reset test and the sequencer's flow. `make fmax` runs benches/slice_rw.sp
 at every corner and at clock periods from 3 to 8 ns, outside CI (40 one-slice
 runs, about 13 minutes at two at a time), and records each corner's highest

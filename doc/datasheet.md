@@ -1,4 +1,4 @@
-<!-- Written by scripts/datasheet.py from build/signoff/ilmdice.sim.sense+seu_hold+leak+qcrit_pair+spacing+race+replica+seu_read+seu_bitline/spec/values.csv and doc/fmax.csv. Run `make sheet` again rather than editing it. -->
+<!-- Written by scripts/datasheet.py from the values.csv of the CI run of 6233aa6 and doc/fmax.csv. Run `make sheet` again rather than editing it. -->
 
 # ilmdice datasheet
 
@@ -49,7 +49,7 @@ The sequencer takes cs, we, robust, addr and din at the rising edge of clk. Afte
 
 ![Write and read cycles](timing_rw.png)
 
-The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit e749e7c). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
+The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit 6233aa6). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
 
 ## Highest clock
 
@@ -92,7 +92,7 @@ At each corner's 8 ns run (extracted column, rest schematic):
 
 ## Figures at each corner
 
-From signoff sim of the block benches (sense, seu_hold, seu_read, seu_bitline, leak, qcrit_pair, race, replica, spacing) at the five corners with no mismatch samples, on the circuits of commit 60bf312. Each row names the netlist it was simulated on. Limits are the specification's and the project's own rows, and the sign-off verdict is signoff's.
+From the CI run of 6233aa6. Each row names the netlist it was simulated on. Limits are the specification's and the project's own rows, and the sign-off verdict is signoff's.
 
 ![Access and split against corner](access_split.png)
 
@@ -104,15 +104,24 @@ Access is from the rising clock edge to dout at vdd/2 with 10 fF on dout. The sp
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
+| access_fast | at most 4 | 2.28 | 3.41 | 1.84 | 2.90 | 1.77 | ns | extracted column, rest schematic |
+| access_fast_typical | at most 2.2, stretch | 2.28 |  |  |  |  | ns | extracted column, rest schematic |
+| split_robust | at least 200 | 316 | 327 | 304 | 270 | 361 | mV | extracted column, rest schematic |
+| split_fast_margin_read0 (3sigma of 30 samples) | at least 40 | 225 | 233 | 244 | 192 | 250 | mV | extracted column, rest schematic |
+| split_fast_margin_read1 (3sigma of 30 samples) | at least 40 | 232 | 260 | 227 | 196 | 261 | mV | extracted column, rest schematic |
+| sa_input_peak (every sample) | at most 200 | 72.1 | 54.2 | 83.0 | 64.8 | 80.4 | mV | extracted column, rest schematic |
+| wordline_cut_ps | at most 200 | 23.4 | -3.98 | 22.0 | 23.5 | 25.0 | ps | extracted column, rest schematic |
 | replica_robust_delay | at least 15 | 44.5 | 75.3 | 29.3 | 49.5 | 40.3 | ps | schematic |
-
-Not in this run: access_fast, access_fast_typical, split_robust, split_fast_margin_read0, split_fast_margin_read1, sa_input_peak, wordline_cut_ps.
 
 ### Main function
 
 The pattern benches write a checkerboard and its inverse through all 16 words of the whole macro and read them back in both speeds at 125 MHz. rw250 alternates writes and fast reads at 250 MHz from a supply ramp.
 
-Not in this run: pattern_checkerboard, pattern_inverse, rw250_readback.
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| pattern_checkerboard | at least 512 | 512 | 512 | 512 | 512 | 512 | bits | extracted column, rest schematic |
+| pattern_inverse | at least 512 | 512 | 512 | 512 | 512 | 512 | bits | extracted column, rest schematic |
+| rw250_readback | at least 256 | 256 |  |  |  |  | bits | extracted column, rest schematic |
 
 ### Supply current and leakage
 
@@ -120,9 +129,8 @@ The supply current is the mean over the alternating writes and fast reads of rw2
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
+| supply_current | at most 1.2 | 1.58 |  |  |  |  | mA | extracted column, rest schematic |
 | hold_leakage (temp=125) | recorded | 5.78 | 0.971 | 31.4 | 0.858 | 44.3 | nA | schematic |
-
-Not in this run: supply_current.
 
 ### Strikes
 
@@ -137,7 +145,7 @@ A strike is a triangular current of 0.31 pC with 100 ps rise and fall at one sto
 
 ![Strike in hold](strike_hold.png)
 
-The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit e749e7c). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
+The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit 6233aa6). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
 
 ### Timing inside the macro
 
@@ -145,19 +153,19 @@ These rows hold the sequencing that the access figures rely on.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| race_margin | at least 0.3 | 0.588 | 0.666 | 0.539 | 0.877 | 0.381 | ns | schematic |
-
-Not in this run: precharge_overlap_ps, write_driver_idle, write_driver_release.
+| race_margin | at least 0.3 | 0.587 | 0.655 | 0.527 | 0.876 | 0.38 | ns | schematic |
+| precharge_overlap_ps | at most 0 | 0 | 0 | 0 | 0 | 0 | ps | extracted column, rest schematic |
+| write_driver_idle | at most 100 | 53.6 | 47.0 | 55.9 | 49.5 | 58.1 | mV | extracted column, rest schematic |
+| write_driver_release | at most 0 | 0 | 0 | 0 | 0 | 0 | ps | extracted column, rest schematic |
 
 ### Drawn column
 
-Column 0 of every slice is this drawn column. Pair spacing is the least distance between the diffusions of the two nodes of one interlocked pair.
+Column 0 of every slice is this drawn column. Its area is the bounding box of ilm_column in the GDS. Pair spacing is the least distance between the diffusions of the two nodes of one interlocked pair.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
+| column_area | recorded | 1,566 |  |  |  |  | um2 | script |
 | pair_spacing | recorded | 3.61 |  |  |  |  | um | script |
-
-Not in this run: column_area.
 
 ![Drawn column](ilm_column_layout.png)
 
@@ -167,21 +175,39 @@ Every bench that starts from set node voltages counts what holds just before its
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
+| start_state_access | at least 256 | 256 | 256 | 256 | 256 | 256 | cells | extracted column, rest schematic |
+| start_state_checkerboard | at least 256 | 256 | 256 | 256 | 256 | 256 | cells | extracted column, rest schematic |
+| start_state_inverse | at least 256 | 256 | 256 | 256 | 256 | 256 | cells | extracted column, rest schematic |
 | start_state_leak | at least 33 | 33 | 33 | 33 | 33 | 33 | checks | schematic |
+| start_state_model | at least 29 | 29 | 29 | 29 | 29 | 29 | checks | model against extracted column, rest schematic |
 | start_state_qcrit_pair | at least 4 | 4 | 4 | 4 | 4 | 4 | checks | schematic |
 | start_state_race | at least 5 | 5 | 5 | 5 | 5 | 5 | checks | schematic |
 | start_state_replica | at least 5 | 5 | 5 | 5 | 5 | 5 | checks | schematic |
+| start_state_sense (every sample) | at least 8 | 8 | 8 | 8 | 8 | 8 | checks | extracted column, rest schematic |
 | start_state_seu_bitline | at least 34 | 34 | 34 | 34 | 34 | 34 | checks | schematic |
 | start_state_seu_hold | at least 35 | 35 | 35 | 35 | 35 | 35 | checks | schematic |
 | start_state_seu_read | at least 35 | 35 | 35 | 35 | 35 | 35 | checks | schematic |
 
 ### Model against transistors
 
-Not in this run: model_access_fast, model_access_robust.
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| model_access_fast | at most 10 | 0.71 | 1.94 | 0.437 | 0.671 | 0.781 | % | model against extracted column, rest schematic |
+| model_access_robust | at most 10 | 1.59 | 3.45 | 0.889 | 1.48 | 1.54 | % | model against extracted column, rest schematic |
+| model_robust_delay | at least 15 | 46 | 83 | 31 | 50 | 41 | ps | model against extracted column, rest schematic |
+| model_split_robust | at least 200 | 359 | 404 | 340 | 307 | 406 | mV | model against extracted column, rest schematic |
 
 ### Sequencer logic and flow
 
-Not in this run: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset.
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| flow_clock_levels | at most 2 | 2 |  |  |  |  | buffers | script |
+| flow_hold | at least 0 | 0.0509 |  |  |  |  | ns | script |
+| flow_setup | at least 0 | 0.0171 |  |  |  |  | ns | script |
+| flow_tree_over_race | at most 0.05 | 0.0105 |  |  |  |  | ns | script |
+| flow_violations | at most 0 | 0 |  |  |  |  | markers | script |
+| logic_bench | at most 0 | 0 |  |  |  |  | checks | script |
+| logic_reset | at most 0 | 0 |  |  |  |  | bits | script |
 
 ## What was not run
 
@@ -193,4 +219,9 @@ Mismatch covers only the sense amplifier and one bitline pair (the margin rows).
 
 The crossings of supply and temperature (ss at 1.98 V and -40 C, ff at 1.62 V and 125 C) are run by `make crossings` and are not in this datasheet.
 
-Rows of the specification or the project not in this run: access_fast (clock to data output, fast mode, 10 fF load; the drawn column is simulated extracted), access_fast_typical (clock to data output, fast mode, extracted column, typical), split_robust (bitline split at the sense amplifier inputs when sense enable rises, robust mode), split_fast_margin_read0 (fast-mode split at sense enable less four sigma of sense-amplifier offset, reading 0), split_fast_margin_read1 (fast-mode split at sense enable less four sigma of sense-amplifier offset, reading 1), sa_input_peak (highest sense-amplifier input above vdd after sae falls), wordline_cut_ps (sae rising to the addressed read wordline falling, both at vdd/2, worst read), pattern_checkerboard (checkerboard written to all 16 words and read back in fast and robust mode at 125 MHz), pattern_inverse (inverse checkerboard written to all 16 words and read back in fast and robust mode at 125 MHz), rw250_readback (16 alternating write and fast read pairs at 250 MHz), supply_current (mean supply current, alternating writes and fast reads at 250 MHz), precharge_overlap_ps (time from the first clock edge that pre_n is below vdd - 0.4 V while a write, read or replica wordline is above 0.4 V), write_driver_idle (lowest level of the 32 write-driver nodes below vdd while idle: before the first write, between writes and through the reads), write_driver_release (time that wen is below vdd - 0.4 V, with the idle pull-ups on, while a write wordline is above 0.4 V), column_area, model_access_fast (model access time against the transistors, fast mode), model_access_robust (model access time against the transistors, robust mode), flow_hold (worst hold slack at the slow and fast corners, 5% derate), flow_setup (worst setup slack at the slow and fast corners, 5% derate, 4 ns clock), flow_violations (routing, DRC and antenna violations of the routed sequencer), logic_bench (failed checks of the self-checking bench around the model), logic_reset (output bits unknown after reset).
+Only one column is drawn. The other column of each slice, the decoder, control and replica are schematic, with estimated wire loads along the array. The flow routes the sequencer, but no layout of the whole macro exists, so the only extracted figures are those of ilm_column. The strike benches hold schematic cells only.
+
+The whole-macro decks were not run with the column as schematic for a comparison in signoff: signoff/pending gives the reason and a run by hand.
+
+Total dose, aging, electromigration and supply drop along the rails were not analysed. Strikes are single-node and single-bitline currents; a strike that reaches two nodes of a cell at once is bounded only by the pair's threshold charge.
+
