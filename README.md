@@ -492,9 +492,12 @@ make typ      # every bench at the typical corner, mismatch rows left out (the m
 make check    # the measurement tests, then signoff run on signoff/column.toml and signoff/ilmdice.toml
 ```
 
-`make typ` ends in make's "Error 1" while a row it judges is missed
-(supply_current and the two stretch rows today): `signoff sim` exits non-zero
-after printing every figure. signoff/pending lists those rows.
+`make typ` and `make corners` end in make's "Error 1" while a row they judge
+is missed (supply_current and the two stretch rows today): `signoff sim`
+exits non-zero after printing every figure. signoff/pending lists those rows.
+On 24 December 2026, on the circuits of 6233aa6, `make typ` took 27.6
+minutes, `make corners` 62.4 minutes and `make mc` 41.4 minutes (at -j 4),
+each with no other miss.
 
 `make corners` runs every bench at the five corners, `make mc` the mismatch
 runs of the sense bench, and `make seu` the strike, leakage and pair-charge
