@@ -151,14 +151,16 @@ def source(name, netlists, specs, benches, column):
         return ", ".join(sorted(kinds))
     if bench is not None and bench.get("name") == "model":
         # the model bench fits the model to block runs and compares it with a one-slice read path
-        if column is None:
-            raise SheetError(f"{name}: the run kept no netlist of ilm_column, so its source is unknown")
-        return ("model against extracted column, rest schematic" if column == "extracted"
-                else "model against schematic")
+        return "model against " + column_source(name, column)
     if bench is None or "deck" not in bench:
         return "schematic"
     if not holds_column((ROOT / bench["deck"]).read_text()):
         return "schematic"
+    return column_source(name, column)
+
+
+def column_source(name, column):
+    """The netlist of a run that holds the column, in words."""
     if column is None:
         raise SheetError(f"{name}: the run kept no netlist of ilm_column, so its source is unknown")
     return "extracted column, rest schematic" if column == "extracted" else "schematic"
