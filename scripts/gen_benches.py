@@ -3,13 +3,18 @@
 
 Each deck drives the macro pins through sky130_fd_sc_hd__buf_1 cells from
 piecewise-linear sources with 100 ps edges, loads every dout with 10 fF and
-checks each read bit with .meas lines. Run `python3 scripts/gen_benches.py`
-after changing this file; the decks it writes are committed.
+checks each read bit with .meas lines. rw250 builds the macro from deck-local
+copies of ilmdice, ilm_array and ilm_slice, written from the instance lines of
+circuits/, with each block's supply through its own 0 V source. Run
+`python3 scripts/gen_benches.py` after changing this file or those circuits;
+the decks it writes are committed.
 """
 
 import pathlib
+import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
 BITS = 16
 EDGE = 100e-12
 START = 2e-9
@@ -134,10 +139,10 @@ def stimulus(cycles, period):
     return lines
 
 
-def macro(supply):
+def macro(supply, cell="ilmdice"):
     dins = " ".join(f"din{i}" for i in range(BITS - 1, -1, -1))
     douts = " ".join(f"dout{i}" for i in range(BITS - 1, -1, -1))
-    lines = ["* macro and its loads", f"xdut clk rst_n cs we robust a3 a2 a1 a0 {dins} {douts} vddm vss ilmdice"]
+    lines = ["* macro and its loads", f"xdut clk rst_n cs we robust a3 a2 a1 a0 {dins} {douts} vddm vss {cell}"]
     lines += [f"cl{i} dout{i} vss 10f" for i in range(BITS)]
     lines += ["", "* supplies: the macro's own, and one for the bench drivers", supply, "vio vio 0 {vdd}", "vss vss 0 0"]
     return lines
@@ -280,6 +285,227 @@ def driver_idle(cycles, period, stop):
     return lines, measures, ["v(driver_low)", "v(driver_release)"]
 
 
+# The macro with each block's supply through its own 0 V source (rw250 only)
+
+TOP, ARRAY, SLICE, DRAWN = "ilmdice", "ilm_array", "ilm_slice", "ilm_column"
+SECOND = ("ilm_dice", "ilm_precharge")
+SUPPLY = "vdd"
+COLUMNS, SECOND_COLUMNS = "columns", "second_columns"
+SPLIT = "_split"
+
+
+def logical_lines(text, where):
+    """The lines of a SPICE text with their '+' continuation lines joined, as lists of
+    lower-case words (ngspice ignores case).
+
+    Comment and blank lines are left out. A continuation line with no line before it, or an
+    inline comment ('$' or ';'), raises ValueError.
+    """
+    lines = []
+    for number, raw in enumerate(text.split("\n"), 1):
+        line = raw.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if "$" in line or ";" in line:
+            raise ValueError(f"{where}:{number}: inline comment not understood: {raw!r}")
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"{where}:{number}: continuation line with no line to continue: {raw!r}")
+            lines[-1][1].extend(line[1:].split())
+        else:
+            lines.append((number, line.split()))
+    return lines
+
+
+def plain_words(words, number, where):
+    """Raise ValueError unless every word is a plain node or cell name."""
+    for word in words:
+        if not re.fullmatch(r"[a-z0-9_#\[\]<>.-]+", word):
+            raise ValueError(f"{where}:{number}: {word!r} is not a node or cell name in: {' '.join(words)}")
+
+
+def subcircuit(text, name, where):
+    """The pins, instances and capacitors of subcircuit name in a circuits/ file.
+
+    Outside the subcircuit only .include lines may stand; inside, only instances (x) and
+    capacitors (c) of four words. Instances are (name, nets, cell) and capacitors their
+    words. Any other line, a second definition or a missing .ends raises ValueError.
+    """
+    pins, elements, state = None, [], "before"
+    for number, words in logical_lines(text, where):
+        first = words[0]
+        if state == "inside":
+            if first == ".ends":
+                if words[1:] not in ([], [name]):
+                    raise ValueError(f"{where}:{number}: {' '.join(words)} closes {name}")
+                state = "after"
+            elif first[0] == "x" and len(words) >= 3:
+                plain_words(words, number, where)
+                elements.append(("x", words[0], words[1:-1], words[-1]))
+            elif first[0] == "c" and len(words) == 4:
+                plain_words(words[:3], number, where)
+                elements.append(("c", words))
+            else:
+                raise ValueError(f"{where}:{number}: line not understood in {name}: {' '.join(words)}")
+        elif first == ".include" and len(words) == 2:
+            continue
+        elif first == ".subckt" and words[1:2] == [name] and state == "before":
+            plain_words(words[1:], number, where)
+            pins, state = words[2:], "inside"
+        else:
+            raise ValueError(f"{where}:{number}: line not understood outside {name}: {' '.join(words)}")
+    if state != "after":
+        raise ValueError(f"{where}: no complete subcircuit {name}")
+    if pins.count(SUPPLY) != 1:
+        raise ValueError(f"{where}: {name} has no single supply pin {SUPPLY}")
+    return pins, elements
+
+
+def wrapped(words, width=100):
+    """Words as SPICE lines of at most width characters where a word allows, after the first with '+ '."""
+    lines = [words[0]]
+    for word in words[1:]:
+        if len(lines[-1]) + 1 + len(word) > width:
+            lines.append("+ " + word)
+        else:
+            lines[-1] += " " + word
+    return lines
+
+
+def supply_nets(nets, where, instance, pins=None):
+    """The index of the supply net of an instance, which must be there once and, when the
+    pins of its cell are given, on the cell's supply pin."""
+    if nets.count(SUPPLY) != 1:
+        raise ValueError(f"{where}: {instance} has {nets.count(SUPPLY)} {SUPPLY} nets, not one")
+    index = nets.index(SUPPLY)
+    if pins is not None and (len(nets) != len(pins) or pins[index] != SUPPLY):
+        raise ValueError(f"{where}: the nets of {instance} do not match the pins of its cell")
+    return index
+
+
+def block_name(cell, where):
+    """A block's name in the figures: its cell's name less the project's prefix ilm_."""
+    if not re.fullmatch(r"ilm_\w+", cell):
+        raise ValueError(f"{where}: block {cell} does not follow the names ilm_*")
+    return cell[len("ilm_"):]
+
+
+def split_body(elements, assign, where):
+    """Element lines of a copy whose instances on the supply are rewired by assign(instance,
+    nets, cell), which returns their new nets and cell; capacitors stay as they are."""
+    lines = []
+    for element in elements:
+        if element[0] == "c":
+            if SUPPLY in element[1][1:3]:
+                raise ValueError(f"{where}: capacitor {element[1][0]} is on {SUPPLY}, outside every block")
+            lines.append(" ".join(element[1]))
+            continue
+        _, instance, nets, cell = element
+        if SUPPLY in nets:
+            nets, cell = assign(instance, nets, cell)
+        lines += wrapped([instance, *nets, cell])
+    return lines
+
+
+def split_macro(top=None, array=None, bit=None):
+    """Deck-local copies of ilmdice, ilm_array and ilm_slice, and the blocks they measure.
+
+    The texts default to those of circuits/. Each block of ilmdice takes its supply from
+    its own node, vdd_<block>, through a 0 V source v<block> from vdd. In the array the 16
+    drawn columns (xcol) share one such node and the rest of each slice (column 1's cells
+    and precharge) another. Instance names and pins stay as in circuits/, so the deck's
+    probes reach the same nets; the copies keep instantiating ilm_column by that name.
+    """
+    texts = {TOP: top, ARRAY: array, SLICE: bit}
+    parsed = {}
+    for cell, text in texts.items():
+        path = CIRCUITS / f"{cell}.sp"
+        parsed[cell] = subcircuit(path.read_text() if text is None else text, cell,
+                                  f"circuits/{cell}.sp" if text is None else cell)
+    halves = {COLUMNS: f"{SUPPLY}_{COLUMNS}", SECOND_COLUMNS: f"{SUPPLY}_{SECOND_COLUMNS}"}
+
+    def two_supplies(pins):
+        index = pins.index(SUPPLY)
+        return pins[:index] + list(halves.values()) + pins[index + 1:]
+
+    pins, elements = parsed[SLICE]
+    used = set()
+
+    def in_slice(instance, nets, cell):
+        index = supply_nets(nets, SLICE, instance)
+        if cell == DRAWN:
+            half = COLUMNS
+        elif cell in SECOND:
+            half = SECOND_COLUMNS
+        else:
+            raise ValueError(f"{SLICE}: {instance} ({cell}) is neither the drawn column nor column 1's cells and precharge")
+        used.add(half)
+        return nets[:index] + [halves[half]] + nets[index + 1:], cell
+
+    body = split_body(elements, in_slice, SLICE)
+    if used != set(halves):
+        raise ValueError(f"{SLICE}: no instance on the supply of {', '.join(sorted(set(halves) - used))}")
+    lines = ["* ilm_slice with the drawn column on one supply and column 1's cells and precharge on another"]
+    lines += wrapped([".subckt", SLICE + SPLIT, *two_supplies(pins)]) + body + [f".ends {SLICE}{SPLIT}", ""]
+
+    slice_pins = pins
+    pins, elements = parsed[ARRAY]
+
+    def in_array(instance, nets, cell):
+        if cell != SLICE:
+            raise ValueError(f"{ARRAY}: {instance} ({cell}) on the supply is not a bit slice")
+        supply_nets(nets, ARRAY, instance, slice_pins)
+        return two_supplies(nets), SLICE + SPLIT
+
+    lines += ["* ilm_array of those slices, the wire capacitors as they are"]
+    lines += wrapped([".subckt", ARRAY + SPLIT, *two_supplies(pins)]) + split_body(elements, in_array, ARRAY)
+    lines += [f".ends {ARRAY}{SPLIT}", ""]
+
+    array_pins = pins
+    pins, elements = parsed[TOP]
+    blocks, sources = [], []
+
+    def in_top(instance, nets, cell):
+        if cell == ARRAY:
+            supply_nets(nets, TOP, instance, array_pins)
+            names = [COLUMNS, SECOND_COLUMNS]
+            nets, cell = two_supplies(nets), ARRAY + SPLIT
+        else:
+            names = [block_name(cell, TOP)]
+            nets = [f"{SUPPLY}_{names[0]}" if net == SUPPLY else net for net in nets]
+        for name in names:
+            if name in blocks:
+                raise ValueError(f"{TOP}: two blocks named {name}")
+            blocks.append(name)
+            sources.append(f"v{name} {SUPPLY} {SUPPLY}_{name} 0")
+        return nets, cell
+
+    body = split_body(elements, in_top, TOP)
+    lines += ["* ilmdice with each block's supply through its own 0 V source, v<block> into vdd_<block>"]
+    lines += wrapped([".subckt", TOP + SPLIT, *pins]) + sources + body + [f".ends {TOP}{SPLIT}"]
+    return lines, blocks
+
+
+def block_source(block):
+    """The 0 V source of a block, as ngspice names it inside xdut."""
+    return f"v.xdut.v{block}"
+
+
+def block_currents(blocks, start, end):
+    """Mean current of each block in mA, drawn current positive, their sum, and how far the
+    sum is from idd_ma, over the window from start to end (that of idd)."""
+    if not blocks:
+        raise ValueError("no blocks to measure")
+    window = f"from={start:.4g} to={end:.4g}"
+    lines = []
+    for block in blocks:
+        lines += [f".meas tran iblk_{block} avg i({block_source(block)}) {window}",
+                  f".meas tran iblk_{block}_ma param='iblk_{block} * 1e3'"]
+    lines += continued(f".meas tran iblk_sum_ma param='{' + '.join(f'iblk_{block}_ma' for block in blocks)}'")
+    lines.append(".meas tran supply_split_error_pct param='100 * abs(iblk_sum_ma - idd_ma) / idd_ma'")
+    return lines
+
+
 def header(title, about):
     return [f"* {title}: {about}", "* Written by scripts/gen_benches.py; edit the generator, not this deck.", "",
             ".include ../circuits/ilmdice.sp", ""]
@@ -381,15 +607,19 @@ def rw250():
     stop = START + len(cycles) * period
     first = START + (len(cycles) - 1 - 24) * period
     last = START + (len(cycles) - 1) * period
-    lines = header("rw250", "16 write and fast read pairs at 250 MHz from a supply ramp") + stimulus(cycles, period)
+    split, blocks = split_macro()
+    lines = header("rw250", "16 write and fast read pairs at 250 MHz from a supply ramp") + split + [""]
+    lines += stimulus(cycles, period)
     overlap_lines, overlap_measures, overlap_saves = precharge_overlap(START, stop)
-    lines += [""] + macro("vddm vddm 0 pwl(0 0 1.5n {vdd})")
+    lines += [""] + macro("vddm vddm 0 pwl(0 0 1.5n {vdd})", TOP + SPLIT)
     lines += [""] + overlap_lines
-    lines += tail(stop, READ_SAVES + ["i(vddm)"] + overlap_saves)
+    lines += tail(stop, READ_SAVES + ["i(vddm)"] + [f"i({block_source(block)})" for block in blocks] + overlap_saves)
     lines += ["* results"] + checks
     lines += [f".meas tran bits_ok param='{' + '.join(totals)}'",
               f".meas tran idd avg i(vddm) from={first:.4g} to={last:.4g}",
               ".meas tran idd_ma param='-idd * 1e3'"]
+    lines += ["* supply current of each block, over the window of idd; the drivers' vio is in neither"]
+    lines += block_currents(blocks, first, last)
     lines += ["* precharge against the wordlines, with half the access bench's high phase"] + overlap_measures
     return lines + [".end"]
 

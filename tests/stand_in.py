@@ -10,7 +10,8 @@ def run_deck(folder, text):
     path.write_text("\n".join(text) + "\n")
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60)
     figures, failed = {}, set()
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M):
+    # ngspice leaves no space before the = of a name of 20 characters or more
+    for name, value in re.findall(r"^(\w+)\s*=\s+(\S+)", run.stdout, re.M):
         try:
             figures[name] = float(value)
         except ValueError:

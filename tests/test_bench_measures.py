@@ -567,3 +567,162 @@ def test_driver_release_known_answer(tmp_path):
     release = crossing(VDD, 0, 0.4, edge(1) + 4.55e-9) - crossing(VDD, 0, VDD - 0.4, edge(1) + 4.3e-9)
     assert figures["driver_release_ps"] == pytest.approx(release * 1e12, abs=3)
     assert release * 1e12 == pytest.approx(305.6, abs=0.1)
+
+
+# supply current of each block in rw250
+
+# stand-in current of each leaf cell in the window, in mA; outside it each draws ten times as much
+LEAF_MA = {"ilm_sequencer": 0.131, "ilm_ctrl": 0.379, "ilm_decoder": 0.223, "ilm_replica": 0.057,
+           "ilm_column": 0.0457, "ilm_dice": 0.0009, "ilm_precharge": 0.0029}
+# 16 drawn columns; 16 slices of eight column-1 cells and a precharge
+BLOCK_MA = {"sequencer": 0.131, "ctrl": 0.379, "decoder": 0.223, "replica": 0.057,
+            "columns": 16 * 0.0457, "second_columns": 16 * (8 * 0.0009 + 0.0029)}
+TOTAL_MA = sum(BLOCK_MA.values())
+
+
+def circuit(cell):
+    return (ROOT / "circuits" / f"{cell}.sp").read_text()
+
+
+def leaf_pins(cell):
+    """The pins of a leaf cell, from its .subckt line and continuation lines in circuits/."""
+    header = re.search(rf"^\.subckt {cell} (.*(?:\n\+.*)*)", circuit(cell), re.M)[1]
+    return header.replace("\n+", " ").split()
+
+
+def rw250_part(lines, first, last):
+    """The rw250 lines from the one that starts with first to the one that starts with last."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(last))
+    return lines[start:end + 1]
+
+
+def split_deck(lines=None, extra=(), rename=None):
+    """rw250's macro copies and supply measures on stand-in leaf cells that each draw a known
+    current from their vdd pin. extra adds elements at the top; rename maps a line of the
+    copies to another."""
+    lines = lines or gen.rw250()
+    macro = rw250_part(lines, ".subckt", f".ends {gen.TOP}{gen.SPLIT}")
+    if rename:
+        assert set(rename) <= set(macro)
+        macro = [rename.get(line, line) for line in macro]
+    start, end = (float(time) for time in re.search(
+        r"^\.meas tran idd avg i\(vddm\) from=(\S+) to=(\S+)$", "\n".join(lines), re.M).groups())
+    text = ["* stand-in leaves for the supply split", f".param vdd={VDD} wire=1"]
+    for cell, current in LEAF_MA.items():
+        steps = [(1e-9, 10 * current * 1e-3), (start - 1e-9, current * 1e-3), (end + 1e-9, 10 * current * 1e-3)]
+        text += [f".subckt {cell} {' '.join(leaf_pins(cell))}", pwl("iload", "vdd 0", 0, steps), ".ends"]
+    text += macro + [line for line in lines if line.startswith("xdut ")]
+    text += ["vddm vddm 0 {vdd}", "vss vss 0 0", *extra, f".tran 0.1n {end + 2e-9:.6g} uic"]
+    text += rw250_part(lines, ".meas tran idd ", ".meas tran supply_split_error_pct ")
+    return text + [".end"]
+
+
+def test_rw250_measures_each_block_over_the_idd_window():
+    text = "\n".join(gen.rw250())
+    window = re.search(r"^\.meas tran idd avg i\(vddm\) (from=\S+ to=\S+)$", text, re.M)[1]
+    measured = re.findall(r"^\.meas tran iblk_(\w+) avg i\(v\.xdut\.v(\w+)\) (from=\S+ to=\S+)$", text, re.M)
+    assert [(block, source, found) for block, source, found in measured] == [
+        (block, block, window) for block in BLOCK_MA]
+    for block in BLOCK_MA:
+        assert f"i(v.xdut.v{block})" in text and f"v{block} vdd vdd_{block} 0" in text
+
+
+def test_block_currents_known_answer(tmp_path):
+    figures, _, output = simulate(tmp_path, split_deck())
+    assert figures["idd_ma"] == pytest.approx(TOTAL_MA, rel=1e-3), output
+    for block, current in BLOCK_MA.items():
+        assert figures[f"iblk_{block}_ma"] == pytest.approx(current, rel=1e-3), block
+    assert figures["iblk_sum_ma"] == pytest.approx(TOTAL_MA, rel=1e-3)
+    assert figures["supply_split_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("over", [True, False])
+def test_split_error_when_the_sum_is_over_or_under(tmp_path, over):
+    # 0.05 mA into vddm from outside the blocks makes the supply give less than their sum;
+    # drawn from vddm outside them, more
+    extra = "iextra 0 vddm dc 0.05m" if over else "iextra vddm 0 dc 0.05m"
+    idd = TOTAL_MA - 0.05 if over else TOTAL_MA + 0.05
+    figures, _, _ = simulate(tmp_path, split_deck(extra=[extra]))
+    assert figures["idd_ma"] == pytest.approx(idd, rel=1e-3)
+    assert figures["iblk_sum_ma"] == pytest.approx(TOTAL_MA, rel=1e-3)
+    assert figures["supply_split_error_pct"] == pytest.approx(100 * 0.05 / idd, rel=2e-3)
+
+
+def test_block_missing_from_the_deck_fails_visibly(tmp_path):
+    # the decoder's supply through a source that the measures do not name
+    source = f"vdecoder vdd vdd_decoder 0"
+    figures, failed, output = simulate(tmp_path, split_deck(rename={source: "vunnamed vdd vdd_decoder 0"}))
+    assert figures["idd_ma"] == pytest.approx(TOTAL_MA, rel=1e-3)
+    assert figures["iblk_ctrl_ma"] == pytest.approx(BLOCK_MA["ctrl"], rel=1e-3)
+    assert not {"iblk_decoder_ma", "iblk_sum_ma", "supply_split_error_pct"} & figures.keys()
+    assert "supply_split_error_pct" in failed
+    assert "failed" in output
+
+
+def test_split_copies_keep_names_pins_and_the_drawn_column():
+    lines, blocks = gen.split_macro()
+    text = "\n".join(lines).replace("\n+", "")
+    assert blocks == list(BLOCK_MA)
+    copies = dict(re.findall(r"^\.subckt (\w+) .*\n((?:(?!\.ends).*\n)*)\.ends", text, re.M))
+    assert list(copies) == ["ilm_slice_split", "ilm_array_split", "ilmdice_split"]
+
+    def instances(cell):
+        return re.findall(r"^(x\w+) .* (\w+)$", copies[cell], re.M)
+
+    # the top copy has the pins of ilmdice; the array and slice copies two supplies for one
+    top = re.search(rf"^\.subckt {gen.TOP}{gen.SPLIT} (.*)$", text, re.M)[1].split()
+    assert top == gen.subcircuit(circuit("ilmdice"), "ilmdice", "ilmdice")[0]
+    assert instances("ilmdice_split") == [("xseq", "ilm_sequencer"), ("xctrl", "ilm_ctrl"), ("xdec", "ilm_decoder"),
+                                          ("xrep", "ilm_replica"), ("xarr", "ilm_array_split")]
+    assert instances("ilm_array_split") == [(f"xs{bit}", "ilm_slice_split") for bit in range(16)]
+    assert instances("ilm_slice_split") == [("xcol", "ilm_column")] + [(f"xc1r{row}", "ilm_dice") for row in range(8)] + [
+        ("xpre1", "ilm_precharge")]
+    assert re.search(r"^xcol .* vdd_columns vss ilm_column$", text, re.M)
+    assert len(re.findall(r"^xc1r\d .* vdd_second_columns vss ilm_dice$", text, re.M)) == 8
+    # every wire capacitor of the array and slice, as it is
+    for cell in ("ilm_array", "ilm_slice"):
+        for line in re.findall(r"^cw_.*$", circuit(cell), re.M):
+            assert line in text
+    # no instance is left on the shared supply
+    assert not re.search(r"^x.* vdd .*$", text, re.M)
+
+
+def test_a_new_block_flows_into_the_copy():
+    top = circuit("ilmdice").replace("\n* bits\n", "\n* bits\nxbuf sae sae_b vdd vss ilm_buffer\n")
+    lines, blocks = gen.split_macro(top=top)
+    assert blocks == ["sequencer", "ctrl", "decoder", "replica", "buffer", "columns", "second_columns"]
+    assert "vbuffer vdd vdd_buffer 0" in lines and "xbuf sae sae_b vdd_buffer vss ilm_buffer" in lines
+
+
+def replaced(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+XCTRL = "xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl"
+XCOL = "xcol rwl14 rwl12 rwl10 rwl8 rwl6 rwl4 rwl2 rwl0"
+
+
+@pytest.mark.parametrize("cell, old, new", [
+    ("ilmdice", XCTRL, XCTRL + " m=2"),                                    # a parameter
+    ("ilmdice", XCTRL, "xctrl"),                                           # no nets, no cell
+    ("ilmdice", XCTRL, "rctrl vdd vss 1k"),                                # an element of another kind
+    ("ilmdice", XCTRL, XCTRL + "\ncdec vdd vss 1p"),                      # a load on the shared supply
+    ("ilmdice", XCTRL, XCTRL + " $ comment"),                              # an inline comment
+    ("ilmdice", "* ilmdice: 16-word", "+ vdd\n* ilmdice: 16-word"),       # a continuation of nothing
+    ("ilmdice", ".ends ilmdice", ""),                                     # no end
+    ("ilmdice", XCTRL, XCTRL.replace("ilm_ctrl", "ctrl_block")),           # a block not named ilm_*
+    ("ilmdice", XCTRL, XCTRL + "\n" + XCTRL.replace("xctrl", "xctrl2")),   # two blocks of one name
+    ("ilm_array", "wen w0 sae clamp_n dout0 vdd vss ilm_slice", "wen w0 sae clamp_n dout0 vdd ilm_slice"),
+    ("ilm_array", "cw_sae sae vss", "xbuf sae sae_b vdd vss ilm_buffer\ncw_sae sae vss"),
+    ("ilm_slice", XCOL, XCOL.replace(" rwl12", " (rwl12")),                # a garbled instance
+    ("ilm_slice", "dout vdd vss ilm_column", "dout vss ilm_column"),       # no drawn column on vdd
+    ("ilm_slice", "xpre1 bl1 blb1 pre_n vdd ilm_precharge", "xpre1 bl1 blb1 pre_n vdd ilm_precharge\n"
+     "xsa1 bl1 blb1 sae clamp_n dout vdd vss ilm_sense"),                  # a block of neither supply
+    ("ilm_slice", "xpre1 bl1 blb1 pre_n vdd ilm_precharge", "xpre1 bl1 blb1 pre_n vdd vdd ilm_precharge"),
+])
+def test_netlist_not_understood_fails(cell, old, new):
+    texts = {"ilmdice": "top", "ilm_array": "array", "ilm_slice": "bit"}
+    with pytest.raises(ValueError):
+        gen.split_macro(**{texts[cell]: replaced(circuit(cell), old, new)})
