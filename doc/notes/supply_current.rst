@@ -150,6 +150,34 @@ robust at sf_hot, which keeps the fast split at sf_hot under the 200 mV the
 replica is trimmed to. With it rw250 at tt draws 1.583 mA (CI run of
 4d12419, 24 December 2026).
 
+The split in the bench
+----------------------
+
+rw250 itself now prints the split. scripts/gen_benches.py writes copies of
+ilmdice, ilm_array and ilm_slice into the deck from the instance lines of
+circuits/, with each block's supply through its own 0 V source, and prints
+the mean current of each over the window of idd_ma, their sum and
+supply_split_error_pct, which the row supply_split_error holds under 1%.
+The 16 drawn columns share one source, since the extracted column has one
+supply pin; column 1's cells and precharge have another. At tt, extracted
+column (signoff sim, 24 December 2026, commit 8a76b90's deck):
+
+=====================================  ======
+Block                                  mA
+=====================================  ======
+drawn columns (16), periphery included 0.685
+control                                0.264
+replica                                0.218
+decoder                                0.162
+column 1's cells and precharge (16)    0.146
+sequencer's output buffers             0.108
+sum                                    1.583
+idd_ma                                 1.583
+=====================================  ======
+
+The sum matches idd_ma to 1e-13 %. The 0 V sources moved idd_ma from
+1.58301 to 1.58299 mA.
+
 What is left
 ------------
 
