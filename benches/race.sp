@@ -86,20 +86,21 @@ xff_b14 ck_b vss vdd vss vss vdd vdd q_b14 sky130_fd_sc_hd__dfrtp_1
 
 * control and decoder; clk enters ilm_ctrl without the sequencer's tree
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle vdd
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle vdd vdd
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
 
-* next stages of ilm_ctrl: 32 precharge legs, 16 write drivers, the replica wordline driver
-cl_pre_n pre_n vss {120f + 30f*wire}
-cl_wen wen vss {100f + 30f*wire}
+* next stages of ilm_ctrl and the sequencer, with the floorplan's wire (README): 32 precharge
+* legs, 16 write drivers, the replica wordline driver, 32 read mux gates a column select
+cl_pre_n pre_n vss {120f + 84f*wire}
+cl_wen wen vss {100f + 106f*wire}
 cl_ren ren vss {3f + 5f*wire}
-cl_rcol1_n rcol1_n vss {50f + 60f*wire}
-cl_rcol0_n rcol0_n vss {50f + 60f*wire}
+cl_rcol1_n rcol1_n vss {50f + 70f*wire}
+cl_rcol0_n rcol0_n vss {50f + 70f*wire}
 
 * wordlines: 16 cells' access gates and the track across 32 cells
-.param rwl_load={76f*wire + 20f} wwl_load={76f*wire + 20f}
+.param rwl_load={64f*wire + 20f} wwl_load={66f*wire + 20f}
 crwl0 rwl0 vss {rwl_load}
 crwl1 rwl1 vss {rwl_load}
 crwl2 rwl2 vss {rwl_load}
@@ -134,23 +135,24 @@ cwwl14 wwl14 vss {wwl_load}
 cwwl15 wwl15 vss {wwl_load}
 
 .options klu
-.save v(clk) v(wle) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n) v(rcol0_n) v(rcol1_n)
+.save v(clk) v(wle) v(ra0) v(ra0_n) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n) v(rcol0_n) v(rcol1_n)
 .tran 10p 22n
 
 * rising address bit at the second edge, falling at the third
 * Row 1 and column 1 are selected and row 0 and column 0 released at the second edge, and
-* the other way round at the third. The settle time is the last crossing of either NAND3
-* output or either read column select, so a glitch counts.
+* the other way round at the third. The row select NAND4 takes wle itself, so the settle
+* time is the last crossing of either row line or either read column select at the
+* decoder's inputs, and a glitch counts.
 .meas tran edge2_clk when v(clk)={vdd/2} rise=2
 .meas tran edge2_wle when v(wle)={vdd/2} rise=2
-.meas tran edge2_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=10n to=14n
-.meas tran edge2_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=10n to=14n
+.meas tran edge2_row0 when v(ra0)={vdd/2} cross=last from=10n to=14n
+.meas tran edge2_row1 when v(ra0_n)={vdd/2} cross=last from=10n to=14n
 .meas tran edge2_col0 when v(rcol0_n)={vdd/2} cross=last from=10n to=14n
 .meas tran edge2_col1 when v(rcol1_n)={vdd/2} cross=last from=10n to=14n
 .meas tran edge3_clk when v(clk)={vdd/2} rise=3
 .meas tran edge3_wle when v(wle)={vdd/2} rise=3
-.meas tran edge3_row0 when v(xdec.xrow0.sel_n)={vdd/2} cross=last from=18n to=22n
-.meas tran edge3_row1 when v(xdec.xrow1.sel_n)={vdd/2} cross=last from=18n to=22n
+.meas tran edge3_row0 when v(ra0)={vdd/2} cross=last from=18n to=22n
+.meas tran edge3_row1 when v(ra0_n)={vdd/2} cross=last from=18n to=22n
 .meas tran edge3_col0 when v(rcol0_n)={vdd/2} cross=last from=18n to=22n
 .meas tran edge3_col1 when v(rcol1_n)={vdd/2} cross=last from=18n to=22n
 
@@ -162,6 +164,12 @@ cwwl15 wwl15 vss {wwl_load}
 .meas tran col0_start find v(rcol0_n) at=9n
 .meas tran col1_start find v(rcol1_n) at=9n
 .meas tran start_ok param='(clk_start < 0.1 * vdd) + (ra0_start < 0.1 * vdd) + (ra0_n_start > 0.9 * vdd) + (col0_start < 0.1 * vdd) + (col1_start > 0.9 * vdd)'
+
+* The deselected row's select while wle rises: its NAND4 stack shares charge with sel_n,
+* which must stay well clear of the NOR2 gates' threshold
+.meas tran dip2 min v(xdec.xrow0.sel_n) from=10.2n to=14n
+.meas tran dip3 min v(xdec.xrow1.sel_n) from=18.2n to=22n
+.meas tran deselected_min param='min(dip2, dip3) / vdd'
 
 * figures in ns from the clk pin
 .meas tran enable_ns param='(edge2_wle - edge2_clk)*1e9'

@@ -35,11 +35,11 @@ xb_rob rob_src vss vss vdd vdd rob sky130_fd_sc_hd__buf_2
 
 * control, decoder and replica as in the macro
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut1_n cut0_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren rob pre_n sae clamp_n cut_n vdd vss ilm_replica
+xrep ren rob pre_n rcol1_n rcol0_n sae clamp_n cut1_n cut0_n vdd vss ilm_replica
 
 * the 16 sense amplifiers on sae, inputs at the precharged level. They see the same inputs
 * and the same sae, so one stands for all: it takes its sae through vsae_a, and fsae_a draws
@@ -53,13 +53,13 @@ fclamp_a clamp_n 0 vclamp_a 15
 
 * estimated global wire, as in ilm_array, and sae's and clamp_n's wiring inside the 16
 * drawn columns (3.9 fF and 1.6 fF each in the column's extraction)
-cw_rwl14 rwl14 vss {38f*wire}
-cw_rwl15 rwl15 vss {38f*wire}
-cw_pre_n pre_n vss {40f*wire}
-cw_wen wen vss {40f*wire}
-cw_sae sae vss {150f*wire}
+cw_rwl14 rwl14 vss {21.8f*wire}
+cw_rwl15 rwl15 vss {42.5f*wire}
+cw_pre_n pre_n vss {70.3f*wire}
+cw_wen wen vss {47.3f*wire}
+cw_sae sae vss {12.4f*wire}
 cw_sae_cols sae vss {63f*wire}
-cw_clamp_n clamp_n vss {40f*wire}
+cw_clamp_n clamp_n vss {34.8f*wire}
 cw_clamp_cols clamp_n vss {25f*wire}
 
 * Start. Every storage circuit is set: the replica's bitlines precharged, its load cells at
@@ -82,7 +82,7 @@ cw_clamp_cols clamp_n vss {25f*wire}
 .ic v(xsa_a.q)=0 v(xsa_a.q_n)={vdd} v(xsa_a.set_n)={vdd} v(xsa_a.reset_n)={vdd} v(xsa_a.set)=0 v(xsa_a.reset)=0 v(xsa_a.drain_bl)={vdd} v(xsa_a.drain_blb)={vdd}
 
 .options klu bypass=1
-.save v(clk) v(sae) v(rob) v(pre_n) v(ren) v(xrep.rbl) v(xrep.rseg) v(cut_n)
+.save v(clk) v(sae) v(rob) v(pre_n) v(ren) v(xrep.rbl) v(xrep.rseg) v(cut1_n) v(cut0_n)
 * uic: see the start above
 .tran 0.5n 1.95e-08 uic
 

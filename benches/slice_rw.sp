@@ -59,11 +59,11 @@ xb_w din_src vss vss vdd vdd din sky130_fd_sc_hd__buf_2
 
 * read and write path as in the macro
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut1_n cut0_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren rob pre_n sae clamp_n cut_n vdd vss ilm_replica
+xrep ren rob pre_n rcol1_n rcol0_n sae clamp_n cut1_n cut0_n vdd vss ilm_replica
 
 * slice 15, as in ilm_slice
 xcol rwl14 rwl12 rwl10 rwl8 rwl6 rwl4 rwl2 rwl0
@@ -81,8 +81,8 @@ xc1r6 bl1 blb1 rwl13 wwl13 vdd vss ilm_dice
 xc1r7 bl1 blb1 rwl15 wwl15 vdd vss ilm_dice
 xpre1 bl1 blb1 pre_n vdd ilm_precharge
 cl dout vss 10f
-cw_bl1 bl1 vss {18f*wire}
-cw_blb1 blb1 vss {18f*wire}
+cw_bl1 bl1 vss {19.2f*wire}
+cw_blb1 blb1 vss {18.4f*wire}
 
 * The other 15 slices. One copy of each load stands for all 15 through a 0 V source, and a
 * current source draws 14 times its current more (doc/notes/sense_bench_cost.rst): a sense
@@ -112,46 +112,46 @@ xwrow15 vdd vdd vss wwl15_o vdd vss ilm_dice
 fwwl15_o wwl15 0 vwwl15_o 14
 
 * estimated global wire, as in ilm_array
-cw_rwl0 rwl0 vss {38f*wire}
-cw_rwl1 rwl1 vss {38f*wire}
-cw_rwl2 rwl2 vss {38f*wire}
-cw_rwl3 rwl3 vss {38f*wire}
-cw_rwl4 rwl4 vss {38f*wire}
-cw_rwl5 rwl5 vss {38f*wire}
-cw_rwl6 rwl6 vss {38f*wire}
-cw_rwl7 rwl7 vss {38f*wire}
-cw_rwl8 rwl8 vss {38f*wire}
-cw_rwl9 rwl9 vss {38f*wire}
-cw_rwl10 rwl10 vss {38f*wire}
-cw_rwl11 rwl11 vss {38f*wire}
-cw_rwl12 rwl12 vss {38f*wire}
-cw_rwl13 rwl13 vss {38f*wire}
-cw_rwl14 rwl14 vss {38f*wire}
-cw_rwl15 rwl15 vss {38f*wire}
-cw_wwl0 wwl0 vss {38f*wire}
-cw_wwl1 wwl1 vss {38f*wire}
-cw_wwl2 wwl2 vss {38f*wire}
-cw_wwl3 wwl3 vss {38f*wire}
-cw_wwl4 wwl4 vss {38f*wire}
-cw_wwl5 wwl5 vss {38f*wire}
-cw_wwl6 wwl6 vss {38f*wire}
-cw_wwl7 wwl7 vss {38f*wire}
-cw_wwl8 wwl8 vss {38f*wire}
-cw_wwl9 wwl9 vss {38f*wire}
-cw_wwl10 wwl10 vss {38f*wire}
-cw_wwl11 wwl11 vss {38f*wire}
-cw_wwl12 wwl12 vss {38f*wire}
-cw_wwl13 wwl13 vss {38f*wire}
-cw_wwl14 wwl14 vss {38f*wire}
-cw_wwl15 wwl15 vss {38f*wire}
-cw_pre_n pre_n vss {40f*wire}
-cw_rcol1_n rcol1_n vss {40f*wire}
-cw_rcol0_n rcol0_n vss {40f*wire}
-cw_wcol1 wcol1 vss {40f*wire}
-cw_wcol0 wcol0 vss {40f*wire}
-cw_wen wen vss {40f*wire}
-cw_sae sae vss {150f*wire}
-cw_clamp_n clamp_n vss {40f*wire}
+cw_rwl0 rwl0 vss {21.8f*wire}
+cw_rwl1 rwl1 vss {42.5f*wire}
+cw_rwl2 rwl2 vss {21.8f*wire}
+cw_rwl3 rwl3 vss {42.5f*wire}
+cw_rwl4 rwl4 vss {21.8f*wire}
+cw_rwl5 rwl5 vss {42.5f*wire}
+cw_rwl6 rwl6 vss {21.8f*wire}
+cw_rwl7 rwl7 vss {42.5f*wire}
+cw_rwl8 rwl8 vss {21.8f*wire}
+cw_rwl9 rwl9 vss {42.5f*wire}
+cw_rwl10 rwl10 vss {21.8f*wire}
+cw_rwl11 rwl11 vss {42.5f*wire}
+cw_rwl12 rwl12 vss {21.8f*wire}
+cw_rwl13 rwl13 vss {42.5f*wire}
+cw_rwl14 rwl14 vss {21.8f*wire}
+cw_rwl15 rwl15 vss {42.5f*wire}
+cw_wwl0 wwl0 vss {21.9f*wire}
+cw_wwl1 wwl1 vss {44.4f*wire}
+cw_wwl2 wwl2 vss {21.9f*wire}
+cw_wwl3 wwl3 vss {44.4f*wire}
+cw_wwl4 wwl4 vss {21.9f*wire}
+cw_wwl5 wwl5 vss {44.4f*wire}
+cw_wwl6 wwl6 vss {21.9f*wire}
+cw_wwl7 wwl7 vss {44.4f*wire}
+cw_wwl8 wwl8 vss {21.9f*wire}
+cw_wwl9 wwl9 vss {44.4f*wire}
+cw_wwl10 wwl10 vss {21.9f*wire}
+cw_wwl11 wwl11 vss {44.4f*wire}
+cw_wwl12 wwl12 vss {21.9f*wire}
+cw_wwl13 wwl13 vss {44.4f*wire}
+cw_wwl14 wwl14 vss {21.9f*wire}
+cw_wwl15 wwl15 vss {44.4f*wire}
+cw_pre_n pre_n vss {70.3f*wire}
+cw_rcol1_n rcol1_n vss {59.2f*wire}
+cw_rcol0_n rcol0_n vss {59.2f*wire}
+cw_wcol1 wcol1 vss {59.2f*wire}
+cw_wcol0 wcol0 vss {59.2f*wire}
+cw_wen wen vss {47.3f*wire}
+cw_sae sae vss {12.4f*wire}
+cw_clamp_n clamp_n vss {34.8f*wire}
 cw_sae_cols sae vss {59f*wire}
 cw_clamp_cols clamp_n vss {23f*wire}
 
@@ -202,7 +202,7 @@ cw_clamp_cols clamp_n vss {23f*wire}
 .ic v(xrep.xs7.n0)=0 v(xrep.xs7.n2)=0 v(xrep.xs7.n1)={vdd} v(xrep.xs7.n3)={vdd}
 
 .options klu bypass=1 acct
-.save v(clk) v(rd) v(wr) v(rob) v(pre_n) v(wle) v(wen) v(ren) v(sae) v(clamp_n) v(cut_n)
+.save v(clk) v(rd) v(wr) v(rob) v(pre_n) v(wle) v(wen) v(ren) v(sae) v(clamp_n) v(cut1_n) v(cut0_n)
 .save v(rwl14) v(rwl15) v(wwl14) v(wwl15) v(xrep.rrwl) v(xrep.rbl)
 .save v(xcol.bl0) v(xcol.blb0) v(bl1) v(blb1) v(xcol.sa_bl) v(xcol.sa_blb) v(xcol.wd_bl) v(xcol.wd_blb)
 .save v(xcol.xc0r7.n0) v(xcol.xc0r7.n2) v(xcol.xc0r7.n3) v(xc1r7.n0) v(xc1r7.n2) v(xc1r7.n3) v(din) v(dout)

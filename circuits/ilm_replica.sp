@@ -1,13 +1,14 @@
 * ilm_replica: replica bitline, detector and sense-enable driver
 
-.subckt ilm_replica ren rob pre_n sae clamp_n cut_n vdd vss
+.subckt ilm_replica ren rob pre_n rcol1_n rcol0_n sae clamp_n cut1_n cut0_n vdd vss
 
 * replica wordline driver
 xp_w1 rrwl_n ren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_w1 rrwl_n ren vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp_w2 rrwl rrwl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_w2 rrwl rrwl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_rwl rrwl vss {10f*wire}
+* three cells' own tracks at 2.64 fF and 14 um on met3
+cw_rwl rrwl vss {10.5f*wire}
 
 * replica column: 3 cells pull rbl down and 5 more only load it, 2.7 cell loads a
 * pulling cell. The loads are replica cells on a grounded wordline, so they hold
@@ -23,7 +24,8 @@ xr5 rbl rblb vss vss vdd vss ilm_replica_cell
 xr6 rbl rblb vss vss vdd vss ilm_replica_cell
 xr7 rbl rblb vss vss vdd vss ilm_replica_cell
 xpre rbl rblb pre_n vdd ilm_precharge
-cw_rbl rbl vss {6f*wire}
+* drawn as the array's bitline: bl0's extracted 19.4 fF
+cw_rbl rbl vss {19.4f*wire}
 
 * robust segment: eight more cell loads switched onto rbl
 xs0 rseg rsegb vss vss vdd vss ilm_replica_cell
@@ -35,7 +37,7 @@ xs5 rseg rsegb vss vss vdd vss ilm_replica_cell
 xs6 rseg rsegb vss vss vdd vss ilm_replica_cell
 xs7 rseg rsegb vss vss vdd vss ilm_replica_cell
 xpres rseg rsegb pre_n vdd ilm_precharge
-cw_seg rseg vss {6f*wire}
+cw_seg rseg vss {19.4f*wire}
 xn_sw rbl rob rseg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_sw rbl rob_n rseg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_rb rob_n rob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -47,24 +49,37 @@ xn_rb rob_n rob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xp_det det rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_det det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wordline cut: its own buffer, so the 32 read wordline drivers' NAND inputs
-* (about 0.35 pF with the wire) stay off det and sae
-xp_c1 cut1 det vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn_c1 cut1 det vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xp_c2 cut2 cut1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_c2 cut2 cut1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp_c3 cut_n cut2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xn_c3 cut_n cut2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* wordline cut of the addressed column only: its own buffer, so the eight read wordline
+* drivers' NAND inputs (about 0.15 pF with the wire) stay off det and sae
+xp_cs0 rcol0 rcol0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_cs0 rcol0 rcol0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_cs1 rcol1 rcol1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_cs1 rcol1 rcol1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_c0a cut0_x det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_c0b cut0_x rcol0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_c0a cut0_x det c0m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_c0b c0m rcol0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_c0c cut0_b cut0_x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_c0c cut0_b cut0_x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_c0d cut0_n cut0_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn_c0d cut0_n cut0_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp_c1a cut1_x det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_c1b cut1_x rcol1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_c1a cut1_x det c1m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_c1b c1m rcol1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_c1c cut1_b cut1_x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_c1c cut1_b cut1_x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_c1d cut1_n cut1_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn_c1d cut1_n cut1_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sense-enable driver: 16 sense amplifiers, their 4 fF each of wiring in the drawn
-* column and about 150 fF across the array. The last stage sets when sae crosses, so it
-* trims the split with the replica: 9/4.5 um gives 318/298 mV at tt in the sense bench,
-* about what the 20/10 um stage gave before the clamp one-shot left the amplifiers and
-* the amplifier was redrawn, and a fast split of 191 mV at sf_hot (doc/notes/supply_current.rst)
+* column and 12 fF between the slices. The last stage sets when sae crosses, so it trims
+* the split with the replica: 7.5/3.75 um gives a fast split of 179 mV at sf_hot and
+* 229 mV at tt in the access bench (doc/notes/supply_current.rst)
 xp_s1 sae_n det vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_s1 sae_n det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp_s2 sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xn_s2 sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * Input-clamp one-shot for the 16 sense amplifiers (doc/notes/sense_kickback.rst):
 * clamp_n is low from sae's fall for the delay of k1 to k3, about 0.35 ns at tt, and

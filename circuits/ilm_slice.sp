@@ -31,9 +31,9 @@ xc1r6 bl1 blb1 rwl13 wwl13 vdd vss ilm_dice
 xc1r7 bl1 blb1 rwl15 wwl15 vdd vss ilm_dice
 xpre1 bl1 blb1 pre_n vdd ilm_precharge
 
-* column 1's bitline wire, taken as equal to the drawn column's extracted bitlines
-* (about 17.6 fF for the eight-row stack) plus the run to its mux leg
-cw_bl1 bl1 vss {18f*wire}
-cw_blb1 blb1 vss {18f*wire}
+* column 1's bitlines: the drawn bl0 and blb0 (19.41 and 18.86 fF extracted) less their mux
+* contacts, which the drawn column holds for bl1 too, plus 3.2 and 2.0 um more on met3
+cw_bl1 bl1 vss {19.2f*wire}
+cw_blb1 blb1 vss {18.4f*wire}
 
 .ends ilm_slice

@@ -244,3 +244,98 @@ signoff/pending until their fix lands.
        the model, logic and flow benches and their faults, CI took 89.3
        minutes on 6233aa6 (about 415 CPU-minutes).
      - README, bench costs and CI time
+
+Review of the supply plan
+-------------------------
+
+After the second landing the macro drew 1.583 mA in rw250 at tt against the
+specification's 1.2 mA. The plan to bring it down (enable gated by row,
+dummy write wordline on writes only, read mux isolated while the amplifier
+fires, cut by column, estimated wires from a floorplan) was worked through
+on copies of the sense and race benches before it was built. R20 to R22 are
+the second landing's findings that this work closes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The array's estimated sae wire (150 fF) doubled the 16 drawn
+       columns' own sae tracks.
+     - medium
+     - Every estimated wire now comes from one floorplan to scale (README,
+       Floorplan): sae 12.4 fF. The other lines along the array only have
+       their pins in the drawn column, so their estimates rose (pre_n 70 fF,
+       column selects 59 fF, wen 47 fF), the wordlines split into 22 fF
+       (even) and 43 fF (odd), and the write data lines gained 16 to 55 fF
+       that they never had.
+     - reading; rw250's block figures
+   * - R21
+     - rw250 at tt drew 1.583 mA against 1.2 mA.
+     - high
+     - Row select NAND4 with wle, so wle switches 8 gates instead of 32;
+       cut by column; dummy write wordline on writes only and at half
+       charge; sae stage trimmed down for the lighter sae. A half-width
+       StrongARM saved 0.16 mA more but took the read-0 margin at sf_hot
+       to 49 mV and was left out. Still open, see
+       doc/notes/supply_current.rst.
+     - supply_current, rw250's block figures
+   * - R22
+     - The replica bitline carried 6 fF of wire against the drawn
+       bitline's 19.4 fF.
+     - low
+     - 19.4 fF on rbl and on the robust segment, and the sae stage
+       trimmed again (7/3.5 um).
+     - split rows, sense and access benches
+   * - R25
+     - The isolating mux select was turned off from sae_n through a 4 um
+       PMOS, so the inputs froze 0.1 to 0.3 ns before sae crossed. Read-0
+       split in the sense bench copy at ss_cold 160 mV against 427 mV.
+     - high
+     - Isolation dropped (R28).
+     - sense bench at five corners
+   * - R26
+     - The floorplan's wire moves the fast split down: sae loses 138 fF
+       and crosses earlier by more than the heavier replica bitline delays
+       it (sf_hot, schematic copy: 398 mV to 291 mV).
+     - medium
+     - The sae stage went from 9/4.5 to 7.5/3.75 um, trimmed on the sense
+       and access benches with the final wire: fast split 179 mV at sf_hot
+       and access 2.27 ns at tt (access bench).
+     - split rows, sense and access benches
+   * - R27
+     - The race bench timed the row select, which now holds wle itself, so
+       the addressed row always settles after wle (margin voided at
+       fs_cold).
+     - medium
+     - The bench times the row lines and the read column selects at the
+       decoder's inputs against wle, and prints the deselected row's lowest
+       select while wle rises (race_deselected_row, at least 0.6 vdd).
+     - race_margin, race_deselected_row
+   * - R28
+     - Isolation saves far less than planned: the clamp must restore the
+       isolated inputs and the new select switches twice per read and
+       write pair, net 0 to 20 uA. Measured on the whole macro at tt:
+       precharge 64 uA less, the amplifiers 17 uA and the replica 25 uA
+       more.
+     - high
+     - Dropped. The read mux keeps the sequencer's column select.
+     - rw250 by hand, one source per block
+   * - R29
+     - The plan's budget does not close even with every estimate at its
+       top.
+     - high
+     - Confirmed by the runs: supply_current stays open with its best
+       figure and the candidates left (doc/notes/supply_current.rst).
+     - supply_current
+   * - R30
+     - The isolating select in the working copy lacked the write term of
+       the plan.
+     - low
+     - Moot with R28.
+     - reading

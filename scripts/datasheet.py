@@ -346,7 +346,7 @@ def diagram():
    v
  ilm_ctrl: clock buffer, wordline-enable delay --> ilm_decoder: rwl[15:0], wwl[15:0]
    | pre_n, wle, wen, ren                               ^        |
-   v                                                    | cut_n  v
+   v                                          cut0_n, cut1_n     v
  ilm_replica (rob adds a segment) ----- sae -----> ilm_array: 16 bit slices
                                                           |
                                                      dout[15:0]

@@ -624,10 +624,13 @@ def rw250():
     return lines + [".end"]
 
 
+def decks():
+    return {"access": access(), "pattern_cb": pattern("pattern_cb", False),
+            "pattern_inv": pattern("pattern_inv", True), "rw250": rw250()}
+
+
 def main():
-    benches = {"access": access(), "pattern_cb": pattern("pattern_cb", False),
-               "pattern_inv": pattern("pattern_inv", True), "rw250": rw250()}
-    for name, lines in benches.items():
+    for name, lines in decks().items():
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -726,3 +726,12 @@ def test_netlist_not_understood_fails(cell, old, new):
     texts = {"ilmdice": "top", "ilm_array": "array", "ilm_slice": "bit"}
     with pytest.raises(ValueError):
         gen.split_macro(**{texts[cell]: replaced(circuit(cell), old, new)})
+
+
+def test_committed_decks_are_the_generators_output():
+    """rw250 carries copies of ilmdice, ilm_array and ilm_slice, so a change in circuits/
+    must be followed by a run of the generator."""
+    decks = gen.decks()
+    assert set(decks) == {"access", "pattern_cb", "pattern_inv", "rw250"}
+    for name, lines in decks.items():
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(lines) + "\n", name

@@ -20,15 +20,15 @@ xb_sae vss vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
 xctrl clk rd wr pre_n wle wen ren sae vdd vss ilm_ctrl
 
 * loads: the decoder with no row selected, and the replica with its sae into a stand-in
-xdec vss vss vss vss vss vss vdd vdd vss vss wle cut_n
+xdec vss vss vss vss vss vss vdd vdd vss vss wle cut1_n cut0_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
-xrep ren vss pre_n sae_rep clamp_n cut_n vdd vss ilm_replica
-cl_sae_rep sae_rep vss {213f*wire}
-cw_pre_n pre_n vss {40f*wire}
-cw_wen wen vss {40f*wire}
-cw_clamp_n clamp_n vss {63f*wire}
+xrep ren vss pre_n vdd vdd sae_rep clamp_n cut1_n cut0_n vdd vss ilm_replica
+cl_sae_rep sae_rep vss {75.4f*wire}
+cw_pre_n pre_n vss {70.3f*wire}
+cw_wen wen vss {47.3f*wire}
+cw_clamp_n clamp_n vss {34.8f*wire}
 
 .options bypass=1 acct
 .save v(clk) v(wle) v(ren) v(pre_n) v(xrep.rbl)

@@ -1,6 +1,6 @@
 * model bench, replica: replica launch to sae in fast and robust mode (ilm_replica)
 * One full read cycle, then a fast read and a robust read, each timed from ren rising to sae
-* rising. sae carries the 16 sense amplifiers and their wiring, cut_n the decoder.
+* rising. sae carries the 16 sense amplifiers and their wiring, cut1_n the decoder's column-1 drivers.
 
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
@@ -17,10 +17,10 @@ xb_ren ren_src vss vss vdd vdd ren sky130_fd_sc_hd__buf_2
 vrob rob_src 0 pwl(0 0 1.44e-08 0 1.45e-08 {vdd})
 xb_rob rob_src vss vss vdd vdd rob sky130_fd_sc_hd__buf_2
 
-xrep ren rob pre_n sae clamp_n cut_n vdd vss ilm_replica
+xrep ren rob pre_n vss vdd sae clamp_n cut1_n cut0_n vdd vss ilm_replica
 
 * cut_n's load, the decoder with no enable
-xdec vss vss vss vss vss vss vdd vdd vss vss vss cut_n
+xdec vss vss vss vss vss vss vdd vdd vss vss vss cut1_n cut0_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
@@ -35,10 +35,10 @@ fsae_a sae 0 vsae_a 15
 fclamp_a clamp_n 0 vclamp_a 15
 
 * estimated global wire, and sae's and clamp_n's wiring inside the 16 drawn columns
-cw_pre_n pre_n vss {40f*wire}
-cw_sae sae vss {150f*wire}
+cw_pre_n pre_n vss {70.3f*wire}
+cw_sae sae vss {12.4f*wire}
 cw_sae_cols sae vss {63f*wire}
-cw_clamp_n clamp_n vss {40f*wire}
+cw_clamp_n clamp_n vss {34.8f*wire}
 cw_clamp_cols clamp_n vss {25f*wire}
 
 * Start from uic: the replica's bitlines precharged, its load cells at the levels their
@@ -61,7 +61,7 @@ cw_clamp_cols clamp_n vss {25f*wire}
 .ic v(xsa_a.q)=0 v(xsa_a.q_n)={vdd} v(xsa_a.set_n)={vdd} v(xsa_a.reset_n)={vdd} v(xsa_a.set)=0 v(xsa_a.reset)=0 v(xsa_a.drain_bl)={vdd} v(xsa_a.drain_blb)={vdd}
 
 .options bypass=1 acct
-.save v(ren) v(sae) v(rob) v(pre_n) v(xrep.rbl) v(xrep.rseg) v(cut_n)
+.save v(ren) v(sae) v(rob) v(pre_n) v(xrep.rbl) v(xrep.rseg) v(cut1_n) v(cut0_n)
 .tran 0.5n 1.75e-08 uic
 
 * start: ren and sae low, precharge on, the replica bitline and its robust segment

@@ -24,7 +24,7 @@ xb_wcol1 vss vss vss vdd vdd wcol1 sky130_fd_sc_hd__buf_8
 xb_wcol0 vss vss vss vdd vdd wcol0 sky130_fd_sc_hd__buf_8
 xb_cut_n vdd vss vss vdd vdd cut_n sky130_fd_sc_hd__buf_8
 
-xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
+xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n cut_n
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + vdd vss ilm_decoder
@@ -34,8 +34,8 @@ xdec ra2 ra1 ra0 ra2_n ra1_n ra0_n rcol1_n rcol0_n wcol1 wcol0 wle cut_n
 vrwl15_o rwl15 rwl15_o 0
 xcell vdd vdd rwl15_o vss vdd vss ilm_dice
 frwl15_o rwl15 0 vrwl15_o 15
-cw_rwl15 rwl15 vss {38f*wire}
-cw_rwl14 rwl14 vss {38f*wire}
+cw_rwl15 rwl15 vss {42.5f*wire}
+cw_rwl14 rwl14 vss {21.8f*wire}
 .ic v(xcell.n0)={vdd} v(xcell.n2)={vdd} v(xcell.n1)=0 v(xcell.n3)=0
 
 .options bypass=1 acct

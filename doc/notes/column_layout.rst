@@ -171,3 +171,67 @@ left a 0.08 um gap (met1.2), so such straps are joined by a metal1 bar along
 the track. The script also stops with an error where a strap from one row
 would cross a strap of another net from the other row, which happens when
 the lower row's net has the higher track.
+
+The macro on the schematic column
+---------------------------------
+
+From the last CI run before the drawn column came into the read path, for
+comparison with the extracted figures in the README.
+
+::
+
+    | Row | Limit | Worst | Where | Status |
+    |---|---|---|---|---|
+    | pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
+    | pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
+    | rw250_readback (bits) | at least 256 | 256 | tt | met |
+    | supply_current | at most 1.2 mA | 1.297 mA | tt | missed, open |
+    | access_fast (clock to dout, fast) | at most 4.0 ns | 2.89 ns | ss_cold | met |
+    | access_fast_typical (stretch) | at most 2.2 ns | 1.98 ns | tt | met |
+    | split_robust | at least 200 mV | 312 mV | sf_hot | met |
+    | split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 70.7 mV | sf_hot | met |
+    | split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 92.9 mV | sf_hot | met |
+    | strike_hold (cells flipped) | 0 | 0 | every corner | met |
+    | strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
+    | hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
+    | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
+    | pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
+    | race_margin (project row) | at least 0.3 ns | 0.39 ns | fs_cold | met |
+    | sa_input_peak (project row, every sample) | at most 200 mV over vdd | 103 mV | fs_cold | met |
+    | bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
+    | start_state_* (project rows) | every cell or check | all | every corner | met |
+
+
+Both planted faults of ilmdice.toml are caught (figures in the CI log), and
+the layout fault of column.toml fails LVS.
+
+Per corner, from the same run (access bench nominal, sense bench 30 samples):
+
+::
+
+    | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+    |---|---|---|---|---|---|
+    | fast split, mV | 226 | 243 | 231 | 174 | 280 |
+    | robust split, mV | 395 | 387 | 390 | 312 | 478 |
+    | fast access, ns | 1.98 | 2.89 | 1.62 | 2.54 | 1.52 |
+    | margin read 0 / read 1 (3 sigma), mV | 112 / 136 | 119 / 143 | 119 / 146 | 71 / 93 | 153 / 182 |
+    | sense split read 0 / read 1, mean, mV | 211 / 223 | 231 / 242 | 203 / 213 | 160 / 170 | 264 / 277 |
+    | sense split, sigma, mV | 30 / 30 | 35 / 34 | 24 / 24 | 27 / 26 | 34 / 33 |
+    | sense-amplifier offset, sigma, mV | 6.0 | 5.4 | 6.5 | 6.1 | 5.9 |
+    | sense-amplifier input over vdd, highest sample, mV | 86 | 95 | 100 | 99 | 103 |
+    | race margin, ns | 0.60 | 0.70 | 0.55 | 0.89 | 0.39 |
+    | bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
+
+
+Three changes since the first landing (ba42a6e) move the read path. The
+sense amplifier clamps its inputs to vdd for 0.3 to 0.6 ns after sae falls,
+which removes most of the kickback overshoot (doc/notes/sense_kickback.rst).
+The clamp's one-shot loads sae, so sae came later and the fast split at
+sf_hot rose from 170 to 207 mV, where the planted robust-switch fault would
+no longer fail split_robust. The replica was re-trimmed to three pulling
+cells of eight (doc/notes/replica_length.rst), which gives 174 mV, and 174 mV
+with the fault. The sense bench now starts from .ic with uic, runs one full
+read before the two it measures, and prints a start figure. Its read-0 split
+had come out low under the old, false operating point, so the margins rose
+although the split fell. The clamp also raised the supply current from 1.206
+to 1.297 mA (doc/notes/supply_current.rst).

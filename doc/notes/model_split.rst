@@ -67,3 +67,9 @@ array's estimates are derived once from a floorplan, the macro's split will
 move towards the one-slice figure, and the robust-switch fault will no longer
 fail split_robust on the macro either. The replica and model delay rows catch
 it at every corner whatever the split.
+
+With the wire estimates taken from the floorplan (README, Floorplan) and the
+replica re-trimmed on them, the model's fast split at sf_hot is 160 mV (model
+bench, signoff sim of 25 December 2026), so the robust-switch fault now
+brings its robust split to 160 mV and fails model_split_robust. The fault
+was run on a patched copy at sf_hot; the list of misses no longer holds it.

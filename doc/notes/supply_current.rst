@@ -178,6 +178,79 @@ idd_ma                                 1.583
 The sum matches idd_ma to 1e-13 %. The 0 V sources moved idd_ma from
 1.58301 to 1.58299 mA.
 
+Fourth attempt: a budget by block
+---------------------------------
+
+The review of the second landing (R20, R21) asked for a budget by block, the
+enable gated where its fan-out is one row, the amplifier isolated from its
+bitlines while it fires, the cut reaching only the drivers it must stop,
+and every estimated wire taken from a floorplan. The budget, for rw250's
+conditions at tt on the extracted column:
+
+=====================================  ===========  ===========
+Block                                  before, mA   budget, mA
+=====================================  ===========  ===========
+sense amplifiers (16)                  0.443        0.28
+precharge                              0.271        0.22
+control, with pre_n and wen            0.263        0.16
+replica, sae, clamp and cut            0.216        0.12
+decoder and wordline drivers           0.162        0.10
+sequencer                              0.108        0.09
+write drivers                          0.094        0.06
+cells                                  0.030        0.03
+total                                  1.587        1.05
+=====================================  ===========  ===========
+
+Each step below was run as rw250 at tt through a copy of signoff's own deck
+(extracted column) in which every block, and inside the extracted column
+every group of devices by the nets it touches, took its supply through a
+0 V source. The figures are mean currents over idd_ma's window, in mA.
+
+===============================================  =======  =====  =====  =====  =====  =====  =====
+Step                                             idd_ma   seq    ctrl   dec    rep    cols   col 1
+===============================================  =======  =====  =====  =====  =====  =====  =====
+second landing                                   1.583    0.108  0.264  0.162  0.218  0.685  0.146
+row-gated enable, cut by column, dummy on        1.480    0.088  0.262  0.101  0.242  0.669  0.115
+writes, isolated mux
+isolation dropped, wires from the floorplan      1.569    0.180  0.287  0.100  0.164  0.686  0.152
+half-width StrongARM and clamps                  1.411    0.180  0.287  0.100  0.133  0.579  0.132
+===============================================  =======  =====  =====  =====  =====  =====  =====
+
+"cols" is the 16 drawn columns (their amplifiers, precharge, mux legs, write
+drivers and cells) and "col 1" the other column's cells and precharge.
+
+Gating the enable by row took 61 uA off the decoder, as estimated: wle now
+drives eight NAND4 gates and one row's select moves, where the 12/6
+inverter drove 32 NOR3 inputs. The dummy write wordline on writes only took
+little, because wle's new load landed in the control block.
+
+Isolating the amplifier (the read mux off from sae until the clamp had
+restored its inputs) saved 64 uA of precharge, but the amplifiers took 17 uA
+more and the new select lines 25 uA, as the review predicted (R28). It also
+cut the split (R25), so it was dropped.
+
+The floorplan (README, Floorplan) then added more than it removed. sae lost
+138 fF, but the lines that run the array's length had been estimated too
+low, and the write data lines, which toggle on every write of rw250, had no
+wire at all: the sequencer's output buffers went from 0.09 to 0.18 mA.
+
+Halving the StrongARM (input pair 4/0.3 um, latch 2/0.3 and 1/0.3 um, tail
+2 um, reset 0.5 um) and its clamps saved 0.16 mA, most of it the reset
+devices' recharge of the internal nodes. It was redrawn (DRC, LVS and the
+column bench passed) and then left out. The drawn wiring of set_n, reset_n
+and the drains hardly shrank, so its asymmetry (drain_bl 7.50 against
+drain_blb 7.16 fF) weighed twice as much: the sense bench's offset at the
+nominal corner moved from -5.5 to -23.5 mV at tt, and with the sae stage at
+6/3 um split_fast_margin_read0 at sf_hot came to 49 mV (3 sigma of 30
+samples) against 40 mV, from 192 mV. An amplifier this small needs its
+drain and latch tracks balanced first.
+
+The split inside the groups at the third step showed where the rest goes:
+the amplifiers' reset devices 275 uA (the StrongARM nodes recharged every
+read), the pre_n driver 98 uA, the output latches 90 uA and the output
+drivers 34 uA (dout toggles on every read of rw250), the sae driver 67 uA,
+wen 56 uA, the clamp driver 40 uA, wle 39 uA and the dummy wordline 24 uA.
+
 What is left
 ------------
 

@@ -25,7 +25,7 @@ blocks are simulated from the schematic with estimated wire loads.
    v
  ilm_ctrl: clk buffer, wordline-enable delay ----> ilm_decoder: rwl[15:0], wwl[15:0]
    | pre_n, wle, wen, ren                                ^        |
-   v                                                     | cut_n  v
+   v                                       cut0_n, cut1_n         v
  ilm_replica (rob switches a second segment) --sae--> ilm_array: 16 x ilm_slice
                                                     (ilm_column, drawn: 8 ilm_dice, precharge,
                                                      both mux legs, ilm_wdriver, ilm_sense;
@@ -45,25 +45,30 @@ has both nodes of one pair on the same bitline.
 
 At the rising edge of clk the sequencer's flip-flops take cs, we, robust,
 addr and din, and its outputs settle through kit buffers. ilm_ctrl holds the
-wordline enable back by six long-channel inverters (1.35 ns at tt, 1.96 ns at
+wordline enable back by six long-channel inverters (1.41 ns at tt, 2.04 ns at
 ss_cold), so that the row and column selects are settled before any wordline
 rises; the race bench measures the margin at every corner. Precharge goes off
 two delay stages ahead of the enable. The enable launches the replica
-wordline and raises the decoded read wordline, or on a write the write
-wordline of the addressed column and the 16 write drivers.
+wordline and reaches the row decoder, where it goes into the addressed row's
+select gate (a NAND4 with the three row lines), so only that row's select
+moves. The row select then raises the read wordline of the addressed column,
+or on a write its write wordline, and the enable turns on the 16 write
+drivers.
 
 On a read, three of the eight replica cells discharge the replica bitline. A
 skewed inverter detects it and a two-stage driver fires sae into the 16
-StrongARM sense amplifiers. Three inverters of its own off the same detector
-drive cut_n, which ends the read wordline at its driver's first stage, 23 ps
-after sae at tt and at sf_hot (wordline_cut_ps, access bench). In robust mode the replica bitline gets
+StrongARM sense amplifiers. A NAND with the column select and two inverters
+of its own off the same detector drive the addressed column's cut line
+(cut0_n or cut1_n), which ends the read wordline at its driver's first stage
+about 50 ps after sae at tt (wordline_cut_ps, access bench). In robust mode the replica bitline gets
 a second segment of eight cell loads, so sae comes later and the split is
 larger. Each sense amplifier sets an SR latch that holds dout until the next
 read, and a short clamp holds its inputs at vdd while sae falls. One
 one-shot in the replica times the 16 clamps through clamp_n. At the
-falling edge of clk the enable falls, and precharge and the write enable
-return only after a dummy copy of the write wordline is off, so precharge
-never overlaps an open wordline (precharge_overlap_ps). Between writes the
+falling edge of clk the enable falls and precharge returns. After a write,
+precharge and the write enable wait until a dummy copy of the write
+wordline, which fires on writes only, is off, so precharge never overlaps
+an open wordline (precharge_overlap_ps). Between writes the
 write driver's nodes are held at vdd.
 
 The macro has no feedback amplifier and no self-biased block, so the
@@ -119,11 +124,57 @@ pass over) on metal4. Odd rows are flipped, so neighbours share their rails.
 | wordline wire a row (rwl, wwl; pass-over rwlx, wwlx) | 2.64, 2.76; 1.35, 1.07 to 1.36 fF | extracted ilm_column |
 
 Wire figures are each net's total extracted capacitance, coupling included.
-In the macro every slice's column 0 is the extracted ilm_column. Column 1's
-bitlines and its share of each wordline track are estimated from these
-figures (18 fF and 38 fF), and the control lines along the array keep their
-estimates. doc/ilm_column_layout.png is made from build/gds/ilm_column.gds
-by scripts/layout_png.py.
+In the macro every slice's column 0 is the extracted ilm_column.
+doc/ilm_column_layout.png is made from build/gds/ilm_column.gds by
+scripts/layout_png.py.
+
+## Floorplan
+
+Every wire outside the drawn columns is estimated once, from the floorplan
+below, as its length beyond the drawn columns times the drawn column's
+extracted capacitance per um on the same metal. The comment beside each
+capacitor in circuits/ gives both. The block positions are a plan, not
+layout.
+
+The 16 slices sit side by side at a 15.3 um pitch, two 7.65 um cells along
+the wordline, so the array is 244.8 um long and 103.5 um tall (35.2 um of
+cells over 68.0 um of periphery). Column 1's cells abut column 0's and take
+their wordlines from the rwlx and wwlx tracks that pass over the drawn
+column. That needs a variant of the cell with its vias on those tracks and
+the stack's supply straps moved out of the slice; with the straps kept the
+pitch would be 18.1 um and every length along the array 18% longer. Bit 0
+is nearest the decoder, whose eight rows sit beside the cell stacks at the
+cell pitch (about 132 um wide). Under the decoder, against slice 0's
+periphery, sit the control (about 25 um wide), the replica (27 um) and the
+sequencer (61 um square). Their widths are estimates from the drawn blocks'
+area per um of gate width.
+
+| Metal | Wire in the drawn column, fF per um | Measured on |
+|---|---|---|
+| metal1 | 0.105 | vdd strap beside the cell stack |
+| metal2 | 0.164 | sae's track through the sense amplifier |
+| metal3 | 0.187 (0.25 in the dense track channel) | bl0 over the cell stack |
+| metal4 | 0.170 | a pass-over wordline track |
+
+Each figure is one wire of a copy of the extracted column cut loose from its
+vias and extracted again with signoff's own extraction script. Lines along
+the array run on metal4, as the wordlines do, with 0.2 fF for each via
+stack down to a slice (an estimate). The main estimates:
+
+| Net | Route | Wire, fF |
+|---|---|---|
+| sae | 39 um from the replica, 15 gaps of 2.44 um between the drawn tracks | 12.4 |
+| clamp_n | 43 um from the replica, 15 gaps of 11.3 um | 34.8 |
+| pre_n | 285 um, and column 1's 16 precharge gate bars | 70.3 |
+| rcol0_n, rcol1_n, wcol0, wcol1 (array) | 84 um from the sequencer, 245 um along the array | 59.2 |
+| wen | 14 um from the control, 245 um along the array | 47.3 |
+| w0 to w15 (write data) | 92 um to slice 0, then 15.3 um a slice | 15.8 to 55.0 |
+| even rwl, wwl | column 1's pass-over, 16 cells | 21.8, 21.9 |
+| odd rwl, wwl | column 1's own track, 16 cells | 42.5, 44.4 |
+| bl1, blb1 | as bl0 and blb0 less their mux contacts | 19.2, 18.4 |
+| replica rbl and its robust segment | the drawn bitline | 19.4 each |
+| wle, cut0_n, cut1_n | along the decoder from the control and the replica | 26.5, 13.4, 13.4 |
+| ra*, rcol*_n (decoder) | sequencer to the decoder's rows | 15, 12.6 |
 
 ## Timed model
 
@@ -381,63 +432,6 @@ faults add about 10 CPU-minutes to the previous CI run; the rest of the
 of the cost: the two pattern benches alone hold five cores for about 50
 minutes. On a 2-core machine this CI would take about 210 minutes, over its
 limit of 120.
-
-### Earlier CI run, schematic column
-
-From the last CI run before the drawn column came into the read path, for
-comparison with the extracted figures above.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
-| pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
-| rw250_readback (bits) | at least 256 | 256 | tt | met |
-| supply_current | at most 1.2 mA | 1.297 mA | tt | missed, open |
-| access_fast (clock to dout, fast) | at most 4.0 ns | 2.89 ns | ss_cold | met |
-| access_fast_typical (stretch) | at most 2.2 ns | 1.98 ns | tt | met |
-| split_robust | at least 200 mV | 312 mV | sf_hot | met |
-| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 70.7 mV | sf_hot | met |
-| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 92.9 mV | sf_hot | met |
-| strike_hold (cells flipped) | 0 | 0 | every corner | met |
-| strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
-| hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
-| pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
-| pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
-| race_margin (project row) | at least 0.3 ns | 0.39 ns | fs_cold | met |
-| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 103 mV | fs_cold | met |
-| bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
-| start_state_* (project rows) | every cell or check | all | every corner | met |
-
-Both planted faults of ilmdice.toml are caught (figures in the CI log), and
-the layout fault of column.toml fails LVS.
-
-Per corner, from the same run (access bench nominal, sense bench 30 samples):
-
-| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| fast split, mV | 226 | 243 | 231 | 174 | 280 |
-| robust split, mV | 395 | 387 | 390 | 312 | 478 |
-| fast access, ns | 1.98 | 2.89 | 1.62 | 2.54 | 1.52 |
-| margin read 0 / read 1 (3 sigma), mV | 112 / 136 | 119 / 143 | 119 / 146 | 71 / 93 | 153 / 182 |
-| sense split read 0 / read 1, mean, mV | 211 / 223 | 231 / 242 | 203 / 213 | 160 / 170 | 264 / 277 |
-| sense split, sigma, mV | 30 / 30 | 35 / 34 | 24 / 24 | 27 / 26 | 34 / 33 |
-| sense-amplifier offset, sigma, mV | 6.0 | 5.4 | 6.5 | 6.1 | 5.9 |
-| sense-amplifier input over vdd, highest sample, mV | 86 | 95 | 100 | 99 | 103 |
-| race margin, ns | 0.60 | 0.70 | 0.55 | 0.89 | 0.39 |
-| bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
-
-Three changes since the first landing (ba42a6e) move the read path. The
-sense amplifier clamps its inputs to vdd for 0.3 to 0.6 ns after sae falls,
-which removes most of the kickback overshoot (doc/notes/sense_kickback.rst).
-The clamp's one-shot loads sae, so sae came later and the fast split at
-sf_hot rose from 170 to 207 mV, where the planted robust-switch fault would
-no longer fail split_robust. The replica was re-trimmed to three pulling
-cells of eight (doc/notes/replica_length.rst), which gives 174 mV, and 174 mV
-with the fault. The sense bench now starts from .ic with uic, runs one full
-read before the two it measures, and prints a start figure. Its read-0 split
-had come out low under the old, false operating point, so the margins rose
-although the split fell. The clamp also raised the supply current from 1.206
-to 1.297 mA (doc/notes/supply_current.rst).
 
 ### Crossings
 
