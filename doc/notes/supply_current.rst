@@ -251,25 +251,36 @@ read), the pre_n driver 98 uA, the output latches 90 uA and the output
 drivers 34 uA (dout toggles on every read of rw250), the sae driver 67 uA,
 wen 56 uA, the clamp driver 40 uA, wle 39 uA and the dummy wordline 24 uA.
 
+What landed
+-----------
+
+The enable gated by row, the cut by column, the dummy write wordline on
+writes only at half charge, the floorplan's wire and the replica re-trimmed
+on it (sae stage 9/4.5 to 7.5/3.75 um, since sae lost 138 fF and rbl gained
+13 fF). Fixing the write enable's timing after the new row select
+(doc/notes/write_enable_timing.rst) made wle's driver 8/4 um and wen's
+pull-up 12 um. rw250 at tt then draws 1.559 mA (signoff sim of 8b78472, 25
+December 2026), split as in the README.
+
 What is left
 ------------
 
-The specification's 1.2 mA is still 0.38 mA away after these three
-attempts, and no single block holds that much. The output latches and dout
-toggle on every read in rw250, which by their loads takes roughly 0.2 mA
-that no change of the read path removes. The next candidates, each estimated from its loads:
+The specification's 1.2 mA is 0.36 mA away. Without the wire that the
+floorplan added the same circuits would draw about 1.47 mA, so the changes
+of the fourth attempt took about 0.11 mA off and the honest wire put 0.09 mA
+back. The candidates, from the group split above:
 
-- A smaller amplifier. The fast margin rows are met by about 150 mV, so the
-  input pair (8/0.3 um) and the NMOS latch could be halved, about 0.1 mA.
-  The offset sigma would rise by about 1.4 times, to about 10 mV, so the
-  offset search may need an eighth decision to keep its range, and every
-  sense sample must be rerun.
-- Bitlines held off the amplifier while it fires. The firing amplifier pulls
-  the low bitline to about 1.0 V through the mux at tt, and precharge puts
-  that charge back on every read.
-- The cut line to one column's 16 read wordline drivers instead of 32, about
-  40 uA.
+- The StrongARM's internal nodes (275 uA in the reset devices). The
+  half-width amplifier saved 0.16 mA but needs its drain and latch tracks
+  balanced first, so that the offset stays near -5 mV instead of -20 mV.
+- The sequencer's data registers beside the write drivers instead of
+  beside the replica, which shortens the 16 write data lines from 92 to
+  322 um to about a slice's run each, roughly 0.05 mA in rw250.
+- Precharge decoded by column, about 30 uA of pre_n, once the column select
+  is shown to arrive before precharge goes off at every corner.
 - The write driver above the amplifier instead of below it, which shortens
   wd_bl and wd_blb from about 16 fF, about 40 uA.
+- The output latches and dout (124 uA) toggle on every read of rw250's
+  checkerboard, and no change of the read path removes that.
 
-The row stays open in signoff/pending with the figure of the CI run.
+The row stays open in signoff/pending with this figure.

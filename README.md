@@ -203,47 +203,42 @@ column twice, for the bitline capacitance, the read current, the mux lag and
 sae to dout into 10 fF. It then runs the model in Icarus and in Verilator,
 fails if they differ, and holds the model's access against a one-slice
 transistor read path (the sense bench's path, clk pin to dout). The
-parameters and errors of `make model` (24 December 2026, blocks schematic
-with the extracted column):
+parameters and errors of the model bench in the CI run of 8b78472 (25
+December 2026, blocks schematic with the extracted column):
 
 <!-- model table: written by scripts/model_table.py (make model); do not edit -->
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| T_ENABLE_NS, ns | 1.359 | 1.944 | 1.128 | 1.796 | 1.012 |
-| T_WORDLINE_NS, ns | 0.246 | 0.363 | 0.200 | 0.300 | 0.198 |
-| T_DEVELOP_FAST_NS, ns | 0.199 | 0.339 | 0.152 | 0.222 | 0.173 |
-| T_DEVELOP_ROBUST_NS, ns | 0.245 | 0.421 | 0.183 | 0.272 | 0.213 |
-| T_SENSE_NS, ns | 0.420 | 0.713 | 0.313 | 0.513 | 0.338 |
-| T_OUT_NS, ns | 0.066 | 0.104 | 0.050 | 0.080 | 0.054 |
-| I_READ_UA, uA | 127.0 | 69.5 | 176.6 | 104.3 | 157.1 |
+| T_ENABLE_NS, ns | 1.395 | 2.000 | 1.157 | 1.840 | 1.041 |
+| T_WORDLINE_NS, ns | 0.231 | 0.360 | 0.180 | 0.288 | 0.182 |
+| T_DEVELOP_FAST_NS, ns | 0.176 | 0.280 | 0.138 | 0.182 | 0.163 |
+| T_DEVELOP_ROBUST_NS, ns | 0.245 | 0.414 | 0.183 | 0.256 | 0.224 |
+| T_SENSE_NS, ns | 0.426 | 0.728 | 0.316 | 0.526 | 0.340 |
+| T_OUT_NS, ns | 0.066 | 0.103 | 0.050 | 0.080 | 0.054 |
+| I_READ_UA, uA | 129.2 | 79.7 | 176.9 | 105.3 | 157.0 |
 | C_BITLINE_FF, fF | 39.9 | 39.3 | 40.0 | 39.8 | 39.7 |
-| T_MUX_NS, ns | 0.176 | 0.229 | 0.150 | 0.216 | 0.143 |
-| model access, fast, ns | 2.289 | 3.462 | 1.843 | 2.911 | 1.775 |
-| read-path access, fast, ns | 2.273 | 3.396 | 1.835 | 2.892 | 1.761 |
-| error, fast, % | 0.71 | 1.94 | 0.44 | 0.67 | 0.78 |
-| model access, robust, ns | 2.335 | 3.545 | 1.874 | 2.961 | 1.816 |
-| read-path access, robust, ns | 2.299 | 3.427 | 1.857 | 2.918 | 1.788 |
-| error, robust, % | 1.59 | 3.45 | 0.89 | 1.48 | 1.54 |
-| model robust access less fast access, ps | 46.0 | 83.0 | 31.0 | 50.0 | 41.0 |
-| model split, fast, mV | 253 | 286 | 247 | 218 | 287 |
-| model split, robust, mV | 359 | 404 | 340 | 307 | 406 |
-| read-path split at the amplifier, fast, mV | 319 | 327 | 326 | 275 | 356 |
-| read-path split at the amplifier, robust, mV | 387 | 370 | 371 | 329 | 439 |
+| T_MUX_NS, ns | 0.176 | 0.258 | 0.147 | 0.209 | 0.142 |
+| model access, fast, ns | 2.294 | 3.471 | 1.842 | 2.916 | 1.780 |
+| read-path access, fast, ns | 2.262 | 3.354 | 1.829 | 2.878 | 1.755 |
+| error, fast, % | 1.42 | 3.48 | 0.73 | 1.32 | 1.44 |
+| model access, robust, ns | 2.363 | 3.605 | 1.887 | 2.990 | 1.841 |
+| read-path access, robust, ns | 2.310 | 3.438 | 1.863 | 2.924 | 1.802 |
+| error, robust, % | 2.28 | 4.85 | 1.28 | 2.27 | 2.19 |
+| model robust access less fast access, ps | 69.0 | 134.0 | 45.0 | 74.0 | 61.0 |
+| model split, fast, mV | 210 | 221 | 213 | 160 | 260 |
+| model split, robust, mV | 365 | 422 | 345 | 287 | 440 |
+| read-path split at the amplifier, fast, mV | 277 | 283 | 291 | 218 | 332 |
+| read-path split at the amplifier, robust, mV | 435 | 397 | 422 | 354 | 516 |
 
 <!-- end of model table -->
 
 The robust-switch fault moves the model as it moves the circuit: robust mode
-times as fast mode. At sf_hot the model's robust access goes from 2.961 to
-2.911 ns and its robust split from 307 to 218 mV; at tt from 2.335 to 2.289 ns
-and from 359 to 253 mV (signoff sim on a patched copy, 24 December 2026). The
-project row model_robust_delay (the model's robust access less its fast
-access, at least 15 ps) fails with the fault at every corner. The row
-model_split_robust (the model's robust split, at least the specification's
-200 mV) does not: the model's fast split is above 200 mV at every corner, so
-that fault entry stays on signoff/pending as a listed miss
-(doc/notes/model_split.rst). The model's split follows the one-slice decks,
-which give 218 mV at sf_hot where the whole macro gives 191 mV.
+times as fast mode, so model_robust_delay (the model's robust access less its
+fast access, at least 15 ps) fails at every corner, and the model's robust
+split falls to its fast split, 160 mV at sf_hot, which fails
+model_split_robust (signoff sim on a patched copy at sf_hot and the faults of
+the CI run of 8b78472, 25 December 2026).
 
 Verilator is two-state, so the model's X behaviour is exercised in Icarus
 only. Icarus 13 returns 1 for $isunknown of a concatenation even when every
@@ -306,15 +301,16 @@ ss_cold). One flow run takes about 100 CPU seconds and
 doc/datasheet.md is written by scripts/datasheet.py (`make sheet`) from the
 figures of a signoff run, with the highest clock of each corner and speed
 from doc/fmax.csv and its plots from committed scripts. The committed
-datasheet is from the values of the CI run of 6233aa6 below.
+datasheet is from the values of the CI run of 8b78472 below, and doc/fmax.csv
+from `make fmax` on the same circuits (25 December 2026).
 
 ## Results
 
-### CI run of 6233aa6, extracted column
+### CI run of 8b78472, extracted column
 
-A clean clone of 6233aa6 ran .ci/run with an empty HOME on 24 December 2026:
-89.3 minutes (5,357 s) on this 8-core machine, signoff at -j 5, ending in
-SIGNOFF OPEN with every failing row and fault on signoff/pending.
+A clean clone of 8b78472 ran .ci/run with an empty HOME on 25 December 2026:
+85.0 minutes (5,100 s) on this 8-core machine, signoff at -j 5, ending in
+SIGNOFF OPEN with every failing row on signoff/pending.
 signoff/column.toml passed (DRC, LVS, extraction, the column's split at five
 corners and its layout fault). In every bench that holds it, column 0 of
 each slice is the extracted ilm_column; the other blocks are schematic. The
@@ -328,140 +324,160 @@ corner.
 | pattern_checkerboard (bits read back) | at least 512 | 512 | every corner | met |
 | pattern_inverse (bits read back) | at least 512 | 512 | every corner | met |
 | rw250_readback (bits) | at least 256 | 256 | tt | met |
-| supply_current | at most 1.2 mA | 1.583 mA | tt | missed, open |
-| access_fast (clock to dout, fast) | at most 4.0 ns | 3.41 ns | ss_cold | met |
-| access_fast_typical (stretch) | at most 2.2 ns | 2.28 ns | tt | missed, open |
-| split_robust | at least 200 mV | 270 mV | sf_hot | met |
-| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 192 mV | sf_hot | met |
-| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 196 mV | sf_hot | met |
+| supply_current | at most 1.2 mA | 1.559 mA | tt | missed, open |
+| access_fast (clock to dout, fast) | at most 4.0 ns | 3.36 ns | ss_cold | met |
+| access_fast_typical (stretch) | at most 2.2 ns | 2.27 ns | tt | missed, open |
+| split_robust | at least 200 mV | 295 mV | sf_hot | met |
+| split_fast_margin_read0 (3 sigma, 30 samples) | at least 40 mV | 134 mV | sf_hot | met |
+| split_fast_margin_read1 (3 sigma, 30 samples) | at least 40 mV | 185 mV | sf_hot | met |
 | strike_hold (cells flipped) | 0 | 0 | every corner | met |
 | strike_read (stretch, cells flipped of 8) | 0 | 4 | tt, ff_hot, sf_hot | missed, open |
 | hold_leakage at 125 C (recorded) | none | 44 nA a bit | fs_cold | recorded |
 | pair_strike_charge (recorded) | none | 17.4 to 28.6 fC | every corner | recorded |
 | pair_spacing (recorded) | none | 3.61 um | layout of the eight cells | recorded |
-| model_access_fast (model against transistors) | within 10% | 1.94% | ss_cold | met |
-| model_access_robust (model against transistors) | within 10% | 3.45% | ss_cold | met |
+| model_access_fast (model against transistors) | within 10% | 3.48% | ss_cold | met |
+| model_access_robust (model against transistors) | within 10% | 4.85% | ss_cold | met |
 | logic_bench (failed checks) | at most 0 | 0 of 251 | Icarus | met |
 | logic_reset (unknown output bits) | at most 0 | 0 (82 checks) | Icarus | met |
 | flow_setup (5% derate, 4 ns clock) | at least 0 ns | 0.017 ns | ss_n40C_1v60 | met |
 | flow_hold (5% derate) | at least 0 ns | 0.051 ns | ss_n40C_1v60 | met |
 | flow_violations (routing, DRC, antenna) | at most 0 | 0 | routed sequencer | met |
-| race_margin (project row) | at least 0.3 ns | 0.38 ns | fs_cold | met |
-| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 83 mV | ff_hot | met |
-| wordline_cut_ps (project row) | at most 200 ps | 25 ps | fs_cold | met |
+| race_margin (project row) | at least 0.3 ns | 0.43 ns | fs_cold | met |
+| race_deselected_row (project row) | at least 0.6 vdd | 0.76 vdd | fs_cold | met |
+| sa_input_peak (project row, every sample) | at most 200 mV over vdd | 87 mV | ff_hot | met |
+| wordline_cut_ps (project row) | at most 200 ps | 62 ps | ss_cold | met |
 | precharge_overlap_ps (project row) | at most 0 ps | 0 ps | every corner | met |
-| write_driver_idle (project row) | at most 100 mV | 58 mV | fs_cold | met |
+| write_driver_idle (project row) | at most 100 mV | 62 mV | fs_cold | met |
 | write_driver_release (project row) | at most 0 ps | 0 ps | every corner | met |
-| replica_robust_delay (project row) | at least 15 ps | 29.3 ps | ff_hot | met |
-| model_split_robust (project row) | at least 200 mV | 307 mV | sf_hot | met |
-| model_robust_delay (project row) | at least 15 ps | 31 ps | ff_hot | met |
+| replica_robust_delay (project row) | at least 15 ps | 42.6 ps | ff_hot | met |
+| model_split_robust (project row) | at least 200 mV | 287 mV | sf_hot | met |
+| model_robust_delay (project row) | at least 15 ps | 45 ps | ff_hot | met |
 | flow_clock_levels (project row) | at most 2 | 2 | routed sequencer | met |
 | flow_tree_over_race (project row) | at most 0.05 ns | 0.011 ns | ss_n40C_1v60 | met |
 | bitline_strike_charge (project row, recorded) | none | 681 fC | ss_cold | recorded |
 | column_area (project row, recorded) | none | 1,566 um2 | layout of ilm_column | recorded |
+| supply_split_error (project row) | at most 1% | 6e-14% | tt | met |
 | start_state_* (project rows) | every cell or check | all | every corner | met |
 
-Four of the five planted faults of ilmdice.toml are caught: the DICE
-pull-down fault flips 3 cells in strike_hold; the robust-switch fault leaves
-sae -2.5 to 8.4 ps later in robust mode than in fast mode
-(replica_robust_delay) and the model's robust access 0 to 1 ps longer than
-its fast access (model_robust_delay); the sequencer fault leaves one output
-bit unknown after reset (logic_reset). The fifth, the robust-switch fault
-aimed at model_split_robust, is not caught: it moves the model's robust
-split from 307 to 218 mV at sf_hot, above the 200 mV of the row, and stays
-on signoff/pending as a listed miss (doc/notes/model_split.rst). The layout
-fault of column.toml fails LVS.
+All five planted faults of ilmdice.toml are caught: the DICE pull-down
+fault flips cells in strike_hold; the robust-switch fault fails
+replica_robust_delay, model_robust_delay and, since the floorplan's wire
+brought the model's fast split at sf_hot to 160 mV, model_split_robust; the
+sequencer fault leaves one output bit unknown after reset (logic_reset). The
+layout fault of column.toml fails LVS.
 
 Per corner, from the same run (access, race, replica and bitline-strike
 benches nominal, sense bench 30 samples):
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| fast access, ns | 2.28 | 3.41 | 1.84 | 2.90 | 1.77 |
-| fast split, access bench, mV | 222 | 243 | 223 | 191 | 249 |
-| robust split, mV | 316 | 327 | 304 | 270 | 361 |
-| wordline cut after sae, ps | 23 | -4 | 22 | 24 | 25 |
-| write driver idle drop, mV | 54 | 47 | 56 | 50 | 58 |
-| margin read 0 / read 1 (3 sigma), mV | 225 / 232 | 233 / 260 | 244 / 227 | 192 / 196 | 250 / 261 |
-| sense-amplifier input over vdd, highest sample, mV | 72 | 54 | 83 | 65 | 80 |
-| race margin, ns | 0.59 | 0.65 | 0.53 | 0.88 | 0.38 |
-| replica: sae later in robust mode, ps | 44 | 75 | 29 | 49 | 40 |
-| model access error, fast / robust, % | 0.71 / 1.59 | 1.94 / 3.45 | 0.44 / 0.89 | 0.67 / 1.48 | 0.78 / 1.54 |
-| model split, fast / robust, mV | 253 / 359 | 286 / 404 | 247 / 340 | 218 / 307 | 287 / 406 |
+| fast access, ns | 2.27 | 3.36 | 1.84 | 2.89 | 1.76 |
+| fast split, access bench, mV | 229 | 240 | 234 | 179 | 279 |
+| robust split, mV | 369 | 360 | 355 | 295 | 444 |
+| wordline cut after sae, ps | 51 | 63 | 39 | 62 | 43 |
+| write driver idle drop, mV | 57 | 51 | 60 | 53 | 62 |
+| margin read 0 / read 1 (3 sigma), mV | 180 / 235 | 191 / 260 | 208 / 237 | 134 / 185 | 226 / 283 |
+| sense-amplifier input over vdd, highest sample, mV | 74 | 54 | 87 | 67 | 82 |
+| race margin, ns | 0.64 | 0.72 | 0.56 | 0.94 | 0.43 |
+| replica: sae later in robust mode, ps | 67 | 134 | 43 | 74 | 61 |
+| model access error, fast / robust, % | 1.42 / 2.28 | 3.48 / 4.85 | 0.73 / 1.28 | 1.32 / 2.27 | 1.44 / 2.19 |
+| model robust split, mV | 365 | 422 | 345 | 287 | 440 |
 | bitline strike threshold in hold, fC | 2,681 | 681 | 12,027 | 1,521 | 8,013 |
 
-Every figure of this table that the previous CI run (1b8f54c, 70.1
-minutes, the same circuits) also gave is the same to its last digit here,
-except the race margin at ss_cold and ff_hot (0.67 and 0.54 ns before): the race bench now
-builds rcol_n[1], which resets to 1, from a reset flip-flop and an inverter,
-as the flow does. The model's split is larger than the access bench's
-because the model is fitted to one-slice decks (doc/notes/model_split.rst).
+Against the CI run of 6233aa6 (the circuits before this change), the fast
+split and the margins at sf_hot are lower (191 to 179 mV, margins 192 / 196
+to 134 / 185 mV), because sae lost most of its estimated wire and the replica
+was re-trimmed for access (2.28 to 2.27 ns at tt). The race margin is now
+timed at the decoder's inputs (design review R27).
 
-The supply current is open at 1.583 mA after three recorded attempts. Its
-split by block and the next candidates are in doc/notes/supply_current.rst.
+The supply current is open at 1.559 mA after four recorded attempts; its
+split by block against the budget follows.
+
+### Supply current by block
+
+rw250 gives each block of ilmdice its own 0 V supply source in a copy of the
+macro that scripts/gen_benches.py writes from circuits/ (supply_* rows), and
+checks that the blocks add up to idd_ma (supply_split_error). The drawn
+column has one supply pin, so its amplifier, precharge, write driver and
+cells share one figure; the budget's lines are summed to match. Figures from
+rw250 at tt on the extracted column, CI run of 8b78472, 25 December 2026
+(the same figures as a signoff sim of the same commit):
+
+| Block | Budget, mA | Now, mA |
+|---|---|---|
+| 16 drawn columns: sense amplifiers, write drivers, column 0's precharge and cells | 0.465 | 0.679 |
+| control, with pre_n and wen | 0.16 | 0.282 |
+| sequencer's output buffers and the lines they drive | 0.09 | 0.180 |
+| replica, sae, clamp and cut | 0.12 | 0.163 |
+| column 1's cells and precharge (16) | 0.125 | 0.155 |
+| decoder and wordline drivers | 0.10 | 0.099 |
+| total (supply_current) | 1.05 | 1.559 |
+
+Only the decoder is within its line. The sequencer's line was set before
+the write data lines had any wire: on the floorplan they add about 0.07 mA,
+since rw250's data toggles on every write. The attempts, and the split by
+device group inside the blocks, are in doc/notes/supply_current.rst.
 
 ### Bench costs
 
-What each bench cost in that CI run, one ngspice thread a run, five runs at
-a time on the eight cores. CPU time is that of the ngspice process (user and
-system) and peak memory its largest resident size, both sampled every 5 s
-during the run, so a run under 5 s may be missed and a figure may be up to
-5 s short. These decks do not print ngspice's iteration counts, so CPU
-time is the comparison here.
+What each bench cost in the CI run of 8b78472, one ngspice thread a run,
+five runs at a time on the eight cores. CPU time is that of the ngspice
+process (user and system) and peak memory its largest resident size, both
+sampled every 5 s during the run, so a run under 5 s may be missed and a
+figure may be up to 5 s short. These decks do not print ngspice's iteration
+counts, so CPU time is the comparison here.
 
 | Bench | Runs in CI | CPU a run | Sum | Peak memory |
 |---|---|---|---|---|
-| pattern_cb | 5 | 1,362 to 1,580 s | 122 min | 4.33 GB |
-| pattern_inv | 5 | 1,249 to 1,492 s | 115 min | 4.33 GB |
-| access | 5 | 229 to 273 s | 21 min | 4.28 GB |
-| rw250 | 1 (tt only) | 900 s | 15 min | 4.27 GB |
-| sense | 150 | 30 to 73 s | 126 min | 1.03 GB |
-| race | 5 | 47 to 59 s | 4 min | 1.10 GB |
-| model (block decks, read path, Verilator build), and 10 more for two planted faults | 15 | about 35 s | 8 min | 1.02 GB |
-| replica | 5, and 5 more for a planted fault | 6 to 13 s | 1.4 min | 0.79 GB |
-| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1.5 min | 0.23 GB |
-| logic and flow (Icarus, Yosys, OpenROAD) | 1 each, and 1 logic run for a fault | about 90 s (make logic) | 1.5 min | 0.6 GB |
-| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | 4 to 6 s | under 1 min | 0.56 GB |
+| pattern_cb | 5 | 1,320 to 1,574 s | 119 min | 4.29 GB |
+| pattern_inv | 5 | 1,370 to 1,629 s | 124 min | 4.29 GB |
+| access | 5 | 246 to 301 s | 27 min | 4.25 GB |
+| rw250 | 1 (tt only) | 917 s | 15 min | 4.24 GB |
+| sense | 150 | 27 to 54 s | 104 min | 1.00 GB |
+| race | 5 | 31 to 36 s | 2.7 min | 1.05 GB |
+| model (block decks, read path, Verilator build), and its two planted faults | 15 | up to 20 s | 5 min | 0.99 GB |
+| replica | 5, and 5 more for a planted fault | 4 to 10 s | 1.1 min | 0.76 GB |
+| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1 min | 0.23 GB |
+| logic and flow (Icarus, Yosys, OpenROAD) | 1 each, and 1 logic run for a fault | about 90 s | 1.5 min | 0.53 GB |
+| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | 2 to 5 s | under 1 min | 0.56 GB |
 
-About 415 CPU-minutes in all. The specification table took 5,051 s and the
-planted faults 261 s. The model, logic and flow benches and their three
-faults add about 10 CPU-minutes to the previous CI run; the rest of the
-19 minutes more than 1b8f54c's 70.1 is the spread of run times seen here
-(the pattern runs took 1,183 to 1,442 s of wall time each there, 1,249 to
-1,580 s of CPU here, on the same decks). The whole-macro runs are two thirds
-of the cost: the two pattern benches alone hold five cores for about 50
-minutes. On a 2-core machine this CI would take about 210 minutes, over its
-limit of 120.
+About 400 CPU-minutes in all. The specification table took 4,829 s and the
+planted faults 222 s. The run took 85.0 minutes, over the 75 minutes that
+this change was to stay under: the decks cost what they did in the run of
+6233aa6 (89.3 minutes), and for its last 25 minutes two runs of make fmax
+shared the machine. The whole-macro runs are two thirds of the cost. On a
+2-core machine this CI would take about 200 minutes, over its limit of 120.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench, and the access bench, at
 ss, 1.98 V, -40 C and at ff, 1.62 V, 125 C, outside CI. The figures below
-are from its run of 24 December 2026 on the circuits of this change (the
-redrawn sense amplifier, the shared clamp one-shot and the 9/4.5 um sae
-driver, extracted column, nominal).
+are from its run of 25 December 2026 on the circuits of 8b78472 (extracted
+column, nominal).
 
 | Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C |
 |---|---|---|
-| race margin, ns | 0.356 | 0.788 |
-| fast access, ns | 2.07 | 2.50 |
-| fast split, access bench, mV | 285 | 174 |
-| robust split, mV | 398 | 247 |
-| wordline cut after sae, ps | 5 | 41 |
+| race margin, ns | 0.410 | 0.826 |
+| deselected row select while wle rises, of vdd | 0.75 | 0.80 |
+| fast access, ns | 2.05 | 2.49 |
+| fast split, access bench, mV | 300 | 175 |
+| robust split, mV | 468 | 280 |
+| wordline cut after sae, ps | 43 | 62 |
 | precharge overlap, ps | 0 | 0 |
-| write driver idle drop, mV | 63 | 44 |
+| write driver idle drop, mV | 67 | 46 |
+| write driver release overlap, ps | 0 | 0 |
 | cells flipped by a node strike in hold | 0 | 0 |
 | pair strike threshold, fC | 23.8 | 20.7 |
 | bitline strike threshold in hold, fC | 3,461 | 5,979 |
-| sense bench split, read 0 / read 1, mV | 380 / 369 | 262 / 235 |
-| sense-amplifier input above vdd, mV | 75 | 61 |
+| sense bench split, read 0 / read 1, mV | 347 / 391 | 220 / 236 |
+| sense-amplifier input above vdd, mV | 77 | 65 |
 | start checks (access, race, sense, strike benches) | all | all |
 
-Nothing missed a row at the crossings. The closest are the race margin at
-ss, 1.98 V (0.356 ns against the 0.3 ns row) and the robust split at ff,
-1.62 V (247 mV against 200 mV). With the sae driver at 10/5 um that split
-was 215 mV, so the driver went to 9/4.5 um (doc/notes/supply_current.rst). The stretch row access_fast_typical (2.2 ns, a tt row) is not
-judged there.
+Nothing missed a row at the crossings. The closest is the race margin at
+ss, 1.98 V (0.410 ns against the 0.3 ns row). An earlier run of the same
+benches, with the write enable's 8 um pull-up, gave a release overlap of
+27.7 ps at ss, 1.98 V (doc/notes/write_enable_timing.rst). The stretch row
+access_fast_typical (2.2 ns, a tt row) is not judged there.
 
 Earlier costs, for comparison with the bench costs above: the last CI run
 on the schematic column (2d183af) took 61 minutes, with pattern runs of 11
@@ -491,7 +507,9 @@ is missed (supply_current and the two stretch rows today): `signoff sim`
 exits non-zero after printing every figure. signoff/pending lists those rows.
 On 24 December 2026, on the circuits of 6233aa6, `make typ` took 27.6
 minutes, `make corners` 62.4 minutes and `make mc` 41.4 minutes (at -j 4),
-each with no other miss.
+each with no other miss. They were not run again on 8b78472, whose benches
+ran in CI and, outside it, access, sense, race, replica and model at the
+five corners.
 
 `make corners` runs every bench at the five corners, `make mc` the mismatch
 runs of the sense bench, and `make seu` the strike, leakage and pair-charge

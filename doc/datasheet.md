@@ -1,4 +1,4 @@
-<!-- Written by scripts/datasheet.py from the values.csv of the CI run of 6233aa6 and doc/fmax.csv. Run `make sheet` again rather than editing it. -->
+<!-- Written by scripts/datasheet.py from the values.csv of CI run of 8b78472, 25 December 2026 and doc/fmax.csv. Run `make sheet` again rather than editing it. -->
 
 # ilmdice datasheet
 
@@ -25,7 +25,7 @@ phase.
    v
  ilm_ctrl: clock buffer, wordline-enable delay --> ilm_decoder: rwl[15:0], wwl[15:0]
    | pre_n, wle, wen, ren                               ^        |
-   v                                                    | cut_n  v
+   v                                          cut0_n, cut1_n     v
  ilm_replica (rob adds a segment) ----- sae -----> ilm_array: 16 bit slices
                                                           |
                                                      dout[15:0]
@@ -49,30 +49,30 @@ The sequencer takes cs, we, robust, addr and din at the rising edge of clk. Afte
 
 ![Write and read cycles](timing_rw.png)
 
-The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit 6233aa6). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
+The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit 8b78472). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
 
 ## Highest clock
 
 A period passes at a corner and speed when the slice's two writes land, both reads of that speed return their data 0.3 ns before the next edge and toggle dout, sae rises before the clock falls (so the replica and not the clock ends the read), and the split keeps 90% of its value at 8 ns, in robust mode also 200 mV. The clock has a 50% duty cycle. The highest clock is the shortest period that passes along with every longer one. These are one-slice runs without mismatch, so they hold for nominal devices only.
 
-sae must rise within the high phase of the clock. At 8 ns it comes 1.38 to 2.73 ns after the edge over the corners. At ss_cold and sf_hot the shortest periods lose the write too, because the wordline-enable delay takes all or most of the high phase and the write wordline hardly opens. dout may settle after the clock falls, as long as it is there 0.3 ns before the next edge.
+sae must rise within the high phase of the clock. At 8 ns it comes 1.39 to 2.78 ns after the edge over the corners. At ss_cold and sf_hot the shortest periods lose the write too, because the wordline-enable delay takes all or most of the high phase and the write wordline hardly opens. dout may settle after the clock falls, as long as it is there 0.3 ns before the next edge.
 
 | Corner | Fast mode | Run | Robust mode | Run |
 |---|---|---|---|---|
 | tt | 250 MHz (4 ns) | `build/fmax/run/spec/slice_rw/tt_period_4e-09` | 250 MHz (4 ns) | `build/fmax/run/spec/slice_rw/tt_period_4e-09` |
-| ss_cold | 182 MHz (5.5 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_5.5e-09` | 182 MHz (5.5 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_5.5e-09` |
+| ss_cold | 182 MHz (5.5 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_5.5e-09` | 167 MHz (6 ns) | `build/fmax/run/spec/slice_rw/ss_cold_period_6e-09` |
 | ff_hot | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/ff_hot_period_3e-09` | 286 MHz (3.5 ns) | `build/fmax/run/spec/slice_rw/ff_hot_period_3.5e-09` |
 | sf_hot | 200 MHz (5 ns) | `build/fmax/run/spec/slice_rw/sf_hot_period_5e-09` | 200 MHz (5 ns) | `build/fmax/run/spec/slice_rw/sf_hot_period_5e-09` |
 | fs_cold | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/fs_cold_period_3e-09` | 333 MHz (3 ns), the shortest period tried | `build/fmax/run/spec/slice_rw/fs_cold_period_3e-09` |
 
-Every period of the sweep, from signoff sim of slice_rw at tt, ss_cold, ff_hot, sf_hot, fs_cold and 3, 3.5, 4, 4.5, 5, 5.5, 6, 8 ns (commit de70f29, 2026-12-24):
+Every period of the sweep, from signoff sim of slice_rw at tt, ss_cold, ff_hot, sf_hot, fs_cold and 3, 3.5, 4, 4.5, 5, 5.5, 6, 8 ns (commit 8b78472, 2026-12-25):
 
 | Corner | Speed | 3 ns | 3.5 ns | 4 ns | 4.5 ns | 5 ns | 5.5 ns | 6 ns | 8 ns |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | fast | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass | pass | pass |
 | tt | robust | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass | pass | pass |
 | ss_cold | fast | write failed | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass |
-| ss_cold | robust | write failed | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass |
+| ss_cold | robust | write failed | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass |
 | ff_hot | fast | pass | pass | pass | pass | pass | pass | pass | pass |
 | ff_hot | robust | sae after the clock fell | pass | pass | pass | pass | pass | pass | pass |
 | sf_hot | fast | write failed | sae after the clock fell | sae after the clock fell | sae after the clock fell | pass | pass | pass | pass |
@@ -84,15 +84,15 @@ At each corner's 8 ns run (extracted column, rest schematic):
 
 | Corner | Fast access, ns | Robust access, ns | Fast sae, ns | Robust sae, ns | Fast split, mV | Robust split, mV |
 |---|---|---|---|---|---|---|
-| tt | 2.276 | 2.316 | 1.802 | 1.85 | 300.6 | 392.1 |
-| ss_cold | 3.401 | 3.477 | 2.651 | 2.734 | 313 | 370.9 |
-| ff_hot | 1.838 | 1.864 | 1.478 | 1.509 | 291.5 | 374.3 |
-| sf_hot | 2.898 | 2.937 | 2.317 | 2.366 | 260.7 | 332.5 |
-| fs_cold | 1.764 | 1.799 | 1.383 | 1.423 | 338.3 | 443 |
+| tt | 2.263 | 2.326 | 1.803 | 1.871 | 280.9 | 425.8 |
+| ss_cold | 3.362 | 3.493 | 2.647 | 2.782 | 286.4 | 398.4 |
+| ff_hot | 1.83 | 1.87 | 1.474 | 1.52 | 290.7 | 426.5 |
+| sf_hot | 2.879 | 2.945 | 2.311 | 2.384 | 221.3 | 343.1 |
+| fs_cold | 1.755 | 1.812 | 1.386 | 1.447 | 337.1 | 505.5 |
 
 ## Figures at each corner
 
-From the CI run of 6233aa6. Each row names the netlist it was simulated on. Limits are the specification's and the project's own rows, and the sign-off verdict is signoff's.
+From CI run of 8b78472, 25 December 2026. Each row names the netlist it was simulated on. Limits are the specification's and the project's own rows, and the sign-off verdict is signoff's.
 
 ![Access and split against corner](access_split.png)
 
@@ -104,14 +104,14 @@ Access is from the rising clock edge to dout at vdd/2 with 10 fF on dout. The sp
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| access_fast | at most 4 | 2.28 | 3.41 | 1.84 | 2.90 | 1.77 | ns | extracted column, rest schematic |
-| access_fast_typical | at most 2.2, stretch | 2.28 |  |  |  |  | ns | extracted column, rest schematic |
-| split_robust | at least 200 | 316 | 327 | 304 | 270 | 361 | mV | extracted column, rest schematic |
-| split_fast_margin_read0 (3sigma of 30 samples) | at least 40 | 225 | 233 | 244 | 192 | 250 | mV | extracted column, rest schematic |
-| split_fast_margin_read1 (3sigma of 30 samples) | at least 40 | 232 | 260 | 227 | 196 | 261 | mV | extracted column, rest schematic |
-| sa_input_peak (every sample) | at most 200 | 72.1 | 54.2 | 83.0 | 64.8 | 80.4 | mV | extracted column, rest schematic |
-| wordline_cut_ps | at most 200 | 23.4 | -3.98 | 22.0 | 23.5 | 25.0 | ps | extracted column, rest schematic |
-| replica_robust_delay | at least 15 | 44.5 | 75.3 | 29.3 | 49.5 | 40.3 | ps | schematic |
+| access_fast | at most 4 | 2.27 | 3.36 | 1.84 | 2.89 | 1.76 | ns | extracted column, rest schematic |
+| access_fast_typical | at most 2.2, stretch | 2.27 |  |  |  |  | ns | extracted column, rest schematic |
+| split_robust | at least 200 | 369 | 360 | 355 | 295 | 444 | mV | extracted column, rest schematic |
+| split_fast_margin_read0 (3sigma of 30 samples) | at least 40 | 180 | 191 | 208 | 134 | 226 | mV | extracted column, rest schematic |
+| split_fast_margin_read1 (3sigma of 30 samples) | at least 40 | 235 | 260 | 237 | 185 | 283 | mV | extracted column, rest schematic |
+| sa_input_peak (every sample) | at most 200 | 73.5 | 54.2 | 86.8 | 66.5 | 81.8 | mV | extracted column, rest schematic |
+| wordline_cut_ps | at most 200 | 51.1 | 62.5 | 38.9 | 61.5 | 43.0 | ps | extracted column, rest schematic |
+| replica_robust_delay | at least 15 | 66.8 | 134 | 42.6 | 74.0 | 60.7 | ps | schematic |
 
 ### Main function
 
@@ -129,7 +129,7 @@ The supply current is the mean over the alternating writes and fast reads of rw2
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | at most 1.2 | 1.58 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_current | at most 1.2 | 1.56 |  |  |  |  | mA | extracted column, rest schematic |
 | hold_leakage (temp=125) | recorded | 5.78 | 0.971 | 31.4 | 0.858 | 44.3 | nA | schematic |
 
 ### Strikes
@@ -145,7 +145,7 @@ A strike is a triangular current of 0.31 pC with 100 ps rise and fall at one sto
 
 ![Strike in hold](strike_hold.png)
 
-The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit 6233aa6). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
+The plot shows a strike on n0 of a cell holding 0 and of a cell holding 1, from seu_hold at tt and sf_hot (`build/sheet/strike/spec/seu_hold`, commit 8b78472). The struck node is driven past the rail while the pulse lasts, and the cell's other nodes pull it back within about 0.2 ns after it ends.
 
 ### Timing inside the macro
 
@@ -153,9 +153,9 @@ These rows hold the sequencing that the access figures rely on.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| race_margin | at least 0.3 | 0.587 | 0.655 | 0.527 | 0.876 | 0.38 | ns | schematic |
+| race_margin | at least 0.3 | 0.643 | 0.72 | 0.564 | 0.936 | 0.432 | ns | schematic |
 | precharge_overlap_ps | at most 0 | 0 | 0 | 0 | 0 | 0 | ps | extracted column, rest schematic |
-| write_driver_idle | at most 100 | 53.6 | 47.0 | 55.9 | 49.5 | 58.1 | mV | extracted column, rest schematic |
+| write_driver_idle | at most 100 | 57.0 | 50.8 | 59.5 | 52.8 | 61.5 | mV | extracted column, rest schematic |
 | write_driver_release | at most 0 | 0 | 0 | 0 | 0 | 0 | ps | extracted column, rest schematic |
 
 ### Drawn column
@@ -192,10 +192,10 @@ Every bench that starts from set node voltages counts what holds just before its
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| model_access_fast | at most 10 | 0.71 | 1.94 | 0.437 | 0.671 | 0.781 | % | model against extracted column, rest schematic |
-| model_access_robust | at most 10 | 1.59 | 3.45 | 0.889 | 1.48 | 1.54 | % | model against extracted column, rest schematic |
-| model_robust_delay | at least 15 | 46 | 83 | 31 | 50 | 41 | ps | model against extracted column, rest schematic |
-| model_split_robust | at least 200 | 359 | 404 | 340 | 307 | 406 | mV | model against extracted column, rest schematic |
+| model_access_fast | at most 10 | 1.42 | 3.48 | 0.728 | 1.32 | 1.44 | % | model against extracted column, rest schematic |
+| model_access_robust | at most 10 | 2.28 | 4.85 | 1.28 | 2.27 | 2.19 | % | model against extracted column, rest schematic |
+| model_robust_delay | at least 15 | 69 | 134 | 45 | 74 | 61 | ps | model against extracted column, rest schematic |
+| model_split_robust | at least 200 | 365 | 422 | 345 | 287 | 440 | mV | model against extracted column, rest schematic |
 
 ### Sequencer logic and flow
 
@@ -208,6 +208,20 @@ Every bench that starts from set node voltages counts what holds just before its
 | flow_violations | at most 0 | 0 |  |  |  |  | markers | script |
 | logic_bench | at most 0 | 0 |  |  |  |  | checks | script |
 | logic_reset | at most 0 | 0 |  |  |  |  | bits | script |
+
+### Other rows of this run
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| race_deselected_row | at least 0.6 | 0.774 | 0.783 | 0.781 | 0.796 | 0.758 | vdd | schematic |
+| supply_blocks_sum | recorded | 1.56 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_columns | recorded | 0.679 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_ctrl | recorded | 0.282 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_decoder | recorded | 0.0995 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_replica | recorded | 0.163 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_second_columns | recorded | 0.155 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_sequencer | recorded | 0.18 |  |  |  |  | mA | extracted column, rest schematic |
+| supply_split_error | at most 1 | 5.7e-14 |  |  |  |  | % | extracted column, rest schematic |
 
 ## What was not run
 
