@@ -107,8 +107,8 @@ xn_re4 ren ren_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * dummy write wordline: the decoder's path from wle to a write wordline, on writes only.
 * Its NAND4 pull-up is 0.6 um against the decoder's 0.84 um for the same load, so the copy
 * falls later than every write wordline; at half width it fell 0.37 ns late at ss_cold,
-* which left the write drivers too little of the low phase to recover. On reads the read wordline is cut by sae long before clk falls, so
-* precharge need not wait for it.
+* which left the write drivers too little of the low phase to recover. On reads the read
+* wordline is cut by sae long before clk falls, so precharge need not wait for it.
 xp_wr wr_n wr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_wr wr_n wr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_da dsel_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
