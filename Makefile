@@ -9,7 +9,7 @@ LOGIC_BENCHES := logic flow
 
 include mk/rtl.mk
 
-.PHONY: all typ corners crossings mc seu check test benches layout pex model logic sheet fmax clean
+.PHONY: all typ corners crossings mc seu check test benches layout pex model logic sheet fmax costs clean
 
 all: typ
 
@@ -46,6 +46,10 @@ test: rtl
 check: test layout
 	signoff run signoff/column.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
+
+# each bench's iterations, time points and analysis time in the last signoff run
+costs:
+	python3 scripts/bench_costs.py build/signoff/ilmdice
 
 # DRC, LVS and extraction of the drawn cells
 pex: layout

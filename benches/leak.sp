@@ -72,7 +72,7 @@ xrow7 bl blb rwl7 wwl7 varray 0 ilm_dice
 
 .save i(varray) v(pre_n)
 .save v(xrow0.n0) v(xrow0.n1) v(xrow0.n2) v(xrow0.n3) v(xrow1.n0) v(xrow1.n1) v(xrow1.n2) v(xrow1.n3) v(xrow2.n0) v(xrow2.n1) v(xrow2.n2) v(xrow2.n3) v(xrow3.n0) v(xrow3.n1) v(xrow3.n2) v(xrow3.n3) v(xrow4.n0) v(xrow4.n1) v(xrow4.n2) v(xrow4.n3) v(xrow5.n0) v(xrow5.n1) v(xrow5.n2) v(xrow5.n3) v(xrow6.n0) v(xrow6.n1) v(xrow6.n2) v(xrow6.n3) v(xrow7.n0) v(xrow7.n1) v(xrow7.n2) v(xrow7.n3)
-.options klu
+.options klu acct
 .tran 10p 20n
 
 * start: every node still at its stored value and precharge on when the average begins

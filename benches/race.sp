@@ -134,7 +134,7 @@ cwwl13 wwl13 vss {wwl_load}
 cwwl14 wwl14 vss {wwl_load}
 cwwl15 wwl15 vss {wwl_load}
 
-.options klu
+.options klu acct
 .save v(clk) v(wle) v(ra0) v(ra0_n) v(xdec.xrow0.sel_n) v(xdec.xrow1.sel_n) v(rcol0_n) v(rcol1_n)
 .tran 10p 22n
 

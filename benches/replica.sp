@@ -81,7 +81,7 @@ cw_clamp_cols clamp_n vss {25f*wire}
 .ic v(xrep.xs7.n0)=0 v(xrep.xs7.n2)=0 v(xrep.xs7.n1)={vdd} v(xrep.xs7.n3)={vdd}
 .ic v(xsa_a.q)=0 v(xsa_a.q_n)={vdd} v(xsa_a.set_n)={vdd} v(xsa_a.reset_n)={vdd} v(xsa_a.set)=0 v(xsa_a.reset)=0 v(xsa_a.drain_bl)={vdd} v(xsa_a.drain_blb)={vdd}
 
-.options klu bypass=1
+.options klu bypass=1 acct
 .save v(clk) v(sae) v(rob) v(pre_n) v(ren) v(xrep.rbl) v(xrep.rseg) v(cut1_n) v(cut0_n)
 * uic: see the start above
 .tran 0.5n 1.95e-08 uic

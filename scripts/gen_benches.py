@@ -519,7 +519,7 @@ def tail(stop, saves, uic=False):
     at most 2.3 ps and 1 mV (230 s of CPU down to 130 s), and the 0.5 ns step by at most
     2.6 ps and 2.2 mV.
     """
-    lines = ["", ".options klu bypass=1"]
+    lines = ["", ".options klu bypass=1 acct"]
     for start in range(0, len(saves), 16):
         lines.append(f".save {' '.join(saves[start:start + 16])}")
     lines.append(f".tran 0.5n {stop:.4g} uic" if uic else f".tran 0.1n {stop:.4g}")
