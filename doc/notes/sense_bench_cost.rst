@@ -91,3 +91,90 @@ Also tried, and not kept:
 - Looser simulator tolerances: trtol 2 or 3 cut the sense run's iterations
   by 21 and 31% but raised split0 by 6.5 and 4.7 mV (simulator_tolerance.rst
   keeps trtol 1 for that reason); vntol 1e-5 and abstol 1e-11 gained 1 to 2%.
+
+Offset search period
+--------------------
+
+The offset search runs its seven decisions at the read cycles' period, 6 ns
+with 4 ns high and 2 ns low, from 20 ns. A window 0.3 to 0.8 ns after each
+clock fall moves acc by the decision's step. We tried to run the search at a
+shorter period, with the three reads left exactly as they are, and kept the
+6 ns period because neither attempt was cheaper or kept the offsets at
+ss_cold.
+
+In the nominal run of the 6 ns deck at ss_cold, with more nodes saved, sae
+rises 2.79 ns after the clock edge. The precharge returns 0.72 ns after the
+clock falls, sae falls 1.61 ns after it, and the input clamp ends 2.64 ns
+after it. The next force starts 1.67 ns after the next
+edge (0.98 ns at ff_hot), so the 2 ns low phase is already used up, and only
+the high phase can be shortened.
+
+The high phase has less slack than the 1.2 ns after sae suggests. At ss_cold
+a decision within a few mV of the offset does not resolve by itself. It ends
+when the precharge returns and lifts both inputs, about 2 ns after sae. In the
+nominal run the decision at -4.0 mV changed dout 4.7 ns into its cycle, inside
+the window, which applied 1.7 mV of the wrong sign instead of 2 mV of the right
+one, and the search ended at -3.80 mV. With the window moved to after sae has
+fallen, at 6 ns as well as at 5.5 ns, the same run ends at -7.45 mV. Seven of
+the 30 samples at ss_cold in the CI run of 8b78472 sit more than 0.1 mV off the
+0.5 mV grid, which shows the same thing.
+
+Both attempts ran at 5.5 ns (3.5 ns high, 2 ns low), the reads' clock source
+limited to three pulses and a second source in series for the search:
+
+- A: window 1.8 ns after the clock fall, after sae has fallen at ss_cold.
+- B: window 0.3 ns after the clock fall, as in the 6 ns deck.
+
+The counts below are ngspice's own from `.options acct`, summed over the 30
+samples of each corner (signoff sim of the sense bench, 30 samples at tt and
+ss_cold for each deck, 25 December 2026, with the 6 ns figures from the CI run
+of 8b78472). All come from the schematic blocks with the drawn column
+extracted.
+
+=======  ========  ==========  ==========  ========
+Corner   Deck      iterations  timepoints  rejected
+=======  ========  ==========  ==========  ========
+tt       6 ns      406,759     104,411     28,457
+tt       A 5.5 ns  408,689     104,408     28,289
+tt       B 5.5 ns  405,430     103,996     28,504
+ss_cold  6 ns      396,963     101,522     29,069
+ss_cold  A 5.5 ns  399,211     102,077     29,232
+ss_cold  B 5.5 ns  390,727     99,880      28,547
+=======  ========  ==========  ==========  ========
+
+Largest change of each figure against the same sample of the CI run, mV:
+
+============================  =======  ==========  =======  ==========
+Figure                        A at tt  A ss_cold   B at tt  B ss_cold
+============================  =======  ==========  =======  ==========
+split0, split1, input peak    0        0           0        0
+offset                        +1.0     -4.0        +1.0     +6.8
+margin0 and margin1           1.3      5.3         1.3      9.1
+============================  =======  ==========  =======  ==========
+
+The splits and the input peak came out to the printed digits, start_ok was 8
+in all 120 runs, and every sample stayed in range. At tt the last 0.5 mV
+decision flipped in 5 samples with A and 6 with B, which is within the usual
+boundary change. At ss_cold both fail, since the offset depends on where the
+window falls against those slow decisions. B also catches more of them inside
+its window (19 of 30 samples off the grid). The nominal runs of A at the five
+corners kept their splits and input peak, and the offset moved from -3.80 to
+-7.45 mV at ss_cold and by one last decision at fs_cold.
+
+The period is not where the cost is. A search cycle holds about 230 accepted
+time points, nearly all on its events (the clock edges, the enable delay, the
+replica and sae, the decision, the precharge's return, sae's fall and the
+clamp). The last 0.5 ns of the high phase held about 5 of them, so a 5.5 ns
+search saves about 1.6% at best (B at ss_cold). A's window, across the next
+clock edge, cost about as much again.
+
+The measurement tests now also run the deck's own search stimulus with an
+ideal amplifier and check the binary search's answer, and check that the
+offset and the range are read after the last decision. They take their times
+from the deck, so they hold for any search period.
+
+Not run: the samples at ff_hot, sf_hot and fs_cold, the nominal runs of B, any
+period between 5.5 and 6 ns, the whole-macro benches and `make check`. A period
+between the two would save under 1.6% and would still move the slow decisions
+at ss_cold against the window. The offset's dependence on the window at
+ss_cold is still open, and it reaches the margin rows as 4/3 of the offset.
