@@ -339,3 +339,36 @@ the second landing's findings that this work closes.
      - low
      - Moot with R28.
      - reading
+
+Review of the CI cost
+---------------------
+
+R23 came from the review of the drawn column: CI took 70 minutes on eight
+cores at the second landing and would take about 170 on two, past CI's
+limit of 120. It was worked on the access and sense decks with ngspice's
+accounting (doc/notes/simulation_cost.rst, sense_bench_cost.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - CI does not land on a 2-core machine. The whole-macro runs are two
+       thirds of the cost and the sense bench's 150 runs a quarter.
+     - high
+     - Still open. The time points sit on the circuit's own switching at
+       trtol 1, and every rejection is a truncation-error one spread over
+       the busy part of each cycle; no source, bridge or start setting
+       stands out. No ngspice setting cut the work within 5 ps and 3 mV
+       (reltol 2e-3 saved 20% and moved the write driver's idle drop at
+       ss_cold by 41 mV), and a shorter offset search saves under 2%
+       because its cycles cost their events, not their length. .ci/run
+       now picks -j from the cores and the memory, and every deck prints
+       its accounting. CI took 179.7 minutes on two cores (0cc4e77), the
+       ten pattern runs alone 109.
+     - .ci/run on two cores, README bench costs

@@ -99,3 +99,36 @@ l with units makes every bin miss). A whole-macro run therefore holds
 takes signoff's -j from scripts/ci_jobs.py: the cores it may use, and no
 more runs than MemAvailable holds at 4.5 GB each (5 on this machine, 2 on
 a 2-core machine with 24 GB).
+
+The sense bench
+---------------
+
+The sense bench's offset search runs seven cycles at the reads' 6 ns
+period. Shortening it to 5.5 ns, the most that the sense enable, the
+precharge's return and the input clamp allow at ss_cold, saved at most
+1.6% of the iterations summed over 30 samples, because a search cycle's
+230 or so time points sit on its switching events and hardly any on the
+quiet end of its high phase. It also moved the offset at ss_cold by up to
+6.8 mV against the CI run, so the 6 ns period stays. The runs, and an open
+point they showed (near its offset the amplifier decides so slowly at
+ss_cold that the search's window can catch dout while it moves), are in
+sense_bench_cost.rst.
+
+What CI costs now
+-----------------
+
+A clean clone of 0cc4e77 ran .ci/run on two cores (``taskset -c 0,1``, -j 2
+from ci_jobs.py) in 179.7 minutes, with every figure of its values.csv equal
+to the CI run of 8b78472. Its ngspice runs took 350 minutes, 217 of them in
+the ten pattern runs (1,161 to 1,468 s of analysis each), 90 in the sense
+bench's 150 runs and 33 in access and rw250. The README gives the table by
+bench.
+
+So CI as specified does not fit a 2-core machine at this accuracy. The
+pattern runs alone take 109 minutes on two cores, and the whole-macro and
+sense decks spend their time on the circuit's switching at the tolerance
+that their figures need. What would make it fit is outside this project's
+reach: a longer limit or more cores for CI, a simulator that evaluates the
+kit's devices faster, or fewer whole-macro runs in the specification. None
+of these was done here. This change was not run on eight cores; its decks
+cost what they did in the CI run of 8b78472 (85.0 minutes at -j 5).

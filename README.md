@@ -420,33 +420,52 @@ device group inside the blocks, are in doc/notes/supply_current.rst.
 
 ### Bench costs
 
-What each bench cost in the CI run of 8b78472, one ngspice thread a run,
-five runs at a time on the eight cores. CPU time is that of the ngspice
-process (user and system) and peak memory its largest resident size, both
-sampled every 5 s during the run, so a run under 5 s may be missed and a
-figure may be up to 5 s short. These decks do not print ngspice's iteration
-counts, so CPU time is the comparison here.
+What each bench cost in the CI run of 0cc4e77 on two cores (`taskset -c
+0,1`, signoff at -j 2, one ngspice thread a run), from ngspice's own
+accounting in the run's logs (`make costs`). Analysis time is ngspice's
+CPU time for the analyses and leaves out reading the deck (about 20 s for a
+whole-macro deck). Largest program is ngspice's own peak size. The strike
+and pair-charge decks run their analyses from .control, where ngspice
+prints no accounting; they take under 10 s a run. The flow bench (Yosys and
+OpenROAD) took 90 s and the logic bench a few seconds, outside the table.
 
-| Bench | Runs in CI | CPU a run | Sum | Peak memory |
-|---|---|---|---|---|
-| pattern_cb | 5 | 1,320 to 1,574 s | 119 min | 4.29 GB |
-| pattern_inv | 5 | 1,370 to 1,629 s | 124 min | 4.29 GB |
-| access | 5 | 246 to 301 s | 27 min | 4.25 GB |
-| rw250 | 1 (tt only) | 917 s | 15 min | 4.24 GB |
-| sense | 150 | 27 to 54 s | 104 min | 1.00 GB |
-| race | 5 | 31 to 36 s | 2.7 min | 1.05 GB |
-| model (block decks, read path, Verilator build), and its two planted faults | 15 | up to 20 s | 5 min | 0.99 GB |
-| replica | 5, and 5 more for a planted fault | 4 to 10 s | 1.1 min | 0.76 GB |
-| seu_hold (and 5 for a fault), seu_read, seu_bitline, leak, qcrit_pair | 35 | under 10 s | about 1 min | 0.23 GB |
-| logic and flow (Icarus, Yosys, OpenROAD) | 1 each, and 1 logic run for a fault | about 90 s | 1.5 min | 0.53 GB |
-| column.toml (DRC, LVS, extraction of six cells, its column bench at five corners, one fault) | 5 | 2 to 5 s | under 1 min | 0.56 GB |
+| Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Largest program |
+|---|---|---|---|---|---|---|
+| pattern_cb | 5 | 322,490 | 82,282 | 22,781 | 109.1 min | 4.28 GB |
+| pattern_inv | 5 | 322,429 | 82,256 | 22,755 | 105.8 min | 4.28 GB |
+| sense | 150 | 1,958,573 | 505,270 | 137,219 | 82.9 min | 0.99 GB |
+| access | 5 | 54,127 | 13,831 | 3,784 | 17.8 min | 4.24 GB |
+| rw250 | 1 | 38,935 | 9,766 | 2,701 | 12.9 min | 4.23 GB |
+| race | 5 | 35,754 | 11,346 | 105 | 3.3 min | 1.04 GB |
+| model | 25 | 51,757 | 13,692 | 3,340 | 1.6 min | 0.98 GB |
+| fault replica_robust_switch_model_delay | 25 | 51,688 | 13,671 | 3,352 | 1.2 min | 0.98 GB |
+| fault replica_robust_switch_model | 25 | 51,688 | 13,671 | 3,352 | 1.1 min | 0.98 GB |
+| replica | 5 | 20,635 | 5,356 | 1,497 | 0.5 min | 0.75 GB |
+| fault replica_robust_switch | 5 | 20,487 | 5,304 | 1,477 | 0.5 min | 0.75 GB |
+| leak | 10 | 40,224 | 20,080 | 0 | 0.3 min | 0.21 GB |
+| fault dice_n3_pulldown | 5 (5 from .control, not counted) | | | | | |
+| qcrit_pair | 5 (5 from .control, not counted) | | | | | |
+| seu_bitline | 5 (5 from .control, not counted) | | | | | |
+| seu_hold | 5 (5 from .control, not counted) | | | | | |
+| seu_read | 5 (5 from .control, not counted) | | | | | |
+| all | 291 | 2,968,787 | 776,525 | 202,363 | 337.0 min | |
 
-About 400 CPU-minutes in all. The specification table took 4,829 s and the
-planted faults 222 s. The run took 85.0 minutes, over the 75 minutes that
-this change was to stay under: the decks cost what they did in the run of
-6233aa6 (89.3 minutes), and for its last 25 minutes two runs of make fmax
-shared the machine. The whole-macro runs are two thirds of the cost. On a
-2-core machine this CI would take about 200 minutes, over its limit of 120.
+The run took 179.7 minutes (10,780 s) with an empty HOME, ending in SIGNOFF
+OPEN with every failing row on signoff/pending, as on 8 cores. The
+specification table took 10,528 s, the planted faults 205 s, and the tests,
+layout and signoff/column.toml 45 s before it. Its values.csv equals that of
+the CI run of 8b78472 in all 495 figures. The ngspice runs took 350 minutes
+in all, so two cores were busy to the end. A pattern run took 1,161 to
+1,468 s of analysis here against 1,320 to 1,629 s of CPU with five runs
+sharing the machine's memory in the run of 8b78472.
+
+This misses both aims of R23: under 110 minutes on two cores, and so CI's
+limit of 120, and under 45 on eight. The ten pattern runs alone need 217
+minutes of ngspice time, 109 minutes on two cores, and no setting cut the
+work at equal accuracy (doc/notes/simulation_cost.rst). This change was not
+run on eight cores. Its decks cost what they did in the CI run of 8b78472
+(85.0 minutes at -j 5, the last 25 of them shared with make fmax), which
+.ci/run's -j would repeat here, since memory holds five whole-macro runs.
 
 ### Crossings
 
@@ -530,6 +549,14 @@ scripts/gen_benches.py.
 The flow needs OpenROAD, Yosys and the OpenROAD flow scripts ($FLOW_HOME,
 /opt/orfs/flow on the project's machines), and the model bench Verilator 5.
 
+CI (.ci/run) runs `make check` with signoff's -j from scripts/ci_jobs.py:
+the cores the job may use, and no more whole-macro runs at once than the
+available memory holds at 4.5 GB each (5 on the 8-core, 24 GB machine here,
+2 on a 2-core one). `JOBS=N` overrides it. Every deck prints ngspice's
+accounting. `make costs` sums each bench's iterations, time points,
+rejected points, analysis time and largest program size from the logs of
+the last signoff run, and CI prints the same table after the verdict.
+
 ## Simulator settings
 
 Every bench runs with `.options klu` and trtol=1 (signoff/ilmdice.toml). ngspice
@@ -549,6 +576,9 @@ the access bench's figures by at most 2.3 ps and 1 mV and cut its run from
 230 to 130 s, and a 0.5 ns largest step moved them by at most 2.6 ps and
 2.2 mV (signoff sim on copies of the deck, before the replica change).
 rw250 starts from a supply ramp.
+
+What the simulation time is spent on, and the ngspice settings tried
+against it (none kept), are in doc/notes/simulation_cost.rst.
 
 ## Layout of the repository
 
