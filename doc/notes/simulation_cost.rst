@@ -19,8 +19,7 @@ varies by about 30% from run to run.
 
 The access bench at tt is the reference (a copy of the run folder of the CI
 run of 8b78472, run by hand with signoff's start-up file, extracted column,
-24 December 2026 for the first figures and 25 December for the table
-below). Of its 210.6 s of analysis, device evaluation (ngspice's load time)
+25 December 2026). Of its 210.6 s of analysis, device evaluation (ngspice's load time)
 is 141.6 s, the KLU factorisation 31.8 s and the truncation-error
 estimate 9.7 s. It took 10,756 Newton iterations over 2,740 time points,
 732 of them rejected.
@@ -37,8 +36,8 @@ the circuit switches:
   truncation error at trtol 1, which the XSPICE bridges of the sequencer
   impose and the sense bench needs (simulator_tolerance.rst).
 - A step that shrinks to less than 0.9 of the one before it follows a
-  rejection or a breakpoint. There are 476 such places, spread evenly over
-  both busy windows, with no cluster at the edges of the sources or the
+  rejection or a breakpoint. There are 476 such places, spread over both
+  busy windows, with no cluster at the edges of the sources or the
   bridges' 100 ps ramps. The source and bridge breakpoints cost a few short
   steps each (3 to 10 ps) and no rejection we could single out.
 - The start under ``uic`` (0 to 1.9 ns, before the first clock edge) costs
@@ -81,10 +80,10 @@ None of them is kept:
   second robust read's split by 4.3 mV. At ss_cold it moved the write
   driver's idle drop (the write_driver_idle row, at most 100 mV) from 50.8
   to 91.5 mV. At 3e-3 the access moved by 9.8 ps.
-- abstol and vntol together gain 4.5% of analysis time and keep every
-  figure within 0.6 mV and 0.5 ps at tt. They were not kept: the same pair
+- abstol and vntol together save 2.2% of the iterations and keep every
+  figure within 1.4 mV and 0.5 ps at tt. They were not kept: the same pair
   moved the sense bench's offset by a step (sense_bench_cost.rst), and
-  the gain is less than the run-to-run spread of the machine.
+  the gain is small.
 - bypass is worth 18% and stays on.
 
 Memory
@@ -119,9 +118,9 @@ What CI costs now
 
 A clean clone of 0cc4e77 ran .ci/run on two cores (``taskset -c 0,1``, -j 2
 from ci_jobs.py) in 179.7 minutes, with every figure of its values.csv equal
-to the CI run of 8b78472. Its ngspice runs took 350 minutes, 217 of them in
+to the CI run of 8b78472. Its ngspice runs took 350 minutes, 218 of them in
 the ten pattern runs (1,161 to 1,468 s of analysis each), 90 in the sense
-bench's 150 runs and 33 in access and rw250. The README gives the table by
+bench's 150 runs and 32 in access and rw250. The README gives the table by
 bench.
 
 So CI as specified does not fit a 2-core machine at this accuracy. The

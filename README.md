@@ -460,7 +460,7 @@ in all, so two cores were busy to the end. A pattern run took 1,161 to
 sharing the machine's memory in the run of 8b78472.
 
 This misses both aims of R23: under 110 minutes on two cores, and so CI's
-limit of 120, and under 45 on eight. The ten pattern runs alone need 217
+limit of 120, and under 45 on eight. The ten pattern runs alone need 218
 minutes of ngspice time, 109 minutes on two cores, and no setting cut the
 work at equal accuracy (doc/notes/simulation_cost.rst). This change was not
 run on eight cores. Its decks cost what they did in the CI run of 8b78472
