@@ -27,7 +27,7 @@ istrike_n0 xcell.n0 0 pwl(0 0 {start} 0 {start+edge} {peak} {start+2*edge} 0)
 istrike_n2 xcell.n2 0 pwl(0 0 {start} 0 {start+edge} {peak} {start+2*edge} 0)
 
 .save v(vdd) v(xcell.n0) v(xcell.n1) v(xcell.n2) v(xcell.n3)
-.options klu acct
+.options klu
 
 * A run counts as an upset when any node is more than a quarter of the
 * supply off its rail 5 ns after the strike. The top of the bracket is

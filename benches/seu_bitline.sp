@@ -42,7 +42,7 @@ xr7 bl blb rwl wwl vdd 0 ilm_dice
 .ic v(xr6.n0)={vdd} v(xr6.n2)={vdd} v(xr6.n1)=0 v(xr6.n3)=0
 .ic v(xr7.n0)=0 v(xr7.n2)=0 v(xr7.n1)={vdd} v(xr7.n3)={vdd}
 
-.options klu acct
+.options klu
 
 * Bisection on a log scale, twelve steps between 0.05 and 51.2 pC (0.2% resolution). A cell
 * counts as flipped when any of its nodes is more than a quarter of the supply from its

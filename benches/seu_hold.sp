@@ -90,7 +90,7 @@ istrike_v1n3 vdd xv1n3.n3 pwl(0 0 {first+7*gap} 0 {first+7*gap+edge} {peak} {fir
 .save v(xv1n2.n0) v(xv1n2.n1) v(xv1n2.n2) v(xv1n2.n3)
 .save v(xv1n3.n0) v(xv1n3.n1) v(xv1n3.n2) v(xv1n3.n3)
 
-.options klu acct
+.options klu
 
 * Each cell is judged 5 ns after its own strike ends and again at the end of
 * the run, so a strike that upsets a neighbour through the bitlines is counted

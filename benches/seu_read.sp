@@ -98,7 +98,7 @@ istrike_read_v1n3 vdd xread_v1n3.n3 pwl(0 0 {first+7*gap+lead} 0 {first+7*gap+le
 .save v(xread_v1n2.n0) v(xread_v1n2.n1) v(xread_v1n2.n2) v(xread_v1n2.n3)
 .save v(xread_v1n3.n0) v(xread_v1n3.n1) v(xread_v1n3.n2) v(xread_v1n3.n3)
 
-.options klu acct
+.options klu
 
 * Each cell is judged 5 ns after its own strike ends and again at the end,
 * because a strike drags its floating bitline below ground and so reaches the

@@ -72,21 +72,22 @@ def costs(root):
     return table
 
 
+def cells(row):
+    return (f"{row['iterations']:,.0f} | {row['timepoints']:,.0f} | {row['rejected']:,.0f} | "
+            f"{row['analysis_s'] / 60:,.1f} min | {row['elapsed_s'] / 60:,.1f} min")
+
+
 def markdown(table):
-    lines = ["| Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Largest program |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Elapsed | Largest program |",
+             "|---|---|---|---|---|---|---|---|"]
     for bench, row in sorted(table.items(), key=lambda item: (-item[1]["analysis_s"], item[0])):
         runs = f"{row['runs']}" + (f" ({row['control_runs']} from .control, not counted)" if row["control_runs"] else "")
         if row["control_runs"] == row["runs"]:
-            lines.append(f"| {bench} | {runs} | | | | | |")
+            lines.append(f"| {bench} | {runs} | | | | | | |")
             continue
-        lines.append(f"| {bench} | {runs} | {row['iterations']:,.0f} | {row['timepoints']:,.0f} | "
-                     f"{row['rejected']:,.0f} | {row['analysis_s'] / 60:,.1f} min | {row['memory_mb'] / 1e3:.2f} GB |")
-    total = sum(row["analysis_s"] for row in table.values())
-    lines.append(f"| all | {sum(row['runs'] for row in table.values())} | "
-                 f"{sum(row['iterations'] for row in table.values()):,.0f} | "
-                 f"{sum(row['timepoints'] for row in table.values()):,.0f} | "
-                 f"{sum(row['rejected'] for row in table.values()):,.0f} | {total / 60:,.1f} min | |")
+        lines.append(f"| {bench} | {runs} | {cells(row)} | {row['memory_mb'] / 1e3:.2f} GB |")
+    total = {key: sum(row[key] for row in table.values()) for key in ["runs", *SUMMED]}
+    lines.append(f"| all | {total['runs']} | {cells(total)} | |")
     return "\n".join(lines)
 
 

@@ -87,3 +87,10 @@ def test_an_empty_run_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "bench_costs.py"), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_total_row_adds_analysis_and_elapsed_time(tmp_path):
+    run_folder(tmp_path, "spec/access/tt", seconds=120.0, elapsed=150.0)
+    run_folder(tmp_path, "spec/sense/tt_sample_1", seconds=30.0, elapsed=42.0)
+    total = bench_costs.markdown(bench_costs.costs(tmp_path)).splitlines()[-1]
+    assert total.startswith("| all | 2 |") and "| 2.5 min | 3.2 min |" in total

@@ -12,7 +12,8 @@ This note records where the time goes and what was tried against it.
 Where the time goes
 -------------------
 
-Every deck now prints ngspice's accounting (``.options acct``), and
+Every deck now prints ngspice's accounting (``.options acct``), except the
+few that run their analyses from .control, and
 ``make costs`` (scripts/bench_costs.py) sums it by bench from a signoff run.
 We compare settings by these counts, because wall time on this machine
 varies by about 30% from run to run.

@@ -423,32 +423,32 @@ device group inside the blocks, are in doc/notes/supply_current.rst.
 What each bench cost in the CI run of 0cc4e77 on two cores (`taskset -c
 0,1`, signoff at -j 2, one ngspice thread a run), from ngspice's own
 accounting in the run's logs (`make costs`). Analysis time is ngspice's
-CPU time for the analyses and leaves out reading the deck (about 20 s for a
-whole-macro deck). Largest program is ngspice's own peak size. The strike
+CPU time for the analyses, and elapsed its wall time including reading the
+deck (about 20 s for a whole-macro deck). Largest program is ngspice's own peak size. The strike
 and pair-charge decks run their analyses from .control, where ngspice
 prints no accounting; they take under 10 s a run. The flow bench (Yosys and
 OpenROAD) took 90 s and the logic bench a few seconds, outside the table.
 
-| Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Largest program |
-|---|---|---|---|---|---|---|
-| pattern_cb | 5 | 322,490 | 82,282 | 22,781 | 109.1 min | 4.28 GB |
-| pattern_inv | 5 | 322,429 | 82,256 | 22,755 | 105.8 min | 4.28 GB |
-| sense | 150 | 1,958,573 | 505,270 | 137,219 | 82.9 min | 0.99 GB |
-| access | 5 | 54,127 | 13,831 | 3,784 | 17.8 min | 4.24 GB |
-| rw250 | 1 | 38,935 | 9,766 | 2,701 | 12.9 min | 4.23 GB |
-| race | 5 | 35,754 | 11,346 | 105 | 3.3 min | 1.04 GB |
-| model | 25 | 51,757 | 13,692 | 3,340 | 1.6 min | 0.98 GB |
-| fault replica_robust_switch_model_delay | 25 | 51,688 | 13,671 | 3,352 | 1.2 min | 0.98 GB |
-| fault replica_robust_switch_model | 25 | 51,688 | 13,671 | 3,352 | 1.1 min | 0.98 GB |
-| replica | 5 | 20,635 | 5,356 | 1,497 | 0.5 min | 0.75 GB |
-| fault replica_robust_switch | 5 | 20,487 | 5,304 | 1,477 | 0.5 min | 0.75 GB |
-| leak | 10 | 40,224 | 20,080 | 0 | 0.3 min | 0.21 GB |
-| fault dice_n3_pulldown | 5 (5 from .control, not counted) | | | | | |
-| qcrit_pair | 5 (5 from .control, not counted) | | | | | |
-| seu_bitline | 5 (5 from .control, not counted) | | | | | |
-| seu_hold | 5 (5 from .control, not counted) | | | | | |
-| seu_read | 5 (5 from .control, not counted) | | | | | |
-| all | 291 | 2,968,787 | 776,525 | 202,363 | 337.0 min | |
+| Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Elapsed | Largest program |
+|---|---|---|---|---|---|---|---|
+| pattern_cb | 5 | 322,490 | 82,282 | 22,781 | 109.1 min | 110.4 min | 4.28 GB |
+| pattern_inv | 5 | 322,429 | 82,256 | 22,755 | 105.8 min | 107.2 min | 4.28 GB |
+| sense | 150 | 1,958,573 | 505,270 | 137,219 | 82.9 min | 89.6 min | 0.99 GB |
+| access | 5 | 54,127 | 13,831 | 3,784 | 17.8 min | 19.1 min | 4.24 GB |
+| rw250 | 1 | 38,935 | 9,766 | 2,701 | 12.9 min | 13.2 min | 4.23 GB |
+| race | 5 | 35,754 | 11,346 | 105 | 3.3 min | 3.5 min | 1.04 GB |
+| model | 25 | 51,757 | 13,692 | 3,340 | 1.6 min | 2.2 min | 0.98 GB |
+| fault replica_robust_switch_model_delay | 25 | 51,688 | 13,671 | 3,352 | 1.2 min | 1.9 min | 0.98 GB |
+| fault replica_robust_switch_model | 25 | 51,688 | 13,671 | 3,352 | 1.1 min | 1.7 min | 0.98 GB |
+| replica | 5 | 20,635 | 5,356 | 1,497 | 0.5 min | 0.7 min | 0.75 GB |
+| fault replica_robust_switch | 5 | 20,487 | 5,304 | 1,477 | 0.5 min | 0.6 min | 0.75 GB |
+| leak | 10 | 40,224 | 20,080 | 0 | 0.3 min | 0.4 min | 0.21 GB |
+| fault dice_n3_pulldown | 5 (5 from .control, not counted) | | | | | | |
+| qcrit_pair | 5 (5 from .control, not counted) | | | | | | |
+| seu_bitline | 5 (5 from .control, not counted) | | | | | | |
+| seu_hold | 5 (5 from .control, not counted) | | | | | | |
+| seu_read | 5 (5 from .control, not counted) | | | | | | |
+| all | 291 | 2,968,787 | 776,525 | 202,363 | 337.0 min | 350.5 min | |
 
 The run took 179.7 minutes (10,780 s) with an empty HOME, ending in SIGNOFF
 OPEN with every failing row on signoff/pending, as on 8 cores. The
@@ -553,7 +553,8 @@ CI (.ci/run) runs `make check` with signoff's -j from scripts/ci_jobs.py:
 the cores the job may use, and no more whole-macro runs at once than the
 available memory holds at 4.5 GB each (5 on the 8-core, 24 GB machine here,
 2 on a 2-core one). `JOBS=N` overrides it. Every deck prints ngspice's
-accounting. `make costs` sums each bench's iterations, time points,
+accounting, except those that run their analyses from .control, where
+ngspice prints none. `make costs` sums each bench's iterations, time points,
 rejected points, analysis time and largest program size from the logs of
 the last signoff run, and CI prints the same table after the verdict.
 
