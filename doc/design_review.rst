@@ -244,6 +244,13 @@ signoff/pending until their fix lands.
        the model, logic and flow benches and their faults, CI took 89.3
        minutes on 6233aa6 (about 415 CPU-minutes).
      - README, bench costs and CI time
+   * - R31
+     - The datasheet gave no input set-up or hold time. The registers'
+       clock arrives up to 0.682 ns after clk (flow bench, 68818f0), so a
+       tree balanced to clk can change inputs early.
+     - medium
+     - Datasheet gives the flow's input budget.
+     - reading
 
 Review of the supply plan
 -------------------------

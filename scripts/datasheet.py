@@ -380,6 +380,13 @@ def document(entries, config, column, run, fmax_rows, fmax_source, values_path, 
               "replica and the addressed read wordline, turn on. On a read the replica fires sae, "
               "which also cuts the read wordline, and dout changes shortly after. It holds until "
               "the next read. At the falling edge the wordlines close and precharge returns.", "",
+              "The inputs are timed from the clock's arrival at the sequencer's registers, which in the "
+              "routed block comes from 0.236 ns (ff_n40C_1v95) to 0.682 ns (ss_n40C_1v60) after clk "
+              "over the flow's four Liberty corners (flow bench on commit 68818f0, with the wires "
+              "extracted from the routed layout). As the flow's constraints time them with the 4 ns "
+              "clock, each input must be settled 2.4 ns before the registers' mean arrival and held "
+              "until 0.2 ns after it, so the chip's clock tree must be balanced to these registers and "
+              "not to the clk pin.", "",
               f"![Write and read cycles]({pathlib.Path(PLOTS['timing']).name})", "",
               "The plot is from benches/slice_rw.sp at tt and 125 MHz "
               f"(`{TIMING_RUN}`, {commit}). The bench holds one slice with the extracted column, the "

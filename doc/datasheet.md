@@ -47,6 +47,8 @@ phase.
 
 The sequencer takes cs, we, robust, addr and din at the rising edge of clk. After the wordline-enable delay the addressed write wordline and the write drivers, or the replica and the addressed read wordline, turn on. On a read the replica fires sae, which also cuts the read wordline, and dout changes shortly after. It holds until the next read. At the falling edge the wordlines close and precharge returns.
 
+The inputs are timed from the clock's arrival at the sequencer's registers, which in the routed block comes from 0.236 ns (ff_n40C_1v95) to 0.682 ns (ss_n40C_1v60) after clk over the flow's four Liberty corners (flow bench on commit 68818f0, with the wires extracted from the routed layout). As the flow's constraints time them with the 4 ns clock, each input must be settled 2.4 ns before the registers' mean arrival and held until 0.2 ns after it, so the chip's clock tree must be balanced to these registers and not to the clk pin.
+
 ![Write and read cycles](timing_rw.png)
 
 The plot is from benches/slice_rw.sp at tt and 125 MHz (`build/sheet/timing/spec/slice_rw/tt_period_8e-09`, commit 8b78472). The bench holds one slice with the extracted column, the control, decoder and replica as schematic, and one copy of each load of the other 15 slices whose current is mirrored 14 more times. It writes 0 to word 14 and 1 to word 15 of the slice, both of which held the opposite value, then reads both in fast and then in robust mode. The read wordline opens with the write wordline on a write, and on a read it is cut shortly after sae rises.
