@@ -36,7 +36,9 @@ SECTIONS = [
      ["pattern_checkerboard", "pattern_inverse", "rw250_readback"]),
     ("Supply current and leakage",
      "The supply current is the mean over the alternating writes and fast reads of rw250 at "
-     "250 MHz, typical corner only. Hold leakage is per bit at 125 C at every process and supply.",
+     "250 MHz, typical corner only. It leaves out the sequencer's registers and clock tree, whose RTL "
+     "draws nothing in the deck, so the macro draws more than this figure. Hold leakage is per bit at "
+     "125 C at every process and supply.",
      ["supply_current", "hold_leakage"]),
     ("Strikes",
      "A strike is a triangular current of 0.31 pC with 100 ps rise and fall at one storage node. "

@@ -418,54 +418,62 @@ the write data lines had any wire: on the floorplan they add about 0.07 mA,
 since rw250's data toggles on every write. The attempts, and the split by
 device group inside the blocks, are in doc/notes/supply_current.rst.
 
+supply_current leaves out the sequencer's registers and clock tree. Their
+RTL runs in d_cosim and draws nothing in rw250, so the sequencer's line
+counts only its kit output buffers, and the macro draws more than the total
+shows. rw250 with the sequencer as kit cells (ilmdice design review, Review
+after the specification was built, R41) is not built yet.
+
 ### Bench costs
 
-What each bench cost in the CI run of 0cc4e77 on two cores (`taskset -c
-0,1`, signoff at -j 2, one ngspice thread a run), from ngspice's own
-accounting in the run's logs (`make costs`). Analysis time is ngspice's
-CPU time for the analyses, and elapsed its wall time including reading the
-deck (about 20 s for a whole-macro deck). Largest program is ngspice's own peak size. The strike
-and pair-charge decks run their analyses from .control, where ngspice
-prints no accounting; they take under 10 s a run. The flow bench (Yosys and
-OpenROAD) took 90 s and the logic bench a few seconds, outside the table.
+What each bench cost in the CI run of 19bd0ea on this 8-core machine (clean
+clone, empty HOME, signoff at -j 5, one ngspice thread a run, 25 December
+2026), from ngspice's own accounting in the run's logs (`make costs`).
+Analysis time is ngspice's CPU time for the analyses, and elapsed its wall
+time including reading the deck (about 20 s for a whole-macro deck). Largest
+program is ngspice's own peak size. The strike and pair-charge decks run
+their analyses from .control, where ngspice prints no accounting; they take
+under 10 s a run. The flow bench (Yosys and OpenROAD), run again by hand
+under /usr/bin/time in the same clone, took 74 s of CPU with a peak of
+0.60 GB, and the logic bench under a second, outside the table.
 
 | Bench | ngspice runs | Iterations | Time points | Rejected | Analysis time | Elapsed | Largest program |
 |---|---|---|---|---|---|---|---|
-| pattern_cb | 5 | 322,490 | 82,282 | 22,781 | 109.1 min | 110.4 min | 4.28 GB |
-| pattern_inv | 5 | 322,429 | 82,256 | 22,755 | 105.8 min | 107.2 min | 4.28 GB |
-| sense | 150 | 1,958,573 | 505,270 | 137,219 | 82.9 min | 89.6 min | 0.99 GB |
-| access | 5 | 54,127 | 13,831 | 3,784 | 17.8 min | 19.1 min | 4.24 GB |
-| rw250 | 1 | 38,935 | 9,766 | 2,701 | 12.9 min | 13.2 min | 4.23 GB |
-| race | 5 | 35,754 | 11,346 | 105 | 3.3 min | 3.5 min | 1.04 GB |
-| model | 25 | 51,757 | 13,692 | 3,340 | 1.6 min | 2.2 min | 0.98 GB |
-| fault replica_robust_switch_model_delay | 25 | 51,688 | 13,671 | 3,352 | 1.2 min | 1.9 min | 0.98 GB |
-| fault replica_robust_switch_model | 25 | 51,688 | 13,671 | 3,352 | 1.1 min | 1.7 min | 0.98 GB |
+| pattern_cb | 5 | 322,490 | 82,282 | 22,781 | 122.5 min | 124.3 min | 4.28 GB |
+| pattern_inv | 5 | 322,429 | 82,256 | 22,755 | 121.1 min | 122.7 min | 4.28 GB |
+| sense | 150 | 1,958,573 | 505,270 | 137,219 | 97.3 min | 104.1 min | 0.99 GB |
+| access | 5 | 54,127 | 13,831 | 3,784 | 22.3 min | 23.7 min | 4.24 GB |
+| rw250 | 1 | 38,935 | 9,766 | 2,701 | 16.1 min | 16.4 min | 4.23 GB |
+| race | 5 | 35,754 | 11,346 | 105 | 2.7 min | 2.9 min | 1.04 GB |
+| model | 25 | 51,757 | 13,692 | 3,340 | 1.6 min | 2.3 min | 0.98 GB |
+| fault replica_robust_switch_model_delay | 25 | 51,688 | 13,671 | 3,352 | 1.3 min | 1.9 min | 0.98 GB |
+| fault replica_robust_switch_model | 25 | 51,688 | 13,671 | 3,352 | 1.3 min | 1.9 min | 0.98 GB |
+| fault replica_robust_switch | 5 | 20,487 | 5,304 | 1,477 | 0.5 min | 0.7 min | 0.75 GB |
 | replica | 5 | 20,635 | 5,356 | 1,497 | 0.5 min | 0.7 min | 0.75 GB |
-| fault replica_robust_switch | 5 | 20,487 | 5,304 | 1,477 | 0.5 min | 0.6 min | 0.75 GB |
 | leak | 10 | 40,224 | 20,080 | 0 | 0.3 min | 0.4 min | 0.21 GB |
 | fault dice_n3_pulldown | 5 (5 from .control, not counted) | | | | | | |
 | qcrit_pair | 5 (5 from .control, not counted) | | | | | | |
 | seu_bitline | 5 (5 from .control, not counted) | | | | | | |
 | seu_hold | 5 (5 from .control, not counted) | | | | | | |
 | seu_read | 5 (5 from .control, not counted) | | | | | | |
-| all | 291 | 2,968,787 | 776,525 | 202,363 | 337.0 min | 350.5 min | |
+| all | 291 | 2,968,787 | 776,525 | 202,363 | 387.4 min | 402.0 min | |
 
-The run took 179.7 minutes (10,780 s) with an empty HOME, ending in SIGNOFF
-OPEN with every failing row on signoff/pending, as on 8 cores. The
-specification table took 10,528 s, the planted faults 205 s, and the tests,
-layout and signoff/column.toml 45 s before it. Its values.csv equals that of
-the CI run of 8b78472 in all 495 figures. The ngspice runs took 350 minutes
-in all, so two cores were busy to the end. A pattern run took 1,161 to
-1,468 s of analysis here against 1,320 to 1,629 s of CPU with five runs
-sharing the machine's memory in the run of 8b78472.
+The run took 84.0 minutes (5,038 s), ending in SIGNOFF OPEN with every
+failing row on signoff/pending. The specification table took 4,824 s and
+the planted faults 173 s. A datasheet written from its values.csv equals the
+committed one, from the CI run of 8b78472, in every figure it prints. With
+five whole-macro runs sharing the machine, the pattern, sense, access and
+rw250 benches took 12 to 25% more CPU time than on two cores.
 
-This misses both aims of R23: under 110 minutes on two cores, and so CI's
-limit of 120, and under 45 on eight. The ten pattern runs alone need 218
-minutes of ngspice time, 109 minutes on two cores, and no setting cut the
-work at equal accuracy (doc/notes/simulation_cost.rst). This change was not
-run on eight cores. Its decks cost what they did in the CI run of 8b78472
-(85.0 minutes at -j 5, the last 25 of them shared with make fmax), which
-.ci/run's -j would repeat here, since memory holds five whole-macro runs.
+On two cores (`taskset -c 0,1`, signoff at -j 2) the CI run of 0cc4e77,
+with decks that differ only in the accounting option of four .control
+decks, took 179.7 minutes (10,780 s) and 337.0 minutes of ngspice analysis
+time: pattern_cb 109.1, pattern_inv 105.8, sense 82.9, access 17.8 and
+rw250 12.9 minutes, the rest under 4 each. This misses both aims of R23:
+under 110 minutes on two cores, and so CI's limit of 120, and under 45 on
+eight. The ten pattern runs alone need 218 minutes of ngspice time, 109
+minutes on two cores, and no setting cut the work at equal accuracy
+(doc/notes/simulation_cost.rst).
 
 ### Crossings
 

@@ -127,7 +127,7 @@ The pattern benches write a checkerboard and its inverse through all 16 words of
 
 ### Supply current and leakage
 
-The supply current is the mean over the alternating writes and fast reads of rw250 at 250 MHz, typical corner only. Hold leakage is per bit at 125 C at every process and supply.
+The supply current is the mean over the alternating writes and fast reads of rw250 at 250 MHz, typical corner only. It leaves out the sequencer's registers and clock tree, whose RTL draws nothing in the deck, so the macro draws more than this figure. Hold leakage is per bit at 125 C at every process and supply.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
